@@ -15,7 +15,8 @@ vclk clk_cmp 0 0
 * CHANNEL, WITH THE LOOP OPENED AT PRE
 xsen in 0 sensor cd={cd}
 xbias vdd 0 ipre ishp idac bias
-xpre in fb pre preb vdd 0 ipre preamp
+xpreb ipre vbif vbpf vbpc rc1 rc2 vsink vdd 0 preamp_bias
+xpre in fb pre preb vbif vbpf vbpc rc1 rc2 vsink vdd 0 preamp
 xdac trim4 trim3 trim2 trim1 trim0 in pre vdd 0 idac trimdac
 xshp preb out vdd 0 ishp shaper
 xcmp pre vref clk_cmp cmp vdd 0 comparator

@@ -2,7 +2,8 @@
 
 * BLOCKS
 xbias vdd vss ipre ishp idac bias
-xpre in pre pre preb vdd vss ipre preamp
+xpreb ipre vbif vbpf vbpc rc1 rc2 vsink vdd vss preamp_bias
+xpre in pre pre preb vbif vbpf vbpc rc1 rc2 vsink vdd vss preamp
 xdac trim4 trim3 trim2 trim1 trim0 in pre vdd vss idac trimdac
 xshp preb out vdd vss ishp shaper
 xcmp pre vref clk_cmp cmp vdd vss comparator
