@@ -1,11 +1,12 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 IVERILOG ?= iverilog
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim test test-python signoff clean
+.PHONY: all rtl layout sim test test-python signoff clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/trim_sar.vvp
 
@@ -13,8 +14,13 @@ build/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
 
+layout: build/gds/preamp.gds
+
+build/gds/%.gds: layout/%.py
+	$(LAYOUT_PYTHON) $< $@
+
 # The whole channel at the typical corner: power-up, trim at 27 C, pulses
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/lagless.toml channel --corner tt
 
 test: rtl test-python signoff
@@ -22,7 +28,7 @@ test: rtl test-python signoff
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \

@@ -20,7 +20,7 @@ xmb vdd hg preb vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=11.6
 xmsb preb vsink vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 pd=171.6 ps=171.6     ; 100 uA, above the 44 uA of a full-scale CR step
 
 * COMPENSATION
-xcc hg vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13                                                      ; 0.34 pF, GBW near 4 GHz
+xcc hg vss sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8                                                  ; 0.28 pF, and about 60 fF of extracted wiring at hg
 
 * FEEDBACK
 xrf fb in vss sky130_fd_pr__res_high_po w=1 l=307                                                    ; Rf 100 kohm
