@@ -10,10 +10,8 @@ xcmp pre vref clk_cmp cmp vdd vss comparator
 
 * WIRE LOADS
 * Estimated from a floorplan with the preamplifier core beside the pad, the DAC under it
-* and the shaper and comparator in a row, at about 0.1 fF per um of minimum metal.
-cw_in in vss 60f
-cw_pre pre vss 40f
-cw_preb preb vss 30f
+* and the shaper and comparator in a row, at about 0.1 fF per um of minimum metal. The drawn
+* preamplifier core brings the extracted wiring of in, pre and preb with it.
 cw_out out vss 20f
 cw_vref vref vss 30f
 cw_cmp cmp vss 10f

@@ -1,0 +1,90 @@
+import re
+
+from lagless import MeasurementError
+
+# Signal-path devices of the preamplifier core by drain, gate and source net
+DEVICES = {
+    "m1": ("d1", "in", "vss"),
+    "injector": ("d1", "vbif", "sinj"),
+    "cascode1": ("d2", "rc1", "d1"),
+    "cascode2": ("hg", "rc2", "d2"),
+    "load": ("y", "vbpf", "vdd"),
+    "load_cascode": ("hg", "vbpc", "y"),
+    "follower_a": ("vdd", "hg", "pre"),
+    "sink_a": ("pre", "vsink", "vss"),
+    "follower_b": ("vdd", "hg", "preb"),
+    "sink_b": ("preb", "vsink", "vss"),
+}
+STATES = ("idle", "full")
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+
+def subcircuit(netlist, name):
+    """Instance lines of one subcircuit, with continuation lines joined."""
+    lines, inside = [], False
+    for raw in netlist.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines and inside:
+            lines[-1] += " " + line[1:]
+            continue
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+        elif words[0] == ".ends" and inside:
+            return lines
+        elif inside:
+            lines.append(line)
+    raise MeasurementError(f"the netlist holds no complete subcircuit {name}")
+
+
+def find_devices(netlist, name="preamp"):
+    """For each signal-path device, the first instance with its drain, gate and source, and its model."""
+    found = {}
+    for line in subcircuit(netlist, name):
+        words = line.split()
+        if len(words) < 6 or words[0][0].lower() not in "xm":
+            continue
+        terminals = tuple(word.lower() for word in words[1:4])
+        for label, nets in DEVICES.items():
+            if label not in found and terminals == nets:
+                found[label] = (words[0].lower(), words[5].lower())
+    missing = sorted(set(DEVICES) - set(found))
+    if missing:
+        raise MeasurementError(f"no instance found for {', '.join(missing)}")
+    return found
+
+
+def probes(found, path):
+    """ngspice lines that print each device's Vds and Vdsat under a state's name."""
+    lines = {}
+    for state in STATES:
+        block = []
+        for label, (instance, model) in found.items():
+            device = f"@m.{path}.{instance}.m{model}"
+            block.append(f"let {label}_{state}_vds = {device}[vds]")
+            block.append(f"let {label}_{state}_vdsat = {device}[vdsat]")
+            block.append(f"print {label}_{state}_vds {label}_{state}_vdsat")
+        lines[state] = block
+    return lines
+
+
+def margins(text):
+    """Vds - Vdsat in mV for every device and state, and the smallest of them."""
+    values = {}
+    for name, number in VALUE.findall(text):
+        try:
+            values[name] = float(number)
+        except ValueError:
+            raise MeasurementError(f"{name} = {number} is not a number") from None
+    figures = {}
+    for state in STATES:
+        for label in DEVICES:
+            vds, vdsat = values.get(f"{label}_{state}_vds"), values.get(f"{label}_{state}_vdsat")
+            if vds is None or vdsat is None:
+                raise MeasurementError(f"the simulation printed no Vds or Vdsat for {label} at {state}")
+            figures[f"{label}_{state}_mv"] = 1e3 * (abs(vds) - abs(vdsat))
+    worst = min(figures, key=figures.get)
+    figures["worst_mv"] = figures[worst]
+    return figures, worst

@@ -1,0 +1,74 @@
+from pathlib import Path
+
+import pytest
+
+from lagless import MeasurementError
+from lagless.headroom import DEVICES, find_devices, margins, probes
+
+CASES = Path(__file__).parent / "cases"
+
+
+def printed(values):
+    """ngspice print lines for every device at both states, from (vds, vdsat) pairs."""
+    lines = []
+    for state in ("idle", "full"):
+        for label in DEVICES:
+            vds, vdsat = values.get((label, state), (0.5, 0.1))
+            lines.append(f"{label}_{state}_vds = {vds:.6e}")
+            lines.append(f"{label}_{state}_vdsat = {vdsat:.6e}")
+    return "\n".join(lines)
+
+
+def test_devices_found_in_schematic_orientation():
+    found = find_devices((CASES / "preamp_extracted.spice").read_text())
+    assert found["m1"] == ("x3", "sky130_fd_pr__nfet_01v8_lvt")
+    assert found["load_cascode"] == ("x1", "sky130_fd_pr__pfet_01v8")
+    assert found["follower_b"] == ("x11", "sky130_fd_pr__nfet_01v8_lvt")
+    assert set(found) == set(DEVICES)
+
+
+def test_missing_device_fails():
+    text = (CASES / "preamp_extracted.spice").read_text().replace("X10 pre vsink vss", "X10 vss vsink pre")
+    with pytest.raises(MeasurementError, match="sink_a"):
+        find_devices(text)
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(MeasurementError):
+        find_devices((CASES / "preamp_extracted.spice").read_text().replace(".ends", ""))
+
+
+def test_probe_path():
+    found = find_devices((CASES / "preamp_extracted.spice").read_text())
+    lines = probes(found, "xdut.xpre")["full"]
+    assert "let m1_full_vds = @m.xdut.xpre.x3.msky130_fd_pr__nfet_01v8_lvt[vds]" in lines
+
+
+def test_margin_known_answer():
+    figures, worst = margins(printed({("m1", "idle"): (0.30, 0.10)}))
+    assert figures["m1_idle_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert figures["sink_a_full_mv"] == pytest.approx(400.0, abs=1e-6)
+    assert worst == "m1_idle_mv"
+
+
+def test_pmos_signs_give_magnitudes():
+    figures, _ = margins(printed({("load", "idle"): (-0.25, -0.20)}))
+    assert figures["load_idle_mv"] == pytest.approx(50.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.15), (0.15, 0.12)])
+def test_worst_in_both_orders(first, second):
+    figures, worst = margins(printed({("load", "idle"): (first, 0.1), ("sink_b", "full"): (second, 0.1)}))
+    assert figures["worst_mv"] == pytest.approx(1e3 * (min(first, second) - 0.1), abs=1e-6)
+    assert worst == ("load_idle_mv" if first < second else "sink_b_full_mv")
+
+
+def test_missing_value_fails():
+    text = printed({}).replace("cascode2_full_vdsat", "cascode2_full_other")
+    with pytest.raises(MeasurementError, match="cascode2"):
+        margins(text)
+
+
+def test_garbled_value_fails():
+    with pytest.raises(MeasurementError):
+        margins(printed({}).replace("5.000000e-01", "5.0e-0x", 1))
