@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout sim test test-python signoff clean
+.PHONY: all rtl layout plots crossings sim test test-python signoff clean
 
 all: rtl layout
 
@@ -18,6 +18,14 @@ layout: build/gds/preamp.gds
 
 build/gds/%.gds: layout/%.py
 	$(LAYOUT_PYTHON) $< $@
+
+# Layout pictures for the documents, committed as doc/plots/*_layout.png
+plots: layout
+	$(LAYOUT_PYTHON) layout/render.py build/gds/preamp.gds doc/plots/preamp_layout.png
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: rtl layout
+	$(PYTHON) crossings/run.py
 
 # The whole channel at the typical corner: power-up, trim at 27 C, pulses
 sim: rtl layout
