@@ -1,17 +1,24 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim test test-python signoff clean
+.PHONY: all rtl layout sim test test-python signoff clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/trim_sar.vvp
 
 build/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
+
+layout: build/gds/trimdac.gds
+
+build/gds/trimdac.gds: layout/trimdac.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/trimdac.py $@
 
 # The whole channel at the typical corner: power-up, trim at 27 C, pulses
 sim: rtl
@@ -22,7 +29,7 @@ test: rtl test-python signoff
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
