@@ -4,7 +4,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout sim test test-python signoff clean
+.PHONY: all rtl layout plots sim test test-python signoff clean
 
 all: rtl layout
 
@@ -19,6 +19,11 @@ layout: build/gds/trimdac.gds
 build/gds/trimdac.gds: layout/trimdac.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/trimdac.py $@
+
+# The committed picture for the README
+plots: build/gds/trimdac.gds
+	mkdir -p doc/plots
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/trimdac.gds doc/plots/trimdac_layout.png
 
 # The whole channel at the typical corner: power-up, trim at 27 C, pulses
 sim: rtl
