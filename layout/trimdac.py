@@ -21,11 +21,11 @@ MET3 = (70, 20)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
 # ARRAY PLACEMENT
-# Row 0 is at the bottom. Each code's units and the reference are mirrored about both centre
-# lines, so a linear gradient along either axis cancels within every bit. The centre row and
-# column hold the groups of two (bit 1, the spares) and the halves of bit 3 and the reference
-# that do not fill a group of four, and the MSB and the reference take groups at mixed
-# distances from the centre.
+# Row 0 is at the bottom. Every bit and the reference are mirrored about both centre lines, so a
+# linear gradient along either axis cancels within each of them. The nine groups of four sites
+# off those lines go four to bit 4, three to the reference and one each to bits 3 and 2, at mixed
+# distances from the centre. The pairs on the centre row and column take bit 1, the two spare
+# sites (dummies) and the rest of bit 3 and the reference. Bit 0 is in the middle.
 PLACEMENT = [
     "r4rxr4r",
     "434r434",
@@ -40,7 +40,9 @@ NETS = {"r": "iref", "0": "drain0", "1": "drain1", "2": "drain2", "3": "drain3",
 PITCH_X = 17.2
 PITCH_Y = 5.6
 SITES = 9
-TRACK_Y = {"drain0": 0.3, "drain1": 0.9, "drain2": 1.5, "drain3": 2.1, "drain4": 2.7, "iref": 3.3}
+# The iref track runs next to a grounded shield, never next to a drain track, because a drain
+# track swings by 0.2 V at every code change and couples straight into every unit's gate.
+TRACK_Y = {"iref": 0.3, "shield": 0.9, "drain0": 1.5, "drain1": 2.1, "drain2": 2.7, "drain3": 3.3, "drain4": 3.9}
 BUS_ORDER = ["iref", "drain4", "drain3", "drain2", "drain1", "drain0"]
 
 layout = db.Layout()
@@ -91,10 +93,10 @@ def diffusion_contact(x1, y1, x2, y2, metal=True):
             box(MET1, x1 - 0.01, cy - 0.115, x2 + 0.01, cy + 0.115)
 
 
-def poly_contact(cx, cy, li_wide=0.165, metal_wide=0.145):
+def poly_contact(cx, cy, metal_wide=0.145):
     box(LICON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
     box(NPC, cx - 0.185, cy - 0.185, cx + 0.185, cy + 0.185)
-    box(LI, cx - li_wide, cy - 0.085, cx + li_wide, cy + 0.085)
+    box(LI, cx - 0.165, cy - 0.085, cx + 0.165, cy + 0.085)
     box(MCON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
     box(MET1, cx - metal_wide, cy - 0.115, cx + metal_wide, cy + 0.115)
 
@@ -111,12 +113,12 @@ def via2(cx, cy):
     box(MET3, cx - 0.2, cy - 0.2, cx + 0.2, cy + 0.2)
 
 
-def tap_ring(x1, y1, x2, y2, kind=PSDM, width=0.5):
+def tap_ring(x1, y1, x2, y2, width=0.5):
     sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
              (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)]
     for sx1, sy1, sx2, sy2 in sides:
         box(TAP, sx1, sy1, sx2, sy2)
-        box(kind, sx1 - 0.125, sy1 - 0.125, sx2 + 0.125, sy2 + 0.125)
+        box(PSDM, sx1 - 0.125, sy1 - 0.125, sx2 + 0.125, sy2 + 0.125)
         box(LI, sx1, sy1, sx2, sy2)
         box(MET1, sx1, sy1, sx2, sy2)
         cuts(LICON, sx1, sy1, sx2, sy2, 0.17, 0.17, 0.25, 0.25)
@@ -149,7 +151,7 @@ def unit(ox, oy, net):
         box(MET1, ox + 0.03, oy + 3.72, ox + 16.59, oy + 3.95)
         box(MET1, ox + 0.925, oy + 2.87, ox + 1.245, oy + 3.95)
     else:
-        box(MET1, ox + 0.925, oy + 2.87, ox + 1.245, oy + 3.46)
+        box(MET1, ox + 0.925, oy + 0.14, ox + 1.245, oy + 3.1)
         via1(ox + 1.085, oy + TRACK_Y["iref"])
         track = oy + TRACK_Y[net]
         box(MET1, ox + 10.0, track - 0.16, ox + 10.32, oy + 3.95)
@@ -184,6 +186,12 @@ for row in range(SITES):
     cuts(LICON, ring[0] + 0.6, bottom, ring[2] - 0.6, top_edge, 0.17, 0.17, 0.1, 0.1)
     cuts(MCON, ring[0] + 0.6, bottom, ring[2] - 0.6, top_edge, 0.17, 0.19, 0.1, 0.1)
 
+    if row not in (0, SITES - 1):
+        shield = row * PITCH_Y + TRACK_Y["shield"]
+        box(MET2, ring[0], shield - 0.16, ring[2], shield + 0.16)
+        via1(ring[0] + 0.25, shield)
+        via1(ring[2] - 0.25, shield)
+
     for net in BUS_ORDER:
         columns = [column for column in range(SITES) if site_net(row, column) == net
                    or (net == "iref" and site_net(row, column) != "vss")]
@@ -201,7 +209,7 @@ tap_ring(*ring)
 # Five slices, bit 0 at the bottom. In each, inverter A turns trim into the dump switch's gate
 # and inverter B drives the steering switch. Both switches share the bit's diffusion.
 origin_x = bus_x["drain0"] + 3.5
-origin_y = 10.5
+origin_y = 10.8
 INVERTER_A, INVERTER_B, SWITCH, VDD_BAR = 2.0, 3.5, 5.5, 0.6
 switch_ring = (origin_x - 1.5, origin_y - 2.5, origin_x + 8.9, origin_y + 4 * PITCH_Y + 5.4)
 
@@ -211,7 +219,7 @@ def inverter(x, y):
     box(DIFF, x, y + 1.7, x + 0.73, y + 2.54)
     box(POLY, x + 0.29, y - 0.13, x + 0.44, y + 2.67)
     box(POLY, x - 0.05, y + 0.78, x + 0.44, y + 1.16)
-    poly_contact(x + 0.115, y + 0.97, li_wide=0.165, metal_wide=0.145)
+    poly_contact(x + 0.115, y + 0.97)
     for bottom, top_edge in ((0, 0.42), (1.7, 2.54)):
         diffusion_contact(x, y + bottom, x + 0.29, y + top_edge)
         diffusion_contact(x + 0.44, y + bottom, x + 0.73, y + top_edge)

@@ -1,11 +1,13 @@
-# Trim DAC reference kick at a code change
+# Trim DAC reference kick from the drain tracks
 
 ## Cause
 
-Every unit's gate hangs on `iref`, which the sixteen reference units hold with a gm of only about 20 uS at 27 C, while the gates of the 47 active units add up to roughly 15 pF. When the code changes, the steered units' drains swing by the 0.2 V between `iout` and `dump`, and the switch gates swing by the full supply. Both can couple into `iref` through the cascodes and the switches. On the extracted layout at ss_cold, `iref` dipped by 1.4 mV at the code change from 15 to 16, was still 0.74 mV low 200 ns later and 0.16 mV low after 1 us. In weak inversion 0.74 mV is near 3 percent of the current. These values of `iref` come from a scratch copy of the DNL bench that also measured `v(iref)` around that code change.
+Every unit's gate hangs on `iref`, which the sixteen reference units hold with a gm of only about 20 uS at 27 C. When the code changes, the steered bits' drain nets swing by the 0.2 V between `iout` and `dump`. In the first drawing the met2 track of `iref` ran beside the track of bit 4 along every row of the array, and the extraction gave 91 fF from drain4 to `iref` and 25 fF from drain3. At ss_cold `iref` dipped by 1.4 mV at the change from code 15 to 16, was still 0.74 mV low 200 ns later and 0.16 mV low after 1 us, which in weak inversion is up to 3 percent of the current. These values of `iref` come from a scratch copy of the DNL bench that also measured `v(iref)` around that code change.
 
-The DNL bench showed it first. Holding each code for 1 us gave a worst DNL of 0.090 LSB at ss_cold, against 0.019 LSB with 2 us and 0.0016 LSB with 4 us (`signoff sim signoff/trimdac.toml trimdac_dnl --corner ss_cold --at period=1u`, then `period=4u`, extracted netlist).
+The DNL bench showed it first, as a figure that depended on how long each code was held. On the extracted layout at ss_cold, 1 us per code gave a worst DNL of 0.090 LSB, 2 us gave 0.019 LSB and 4 us gave 0.0016 LSB. The schematic gave 0.0016 LSB at 1 us (`signoff sim signoff/trimdac.toml trimdac_dnl --corner ss_cold --at period=1u`, with and without `--schematic`).
 
 ## Fix
 
-The DNL bench holds each code for 2 us and averages the last quarter of it, so its figure is the static DNL to within about 0.02 LSB. The cell itself is unchanged. The trim search decides each bit a few hundred ns after setting it, so its decision can still see part of this tail. A capacitor from `iref` to vss or a dump node held near the voltage of `in` would cut the kick, and remains to be weighed against the power-up settling in the note on reference settling.
+The `iref` track is now the lowest in each row, with a grounded met2 shield above it, and the drain tracks follow above the shield. Drain4 to `iref` fell to 36 fF and drain3 to 18 fF, most of what is left being the cascode drains' own contacts beside their gates. The dip at the change from 15 to 16 is now 0.16 mV, and the worst DNL at ss_cold is 0.014 LSB at 1 us per code, 0.003 LSB at 2 us and 0.0008 LSB at 4 us. A met1 vss plate between the sinks' gate poly and the drain tracks was also tried and changed nothing that the bench could resolve, so it was left out.
+
+The DNL bench holds each code for 2 us. The trim search decides each bit a few hundred ns after setting it. With 0.5 us per code, averaged from 0.35 to 0.475 us after each change, the worst DNL at ss_cold is 0.025 LSB.
