@@ -38,11 +38,15 @@ PLACEMENT = [
 NETS = {"r": "iref", "0": "drain0", "1": "drain1", "2": "drain2", "3": "drain3", "4": "drain4", "x": "vss"}
 
 PITCH_X = 17.2
-PITCH_Y = 5.6
+PITCH_Y = 8.0
 SITES = 9
-# The iref track runs next to a grounded shield, never next to a drain track, because a drain
-# track swings by 0.2 V at every code change and couples straight into every unit's gate.
-TRACK_Y = {"iref": 0.3, "shield": 0.9, "drain0": 1.5, "drain1": 2.1, "drain2": 2.7, "drain3": 3.3, "drain4": 3.9}
+# Every pair of tracks has a grounded met2 shield between it. A drain net sits on iout or on dump
+# depending on the code, so coupling between two drain tracks is capacitance from in to pre in
+# parallel with the preamplifier's 0.2 pF Cf, and coupling into iref kicks every unit's gate at a
+# code change. The wide shield also covers the cascodes' drain rows, which no track may cross.
+TRACK_Y = {"iref": 0.3, "drain0": 1.44, "drain1": 2.58, "drain4": 4.52, "drain3": 5.66, "drain2": 6.8}
+SHIELDS = [(0.87, 0.16), (2.01, 0.16), (3.55, 0.56), (5.09, 0.16), (6.23, 0.16)]
+BUS_PITCH = 2.4
 BUS_ORDER = ["iref", "drain4", "drain3", "drain2", "drain1", "drain0"]
 
 layout = db.Layout()
@@ -154,7 +158,7 @@ def unit(ox, oy, net):
         box(MET1, ox + 0.925, oy + 0.14, ox + 1.245, oy + 3.1)
         via1(ox + 1.085, oy + TRACK_Y["iref"])
         track = oy + TRACK_Y[net]
-        box(MET1, ox + 10.0, track - 0.16, ox + 10.32, oy + 3.95)
+        box(MET1, ox + 10.0, min(track - 0.16, oy + 3.72), ox + 10.32, max(track + 0.16, oy + 3.95))
         via1(ox + 10.16, track)
 
 
@@ -168,7 +172,7 @@ def site_net(row, column):
 array_right = (SITES - 1) * PITCH_X + 16.71
 array_top = (SITES - 1) * PITCH_Y + 3.98
 ring = (-1.6, -2.5, array_right + 1.6, array_top + 1.6)
-bus_x = {net: ring[2] + 1.6 + 1.2 * index for index, net in enumerate(BUS_ORDER)}
+bus_x = {net: ring[2] + 1.6 + BUS_PITCH * index for index, net in enumerate(BUS_ORDER)}
 bus_points = {net: [] for net in BUS_ORDER}
 
 for row in range(SITES):
@@ -187,10 +191,11 @@ for row in range(SITES):
     cuts(MCON, ring[0] + 0.6, bottom, ring[2] - 0.6, top_edge, 0.17, 0.19, 0.1, 0.1)
 
     if row not in (0, SITES - 1):
-        shield = row * PITCH_Y + TRACK_Y["shield"]
-        box(MET2, ring[0], shield - 0.16, ring[2], shield + 0.16)
-        via1(ring[0] + 0.25, shield)
-        via1(ring[2] - 0.25, shield)
+        for offset, half in SHIELDS:
+            shield = row * PITCH_Y + offset
+            box(MET2, ring[0], shield - half, bus_x[BUS_ORDER[-1]] + 0.3, shield + half)
+            via1(ring[0] + 0.25, shield)
+            via1(ring[2] - 0.25, shield)
 
     for net in BUS_ORDER:
         columns = [column for column in range(SITES) if site_net(row, column) == net
@@ -209,7 +214,7 @@ tap_ring(*ring)
 # Five slices, bit 0 at the bottom. In each, inverter A turns trim into the dump switch's gate
 # and inverter B drives the steering switch. Both switches share the bit's diffusion.
 origin_x = bus_x["drain0"] + 3.5
-origin_y = 10.8
+origin_y = 15.85
 INVERTER_A, INVERTER_B, SWITCH, VDD_BAR = 2.0, 3.5, 5.5, 0.6
 switch_ring = (origin_x - 1.5, origin_y - 2.5, origin_x + 8.9, origin_y + 4 * PITCH_Y + 5.4)
 
@@ -288,11 +293,28 @@ for net in BUS_ORDER:
     box(MET3, bus_x[net] - 0.3, min(bus_points[net]) - 0.3, bus_x[net] + 0.3, max(bus_points[net]) + 0.3)
 label(MET3, "iref", bus_x["iref"], max(bus_points["iref"]))
 
+# grounded met3 between the buses, tied to the row shields below
+low = min(min(points) for points in bus_points.values()) - 0.3
+high = max(max(points) for points in bus_points.values()) + 0.3
+high = max(high, (SITES - 2) * PITCH_Y + SHIELDS[3][0] + 0.3)
+for left in BUS_ORDER[:-1]:
+    x = bus_x[left] + BUS_PITCH / 2
+    box(MET3, x - 0.15, low, x + 0.15, high)
+    for row in range(1, SITES - 1):
+        via2(x, row * PITCH_Y + SHIELDS[3][0])
+
 port_top = switch_ring[3] + 1.0
 for name, column in (("iout", 0.145), ("dump", 1.725)):
     x = origin_x + SWITCH + column
     box(MET3, x - 0.2, origin_y + 0.3, x + 0.2, port_top)
     label(MET3, name, x, port_top - 0.3)
+# A grounded met3 line between iout and dump keeps them from adding to Cf
+x = origin_x + SWITCH + 0.935
+box(MET3, x - 0.15, origin_y - 1.15, x + 0.15, port_top - 0.6)
+for bit in range(5):
+    via1(x, origin_y + bit * PITCH_Y - 0.95)
+    via2(x, origin_y + bit * PITCH_Y - 0.95)
+
 x = origin_x + VDD_BAR
 box(MET3, x - 0.2, origin_y + 3.2, x + 0.2, port_top)
 label(MET3, "vdd", x, port_top - 0.3)
