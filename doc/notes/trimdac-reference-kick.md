@@ -10,4 +10,4 @@ The DNL bench showed it first, as a figure that depended on how long each code w
 
 The `iref` track is now the lowest in each row, with a grounded met2 shield above it, and the drain tracks follow above it. That alone brought drain4 to `iref` down to 36 fF and the worst DNL at ss_cold to 0.014 LSB at 1 us per code. A met1 vss plate between the sinks' gate poly and the drain tracks was also tried and changed nothing that the bench could resolve, so it was left out. The shields that were then added between all tracks (see the note on wiring between `in` and `pre`) took drain4 and drain2 to `iref` down to about 9 fF each.
 
-In the final layout `iref` moves by less than 0.1 mV around the change from code 15 to 16 at ss_cold. The worst DNL at ss_cold is 0.031 LSB with 1 us per code, 0.0067 LSB with 2 us and 0.0006 LSB with 4 us, so what is left at 1 us is no longer in `iref`. The DNL bench holds each code for 2 us and averages the last quarter of it.
+In the final layout `iref` moves by at most 0.1 mV in the first microsecond after the change from code 15 to 16 at ss_cold. The worst DNL at ss_cold is 0.031 LSB with 1 us per code, 0.0067 LSB with 2 us and 0.0006 LSB with 4 us. The DNL bench holds each code for 2 us and averages the last quarter of it.
