@@ -213,6 +213,8 @@ tap_ring(*ring)
 # SWITCHES AND DRIVERS
 # Five slices, bit 0 at the bottom. In each, inverter A turns trim into the dump switch's gate
 # and inverter B drives the steering switch. Both switches share the bit's diffusion.
+# The slices share the row pitch, and this origin puts each slice's drain line, 0.3 um below
+# the slice, in the gap above a row's top track, where it crosses no track on its way.
 origin_x = bus_x["drain0"] + 3.5
 origin_y = 15.85
 INVERTER_A, INVERTER_B, SWITCH, VDD_BAR = 2.0, 3.5, 5.5, 0.6
