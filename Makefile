@@ -14,14 +14,16 @@ build/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
 
-layout: build/gds/preamp.gds
+layout: build/gds/preamp.gds build/gds/trimdac.gds
 
 build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
 	$(LAYOUT_PYTHON) $< $@
 
 # Layout pictures for the documents, committed as doc/plots/*_layout.png
 plots: layout
 	$(LAYOUT_PYTHON) layout/render.py build/gds/preamp.gds doc/plots/preamp_layout.png
+	$(LAYOUT_PYTHON) layout/render.py build/gds/trimdac.gds doc/plots/trimdac_layout.png
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: rtl layout

@@ -2,21 +2,34 @@
 import os
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+WIDTH = 1200  # pixels
+
+# Implants and cut layers hide the devices at this scale, so only wells, diffusion, poly,
+# li, the four metals and the MIM layer are shown.
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 
 
-def render(gds, png, width=800, height=600):
+def render(gds, png):
+    layout = db.Layout()
+    layout.read(gds)
+    bbox = layout.top_cell().dbbox()
+    height = max(int(WIDTH * bbox.height() / bbox.width() * 1.08), 200)
+
     view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(PROPERTIES)
-    view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
+    view.load_layout(gds, True)
+    view.load_layer_props(PROPERTIES)
+    view.max_hier()
     view.zoom_fit()
-    view.save_image(png, width, height)
+    for layer in view.each_layer():
+        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
+    view.save_image(png, WIDTH, height)
 
 
 if __name__ == "__main__":
