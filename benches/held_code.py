@@ -1,6 +1,6 @@
-# d_cosim cannot restart Icarus for a second analysis, so the held code runs in a second ngspice
-# process. Both decks place the channel ahead of any other instance, which keeps a mismatch
-# sample's draws the same in the two runs.
+# d_cosim cannot restart Icarus for a second analysis, so each held code runs in an ngspice
+# process of its own. Every deck places the channel ahead of any other instance, which keeps a
+# mismatch sample's draws the same in all runs.
 import os
 import re
 import subprocess
@@ -9,8 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
-CODE = re.compile(r"^code\s*=\s*(\S+)\s*$", re.M)
-DONE = re.compile(r"^done_flag\s*=\s*(\S+)\s*$", re.M)
+ENDS = ("_low", "_high")
+DRIFT = re.compile(r"^(?:\w+\.)?drift_mv\s*=\s*(\S+)\s*$", re.M)
 
 
 class BenchError(Exception):
@@ -39,16 +39,20 @@ def simulate(deck, folder, name, extra=""):
     return done.stdout
 
 
-def found_code(text):
-    codes, flags = CODE.findall(text), DONE.findall(text)
-    if len(codes) != 1 or len(flags) != 1:
-        raise BenchError(f"the search printed {len(codes)} codes and {len(flags)} done flags, expected one each")
-    code, flag = float(codes[0]), float(flags[0])
-    if flag != 1:
-        raise BenchError("the search did not finish")
-    if code != int(code) or not 0 <= code <= 31:
-        raise BenchError(f"the search printed code {codes[0]}")
-    return int(code)
+def printed(name, text):
+    values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+    if len(values) != 1:
+        raise BenchError(f"the search printed {name} {len(values)} times, expected once")
+    return values[0]
+
+
+def found_code(text, end=""):
+    code, flag = printed(f"code{end}", text), printed(f"done{end}" if end else "done_flag", text)
+    if float(flag) != 1:
+        raise BenchError(f"the search{end} did not finish")
+    if float(code) != int(float(code)) or not 0 <= float(code) <= 31:
+        raise BenchError(f"the search{end} printed code {code}")
+    return int(float(code))
 
 
 def main(arguments):
@@ -59,8 +63,18 @@ def main(arguments):
     if not model.is_file():
         raise BenchError("build/trim_sar.vvp is missing: run make rtl")
     (folder / "trim_sar.vvp").symlink_to(model)
-    code = found_code(simulate(arguments[0], folder, "search"))
-    simulate(arguments[1], folder, "held", f".param code={code}\n")
+    search = simulate(arguments[0], folder, "search")
+
+    # A search deck that covers both ends of the vref range prints a code for each
+    if not re.search(r"^code_low\s*=", search, re.M):
+        simulate(arguments[1], folder, "held", f".param code={found_code(search)}\n")
+        return
+    for end in ENDS:
+        held = simulate(arguments[1], folder, f"held{end}", f".param code={found_code(search, end)}\n")
+        drifts = DRIFT.findall(held)
+        if len(drifts) != 1:
+            raise BenchError(f"the held run{end} printed drift_mv {len(drifts)} times, expected once")
+        print(f"drift{end}_mv = {drifts[0]}")
 
 
 if __name__ == "__main__":
