@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim test test-python signoff clean
+.PHONY: all rtl sim test test-python signoff comparator-offset clean
 
 all: rtl
 
@@ -29,6 +29,11 @@ signoff: rtl
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+# Comparator offset over 100 mismatch samples at tt, too long for CI
+comparator-offset:
+	signoff sim signoff/lagless.toml comparator_offset --corner tt --samples 100 -j $(JOBS) --out build/comparator_offset
+	$(PYTHON) -m lagless.offset build/comparator_offset/spec/comparator_offset | tee build/comparator_offset.txt
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,4 @@
-shaper-peak linearity over eight triangular charges
+shaper-peak linearity over eight triangular charges, at both ends of the vref range
 .include benches/sensor.inc
 .include cells/channel.spice
 * Full scale for the 2 ns / 40 ns triangle moves pre by 0.2 V at tt and Cd 20 pF.
@@ -6,7 +6,7 @@ shaper-peak linearity over eight triangular charges
 
 * SUPPLY AND PINS
 vdd vdd 0 {vdd}
-vref vref_src 0 0.6
+vref vref_src 0 0.629
 rref vref_src vref 1k
 vt4 trim4 0 {vdd}
 vt3 trim3 0 0
@@ -18,14 +18,107 @@ vclk clk_cmp 0 0
 * CHANNEL
 xsen pad 0 sensor cd=20p
 itrain 0 pad pwl(0 0 1.0u 0 {1.0u+2n} {1*qfull/8/21n} {1.0u+42n} 0 2.0u 0 {2.0u+2n} {2*qfull/8/21n} {2.0u+42n} 0 3.0u 0 {3.0u+2n} {3*qfull/8/21n} {3.0u+42n} 0 4.0u 0 {4.0u+2n} {4*qfull/8/21n} {4.0u+42n} 0 5.0u 0 {5.0u+2n} {5*qfull/8/21n} {5.0u+42n} 0 6.0u 0 {6.0u+2n} {6*qfull/8/21n} {6.0u+42n} 0 7.0u 0 {7.0u+2n} {7*qfull/8/21n} {7.0u+42n} 0 8.0u 0 {8.0u+2n} {8*qfull/8/21n} {8.0u+42n} 0)
+* A steady 2 uA through Rf holds pre at full scale for the saturation check.
+ifull 0 pad dc 0
 vq pad in 0
 xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd 0 channel
 cload out 0 2p
 ccmp cmp 0 5f
 
+* TEMPERATURE READOUT
+btemp corner_temp 0 v=temper
+
 .control
-save v(out) i(vq)
-tran 0.2n 8.9u
-wrdata linearity.txt v(out) i(vq)
+* The vref port is held to 25 mV either side of pre at code 16 (0.629 V at tt, 27 C), and each
+* search runs against its end raised by half a step (2.25 mV).
+* Results are kept in variables, because every analysis opens a plot of its own.
+save v(out) i(vq) v(xdut.pre) v(vdd) v(corner_temp)
+op
+set supply = "$&v(vdd)"
+set corner_temp = "$&v(corner_temp)"
+set position = 0
+
+foreach end low high
+  let level = 0.629 - 0.025 + 2.25e-3 + 0.05*$position
+  set level = "$&level"
+  let next = $position + 1
+  set position = "$&next"
+
+  * SEARCH AT 27 C
+  * Operating points stand in for the comparator, so the code is the one an offset-free search finds.
+  option temp=27
+  alter vref dc = $level
+  set code = 0
+  set weight = 16
+  repeat 5
+    let trial = $code + $weight
+    set trial = "$&trial"
+    let bit = floor(trial/16)
+    alter vt4 dc = $&bit*$supply
+    let bit = floor(trial/8) - 2*floor(trial/16)
+    alter vt3 dc = $&bit*$supply
+    let bit = floor(trial/4) - 2*floor(trial/8)
+    alter vt2 dc = $&bit*$supply
+    let bit = floor(trial/2) - 2*floor(trial/4)
+    alter vt1 dc = $&bit*$supply
+    let bit = trial - 2*floor(trial/2)
+    alter vt0 dc = $&bit*$supply
+    op
+    if v(xdut.pre) lt $level
+      set code = $trial
+    end
+    let weight = $weight/2
+    set weight = "$&weight"
+  end
+  set code_$end = $code
+
+  * HOLD THE CODE
+  let code = $code
+  let bit = floor(code/16)
+  alter vt4 dc = $&bit*$supply
+  let bit = floor(code/8) - 2*floor(code/16)
+  alter vt3 dc = $&bit*$supply
+  let bit = floor(code/4) - 2*floor(code/8)
+  alter vt2 dc = $&bit*$supply
+  let bit = floor(code/2) - 2*floor(code/4)
+  alter vt1 dc = $&bit*$supply
+  let bit = code - 2*floor(code/2)
+  alter vt0 dc = $&bit*$supply
+  option temp=$corner_temp
+
+  * SATURATION AT FULL SCALE
+  alter ifull dc = 2u
+  op
+  let worst = 1e3*(@m.xdut.xpre.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xpre.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let margin = 1e3*(@m.xdut.xpre.xminj.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xpre.xminj.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let worst = (margin lt worst)*margin + (margin ge worst)*worst
+  let margin = 1e3*(@m.xdut.xpre.xmc1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xpre.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let worst = (margin lt worst)*margin + (margin ge worst)*worst
+  let margin = 1e3*(@m.xdut.xpre.xmc2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xpre.xmc2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let worst = (margin lt worst)*margin + (margin ge worst)*worst
+  let margin = 1e3*(@m.xdut.xpre.xmp4.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xpre.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
+  let worst = (margin lt worst)*margin + (margin ge worst)*worst
+  let margin = 1e3*(@m.xdut.xpre.xmp5.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xpre.xmp5.msky130_fd_pr__pfet_01v8[vdsat])
+  let worst = (margin lt worst)*margin + (margin ge worst)*worst
+  let margin = 1e3*(@m.xdut.xpre.xma.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xpre.xma.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let worst = (margin lt worst)*margin + (margin ge worst)*worst
+  let margin = 1e3*(@m.xdut.xpre.xmsa.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xpre.xmsa.msky130_fd_pr__nfet_01v8[vdsat])
+  let worst = (margin lt worst)*margin + (margin ge worst)*worst
+  let margin = 1e3*(@m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let worst = (margin lt worst)*margin + (margin ge worst)*worst
+  let margin = 1e3*(@m.xdut.xpre.xmsb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xpre.xmsb.msky130_fd_pr__nfet_01v8[vdsat])
+  let worst = (margin lt worst)*margin + (margin ge worst)*worst
+  set saturation_$end = "$&worst"
+  alter ifull dc = 0
+
+  * EIGHT CHARGES
+  tran 0.2n 8.9u
+  wrdata linearity_{$end}.txt v(out) i(vq)
+end
+
+echo "code_low = $code_low"
+echo "code_high = $code_high"
+echo "saturation_low_mv = $saturation_low"
+echo "saturation_high_mv = $saturation_high"
 .endc
 .end

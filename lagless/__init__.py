@@ -123,7 +123,8 @@ def measure_pulses(time, vout, current):
 
 
 def report(figures):
-    for name, value in figures.items():
+    """Prints figures given as a mapping, or as pairs where a name may repeat."""
+    for name, value in figures.items() if isinstance(figures, dict) else figures:
         print(f"{name} = {value:.6g}")
 
 

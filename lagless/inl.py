@@ -1,4 +1,5 @@
 import sys
+from pathlib import Path
 
 import numpy as np
 from scipy.stats import linregress
@@ -23,17 +24,35 @@ def linearity(charges, peaks):
     return 100 * np.max(np.abs(peaks - fitted)) / abs(fullscale), abs(fullscale)
 
 
-def measure(folder):
-    time, (vout, current) = read_wrdata(folder / "linearity.txt", (2,))
-    check_time(time, folder / "linearity.txt")
+def measure_record(path):
+    time, (vout, current) = read_wrdata(path, (2,))
+    check_time(time, path)
     charges, peaks = measure_pulses(time, vout, current)
     inl, fullscale = linearity(charges, peaks)
-    return {"inl_pct": inl, "fullscale_peak_mv": fullscale * 1e3, "pulses": len(charges)}
+    return inl, fullscale, len(charges)
 
 
-def main():
-    return run(measure, "lagless.inl")
+def measure(folder, names=("linearity.txt",)):
+    """INL of each record. With several records, every one prints inl_pct and its own figures."""
+    if len(names) == 1:
+        inl, fullscale, pulses = measure_record(folder / names[0])
+        return {"inl_pct": inl, "fullscale_peak_mv": fullscale * 1e3, "pulses": pulses}
+
+    figures = []
+    for name in names:
+        case = Path(name).stem.removeprefix("linearity_")
+        inl, fullscale, pulses = measure_record(folder / name)
+        figures += [("inl_pct", inl), (f"inl_{case}_pct", inl), (f"fullscale_peak_{case}_mv", fullscale * 1e3), (f"pulses_{case}", pulses)]
+    return figures
+
+
+def main(arguments=()):
+    names = tuple(arguments) or ("linearity.txt",)
+    if len(set(names)) != len(names):
+        print("lagless.inl: a record is named twice", file=sys.stderr)
+        return 1
+    return run(lambda folder: measure(folder, names), "lagless.inl")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -143,3 +143,51 @@ def test_mixed_polarity_fails(tmp_path, monkeypatch, capsys):
     code, printed = run_inl(tmp_path, monkeypatch, capsys, *record(peaks))
     assert code == 1
     assert printed.out == ""
+
+
+# BOTH ENDS OF THE VREF RANGE
+
+
+def run_ends(folder, monkeypatch, capsys, records):
+    for name, data in records.items():
+        write_wrdata(folder / name, *data)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = inl.main(["linearity_low.txt", "linearity_high.txt"])
+    return code, capsys.readouterr()
+
+
+@pytest.mark.parametrize("low_error, high_error", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_each_end_reports_its_own_inl(low_error, high_error, tmp_path, monkeypatch, capsys):
+    records = {"linearity_low.txt": record(linear_peaks(0, low_error)),
+               "linearity_high.txt": record(linear_peaks(0, high_error))}
+    code, printed = run_ends(tmp_path, monkeypatch, capsys, records)
+    assert code == 0, printed.err
+    pairs = [(name.strip(), float(value)) for name, value in (line.split("=") for line in printed.out.splitlines())]
+    found = dict(pairs)
+    for case, error in (("low", low_error), ("high", high_error)):
+        fullscale = 8 * GAIN + 5 / 12 * error
+        assert found[f"inl_{case}_pct"] == close(100 * 7 / 12 * error / fullscale, rel=1e-3)
+        assert found[f"fullscale_peak_{case}_mv"] == close(1e3 * fullscale, rel=1e-4)
+        assert found[f"pulses_{case}"] == 8
+    assert [value for name, value in pairs if name == "inl_pct"] == [found["inl_low_pct"], found["inl_high_pct"]]
+
+
+def test_missing_end_fails(tmp_path, monkeypatch, capsys):
+    code, printed = run_ends(tmp_path, monkeypatch, capsys, {"linearity_low.txt": record(quadratic_peaks())})
+    assert code == 1
+    assert printed.out == ""
+    assert "linearity_high.txt is missing" in printed.err
+
+
+def test_garbled_end_fails(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "linearity_garbled.txt", tmp_path / "linearity_high.txt")
+    code, printed = run_ends(tmp_path, monkeypatch, capsys, {"linearity_low.txt": record(quadratic_peaks())})
+    assert code == 1
+    assert printed.out == ""
+
+
+def test_record_named_twice_fails(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / "linearity_low.txt", *record(quadratic_peaks()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert inl.main(["linearity_low.txt", "linearity_low.txt"]) == 1
+    assert capsys.readouterr().out == ""
