@@ -120,5 +120,7 @@ echo "code_low = $code_low"
 echo "code_high = $code_high"
 echo "saturation_low_mv = $saturation_low"
 echo "saturation_high_mv = $saturation_high"
+echo "saturation_mv = $saturation_low"
+echo "saturation_mv = $saturation_high"
 .endc
 .end
