@@ -21,3 +21,7 @@ Decision time is taken from the clock edge to outp crossing half the supply. At 
 The clock edge kicks both inputs by 60 to 400 mV for well under 1 ns through a 1 kohm source, almost entirely in common mode. We have not yet measured the differential part or the kick on the real preamplifier output.
 
 The figures above are schematic simulations in scratch decks of this cell, run while it was designed, not in a sign-off run.
+
+## Later change
+
+The pair is now pfet_01v8 of 64 x 1 um, because the low-threshold pair's matching set an offset sigma of about 4 mV (comparator-offset.md). With it the comparator no longer resolves at ss_cold above about 0.66 V common mode, so searches run only at 27 C.

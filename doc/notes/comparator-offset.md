@@ -19,7 +19,9 @@ The kickback copies have their source and drain on `kclk`, a clock in phase with
 
 The first cut's trim searches pointed at an offset sigma near 3 mV. The comparator alone gave 4.05 mV over 16 samples at tt, from -7.7 to 6.3 mV. The cause is the pair, not the latch. The kit gives pfet_01v8_lvt a threshold matching constant of 10.9 mV um, nearly twice that of pfet_01v8 (5.9 mV um), so the 24 um2 low-threshold pair alone had 3.1 mV of sigma. The pair is now standard-threshold and 64 um2.
 
-A standard-threshold pair of 32 x 2 um did not resolve within the 100 ns clock phase at ss_cold: its drains rose to only 1 V. At 64 x 1 um with the same area it resolves in about 51 ns at ss_cold (0.63 V common mode, -40 C) and within a few ns at 27 C, where every trim runs.
+A standard-threshold pair of 32 x 2 um did not resolve within the 100 ns clock phase at ss_cold: its drains rose to only 1 V. At 64 x 1 um with the same area it resolves at 27 C at every corner over the whole vref range, where every trim runs.
+
+The standard-threshold pair gives up common-mode range at -40 C. At ss_cold it resolves in about 51 ns at 0.63 V and 90 ns at 0.66 V, and never at 0.68 V or 0.70 V, where the first cut's low-threshold pair still worked (comparator-input-pair.md). `pre` sits near 0.66 V at code 16 at ss_cold, so the comparator must not be used for a search below 27 C. The trim procedure already runs only at 27 C. A low-threshold pair that met the offset would need about 200 um2 a device, with three times the kickback charge.
 
 ## Kickback
 
@@ -44,4 +46,4 @@ The first cut repeated its previous decision for 0.5 mV at ff_hot. Its SR latch 
 | Offset at nominal | 0.00 mV | -0.39 mV | 0.00 mV | `signoff sim signoff/lagless.toml comparator_offset --corner CORNER --samples 0` |
 | Kickback into `pre` | 0.64 mV | 0.36 mV | 0.91 mV | `signoff sim signoff/lagless.toml comparator_kickback --corner tt,ss_cold,ff_hot` |
 
-The 100-sample run used `-j 1`, and `lagless.offset` wrote the summary to `build/comparator_offset.txt`. The ss_cold offset at nominal comes with a negative hysteresis of about 0.4 mV (the up ramp flips first), which we have not explained. The trim never runs at -40 C. The first cut's offset comes from `signoff sim signoff/lagless.toml comparator_offset --corner tt --samples 16` on that cut, with an earlier form of the bench (+-8 mV in 0.2 mV steps), and its kickback from the same kickback command at tt. All figures are schematic.
+The 100-sample run used `-j 1`, and `lagless.offset` wrote the summary to `build/comparator_offset.txt`. The ss_cold common-mode limits come from scratch decks of the cell at 0.63, 0.66, 0.68 and 0.70 V (the last also as `signoff sim signoff/lagless.toml comparator_offset --corner ss_cold --samples 0 --at common=0.7`, which found no flip). The ss_cold offset at nominal comes with a negative hysteresis of about 0.4 mV (the up ramp flips first), which we have not explained. The trim never runs at -40 C. The first cut's offset comes from `signoff sim signoff/lagless.toml comparator_offset --corner tt --samples 16` on that cut, with an earlier form of the bench (+-8 mV in 0.2 mV steps), and its kickback from the same kickback command at tt. All figures are schematic.
