@@ -18,8 +18,8 @@ xrfn inn gn vss sky130_fd_pr__res_high_po w=1 l=15
 xcfn gn vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * INPUT PAIR
-* Standard-threshold devices match twice as well as low-threshold ones for the same area, and with
-* the tail at vdd they keep 0.95 V of gate drive at 1.7 V and 0.75 V common mode.
+* Standard-threshold devices match twice as well as low-threshold ones for the same area. At ss_cold
+* they resolve only up to about 0.66 V common mode, so searches must run at 27 C.
 xmt tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm1 d1 gp tail vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 64 um2, 0.73 mV each
 xm2 d2 gn tail vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
