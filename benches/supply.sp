@@ -1,4 +1,4 @@
-idle supply current and supply rejection at the preamplifier output
+idle supply current and supply rejection at the shaper output
 .include benches/sensor.inc
 .include cells/channel.spice
 
@@ -21,13 +21,15 @@ cload out 0 2p
 ccmp cmp 0 5f
 
 .control
-save i(vdd) v(xdut.pre)
+save i(vdd) v(out) v(xdut.pre)
 tran 1n 3u
 meas tran idle avg i(vdd) from=2u to=3u
 let idd_ma = -idle*1e3
 print idd_ma
 ac dec 10 100k 10meg
-let rejection = -db(v(xdut.pre))
+let rejection = -db(v(out))
+let rejection_pre = -db(v(xdut.pre))
 meas ac psrr_db find rejection at=1meg
+meas ac psrr_pre_db find rejection_pre at=1meg
 .endc
 .end

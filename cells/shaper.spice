@@ -1,34 +1,45 @@
 .subckt shaper inp out vdd vss ibias
 
 * BIAS
-xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; 10 uA
-xmb1 pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt tail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=17.4 pd=246.96 ps=246.96   ; 30 times xmb2, 300 uA
-xmbl bref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; baseline leg
-xmbd bref bref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; about 0.7 V
-* The CR returns its signal current to base, so base must be quiet and stiff in band. The diode's
-* noise and the bias noise that it carries are filtered below 100 kHz.
-xrb bref base vss sky130_fd_pr__res_high_po w=0.35 l=54                                              ; 50 kohm
-xcb vss base vss vss sky130_fd_pr__nfet_01v8 w=200 l=20 nf=20 ad=29 as=29 pd=411.6 ps=411.6        ; about 35 pF
+* Long NMOS mirrors keep their 1/f noise off pgate, which also feeds the baseline leg.
+xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; 10 uA
+xmb1 pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt tail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32       ; 80 uA
+xml out pgate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=11.6 as=11.6 pd=85.8 ps=85.8         ; 200 uA
+
+* BASELINE
+* The CR returns its signal current to base, so base must be stiff in band. The diode's large
+* area keeps its 1/f noise low, and the filter sits near 100 kHz.
+xmbl bref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbd bref bref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        ; about 0.8 V
+xrb bref base vss sky130_fd_pr__res_high_po w=1 l=49                                                ; 16 kohm
+xcb vss base vss vss sky130_fd_pr__nfet_01v8 w=560 l=20 nf=56 ad=81.2 as=81.2 pd=576.24 ps=576.24   ; about 100 pF
 
 * NETWORK
-* The CR and the Sallen-Key form one network, so the CR is not loaded, and follower B (about
-* 400 ohm) is part of xr1. The impedances are six times those of a 10 pF Sallen-Key, because the
-* amplifier must hold out against the current that the fast edge at mid drives through xc1. Even so
-* out jumps early by about a third of its peak.
-xc0 inp hp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4                                                  ; 1.5 pF
-xr1 hp mid vss sky130_fd_pr__res_high_po w=1 l=53.6                                                  ; 17.5 kohm
-xrcr mid base vss sky130_fd_pr__res_high_po w=1 l=63.2                                               ; 20.6 kohm
-xc1 mid out sky130_fd_pr__cap_mim_m3_1 w=46.5 l=46.5                                                 ; 4.3 pF
-xr2 mid plus vss sky130_fd_pr__res_high_po w=1 l=45.4                                                ; 14.8 kohm
-xc2 plus vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9                                                ; 1.7 pF
+* The CR and the Sallen-Key form one network, so the CR is not loaded, and follower B is part of
+* xr1. Impedances are 2.5 times lower than in the first cut for kT/C. xr1 is kept high and xr2
+* low, because the edge current through xr1 lands on xc1 and must be sunk by the amplifier.
+xc0 inp hp sky130_fd_pr__cap_mim_m3_1 w=43.3 l=43.3                                                 ; 3.75 pF
+xr1 hp mid vss sky130_fd_pr__res_high_po w=1 l=34.3                                                 ; 11.5 kohm
+xrcr mid base vss sky130_fd_pr__res_high_po w=1 l=20.2                                              ; 6.9 kohm
+xc1a mid out sky130_fd_pr__cap_mim_m3_1 w=51.8 l=51.8                                               ; 2 x 5.4 pF
+xc1b mid out sky130_fd_pr__cap_mim_m3_1 w=51.8 l=51.8
+xr2 mid plus vss sky130_fd_pr__res_high_po w=1 l=8.7                                                ; 3.2 kohm
+xc2 plus vss sky130_fd_pr__cap_mim_m3_1 w=46.1 l=46.1                                               ; 4.25 pF
 
 * AMPLIFIER
-xm1 mirror plus tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=58 pd=823.2 ps=823.2    ; 2 mS at 130 uA
-xm2 out fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=58 pd=823.2 ps=823.2
-xm3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xm4 out mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* Two stages, so that the closed loop holds out against the current through xc1 at the signal
+* frequencies. A single stage would need about 40 mS at these impedances.
+xm1 mirror fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=58 pd=411.6 ps=411.6   ; 0.7 mS at 40 uA
+xm2 x plus tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=58 pd=411.6 ps=411.6
+xm3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58     ; gm a third of xm1
+xm4 x mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm5 out x vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64     ; 3.6 mS
+xrz x zc vss sky130_fd_pr__res_high_po w=1 l=3                                                      ; 1.35 kohm, left-half-plane zero
+xcc zc out sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                                 ; 2 pF
+* The output capacitor limits the second stage's noise bandwidth. More of it costs phase margin.
+xco out vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                                ; 2 pF
 * The feedback reaches the gate through xrfb so that a testbench can open the loop at net fb.
-xrfb out fb vss sky130_fd_pr__res_high_po w=5.73 l=2.2                                               ; 200 ohm
+xrfb out fb vss sky130_fd_pr__res_high_po w=10 l=0.5                                                ; 58 ohm
 .ends
