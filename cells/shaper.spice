@@ -9,12 +9,13 @@ xmt tail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=4.64 pd=
 xml out pgate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=11.6 as=11.6 pd=85.8 ps=85.8         ; 200 uA
 
 * BASELINE
-* The CR returns its signal current to base, so base must be stiff in band. The diode's large
-* area keeps its 1/f noise low, and the filter sits near 100 kHz.
-xmbl bref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbd bref bref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        ; about 0.8 V
-xrb bref base vss sky130_fd_pr__res_high_po w=1 l=49                                                ; 16 kohm
-xcb vss base vss vss sky130_fd_pr__nfet_01v8 w=560 l=20 nf=56 ad=81.2 as=81.2 pd=576.24 ps=576.24   ; about 100 pF
+* The CR returns its signal current to base, so base must be stiff in band. A large capacitor on
+* a low-impedance diode keeps the filter near 100 kHz, so an overload leaves a small charge on base
+* that is gone within 2 us. The diode's large area keeps its 1/f noise low.
+xmbl bref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16      ; 30 uA
+xmbd bref bref vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16      ; about 0.8 V, 5 kohm
+xrb bref base vss sky130_fd_pr__res_high_po w=1 l=2                                                 ; 1 kohm
+xcb vss base vss vss sky130_fd_pr__nfet_01v8 w=1400 l=20 nf=140 ad=203 as=203 pd=1440.6 ps=1440.6   ; about 250 pF
 
 * NETWORK
 * The CR and the Sallen-Key form one network, so the CR is not loaded, and follower B is part of
