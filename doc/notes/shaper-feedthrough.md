@@ -1,13 +1,25 @@
 # Shaper: edge feedthrough in the Sallen-Key
 
+## Design
+
+The shaper is one network: the CR (`xc0`, `xr1` with follower B, `xrcr` to `base`) and a unity-gain Sallen-Key (`xc1` from `mid` to `out`, `xr2` and `xc2` to `plus`) around a two-stage amplifier. Its impedances are 2.5 times lower than in the first cut (C2 4.25 pF, C1 10.8 pF), which cuts the network's kT/C noise by the same factor. `xr1` is kept high and `xr2` low, at the same time constants, because the edge current through `xr1` is what lands on `xc1`.
+
 ## Cause
 
-The first shaper put the CR and a unity-gain Sallen-Key into one network with 10 pF and 26 pF capacitors and a 40 uA single-stage amplifier. On transistors it peaked 13 ns after a 1 ns pulse at every corner instead of 50 ns. A unity-gain Sallen-Key needs its feedback capacitor (`xc1`) at least as large as the grounded one, and the fast edge at `mid` drives a current through `xc1` into `out` that the amplifier must sink. With a behavioural amplifier the network peaked at the right time only from about 4 mS upwards, far beyond the current budget, and at 2 to 3 mS `out` jumped early by more than its main peak.
+When the preamplifier's edge reaches `hp`, `mid` and `out` have not moved yet, so the whole current through `xr1` flows through `xc1` into `out`, and the amplifier must sink it. `out` then leads the filter's own node (`plus`) by that current times the closed-loop output impedance. In the first cut a single-stage amplifier of 2 mS gave a lead of 21 % of the peak (17 % at 20 ns), and the low loop gain (17) left `out` 15 % short of `plus` at the peak.
+
+We swept the network with a behavioural amplifier in scratch decks. The lead goes as the impedance scaling over the output transconductance: at 6 times lower impedance a single stage needs about 40 mS for 5 %, far beyond the shaper's 0.3 mA. A two-stage amplifier lowers the closed-loop output impedance by its loop gain at the signal frequencies.
 
 ## Fix
 
-The network impedances were raised six times (1.5 pF, 4.3 pF and 1.7 pF, 15 to 21 kohm), which cuts the current through `xc1` by the same factor, and the amplifier runs at 300 uA with a wide low-threshold input pair (2 mS at tt). The 1 ns response now peaks at 50 ns at tt, 61 ns at ss_cold and 41 ns at ff_hot. Note that `out` still jumps early by about a third of its peak before the main lobe.
+The amplifier is now a PMOS input pair (40 uA a side) on a long NMOS mirror, followed by an NMOS common-source stage of 200 uA (3.6 mS), Miller-compensated with 2 pF and a 1.35 kohm zero resistor. The feedthrough row reads the lead of `out` over `plus` in the direction of the main lobe, from the pulse to the peak, over the peak. The amplifier's own lag reads negative and is not counted.
 
-The smaller capacitors cost noise. The shaper now gives about 2800 electrons of the channel's ENC (three quarters of the output noise power), so the channel meets the 4000 electron limit but not the 2500 electron stretch goal. The baseline diode and the bias noise that it carried were a further 20 percent until the baseline got its own RC filter (50 kohm, 35 pF).
+| Corner | Lead of `out` over `plus` (% of peak) | Peak (ns) |
+|---|---|---|
+| tt | 7.9 | 51.0 |
+| ss_cold | 8.8 | 63.1 |
+| ff_hot | 6.7 | 42.2 |
 
-The figures above are schematic simulations: scratch decks of this cell with its neighbours while it was being fixed, and for the final values `signoff run signoff/lagless.toml` of 2026-12-20.
+The row's limit of 5 % is not met. A larger `xr1` against a smaller `xr2`, an RC pole before the network, or more current in the second stage each take the lead down further. The pole slows the chain, so the network must be retuned for 50 ns, and the current has to be saved elsewhere in the channel.
+
+The figures come from schematic simulations: scratch decks of the shaper with its neighbours while it was being changed, and `signoff sim signoff/lagless.toml shaper_pulse --corner CORNER` for the table.
