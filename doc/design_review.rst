@@ -73,3 +73,35 @@ failed, its severity, what was changed, and the run that now covers it. Runs are
      - Follower B keeps the shaper network and its full-scale current off the loop node.
        No circuit change.
      - ``pulse`` bench (``pre`` with the shaper on ``preb``).
+   * - 11
+     - The shaper's full scale at ``out`` was about 14 mV, and its own sources gave 78 % of
+       the output noise power.
+     - serious
+     - Two-stage amplifier (57 nV per electron at tt instead of 41), network 2.5 times lower
+       in impedance, long mirror, large baseline and bias devices. The shaper still gives
+       56 to 68 %, which is listed as open.
+     - ``noise`` bench, rows ``enc``, ``enc_typical`` and ``shaper_noise_share``.
+   * - 13
+     - Supply rejection was taken at ``pre``, while ``out`` was 8 dB worse.
+     - minor
+     - The row reads ``out``. The baseline is referred to ``vss`` and the two-stage
+       amplifier rejects the supply at 1 MHz by 37 to 57 dB.
+     - ``supply`` bench (``psrr_db`` at ``out``, ``psrr_pre_db`` beside it).
+   * - 15
+     - ``out`` was 3.4 % (tt) and 5.7 % (ss_cold) of full scale off its baseline 2 us after a
+       tenfold overload.
+     - minor
+     - Baseline filter near 100 kHz on a 30 uA diode with about 250 pF. ss_cold still reads
+       1.5 %, which is listed as open.
+     - ``shaper_overload`` bench, row ``overload_recovery``.
+   * - 17, 18, 20
+     - Gain inside the Sallen-Key does not lower its noise against the signal, a resistive
+       divider for it costs about 600 e, and a tenfold overload at a gain of 4 would clip.
+     - serious
+     - The shaper keeps unity gain, so none of these arise.
+     - ``noise`` and ``shaper_overload`` benches.
+   * - 21
+     - A 10 kHz baseline filter holds the baseline for tens of microseconds.
+     - minor
+     - The filter is near 100 kHz (1 kohm plus the diode's 5 kohm on 250 pF).
+     - ``shaper_overload`` bench, ``channel`` bench from power-up.

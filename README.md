@@ -1,6 +1,6 @@
 # lagless-preamp
 
-lagless-preamp is a hard analog macro for SKY130 (1.8 V devices, 1.7 to 1.95 V, -40 to 105 C). It holds one channel of a current-sensitive preamplifier and CR-RC^2 shaper for photodiodes and scintillator pads of 10 to 30 pF, with a 5-bit trim of the preamplifier's output operating point and a StrongARM comparator for the trim search. The channel reaches about 3200 electrons rms at 20 pF with a 50 ns peaking time.
+lagless-preamp is a hard analog macro for SKY130 (1.8 V devices, 1.7 to 1.95 V, -40 to 105 C). It holds one channel of a current-sensitive preamplifier and CR-RC^2 shaper for photodiodes and scintillator pads of 10 to 30 pF, with a 5-bit trim of the preamplifier's output operating point and a StrongARM comparator for the trim search. The channel reaches about 2600 electrons rms at 20 pF with a 50 ns peaking time.
 
 The preamplifier follows the GaAs current-sensitive preamplifier of Camin, Fedyakin and Pessina ("Monolithic current-sensitive preamplifier for the Accordion LAr calorimeter", sections 2 and 3): a wide input device with a dual cascode drives a high-impedance gain node, and a source follower closes the loop through a feedback resistor with its capacitor, so a large pulse never saturates an integrator.
 
@@ -22,7 +22,7 @@ The preamplifier follows the GaAs current-sensitive preamplifier of Camin, Fedya
 
 A positive charge arriving as current into `in` moves `pre` down by Rf times the current, and the feedback pole Rf Cf = 20 ns turns a short pulse into a 20 ns exponential. The loop crosses over at 18 to 61 MHz with 75 to 83 degrees of phase margin. Most of the 0.8 mA of the input device is injected at its drain, so the cascodes and the load carry 0.2 mA and the gain node keeps a high impedance under 1.7 V. Every gate that sets a current into the gain node or the followers is RC-filtered below the shaper's band.
 
-Follower B drives the shaper, whose CR and two-pole Sallen-Key form one network around a single-stage amplifier, so the CR is not loaded. The 1 ns response peaks 50 ns after the pulse at tt. The response at `out` is bipolar, because the CR blocks the area of the current pulse.
+Follower B drives the shaper, whose CR and two-pole Sallen-Key form one network around a two-stage Miller amplifier, so the CR is not loaded. The second stage holds `out` against the current that the preamplifier's edge drives through the Sallen-Key's feedback capacitor. The 1 ns response peaks 50 ns after the pulse at tt. The response at `out` is bipolar, because the CR blocks the area of the current pulse.
 
 The DAC sinks code times 45 nA from `in`, which moves `pre` by 4.5 mV a step, and steers unused units into `pre`. The tester sets `vref` half a step above its target and runs `trim_sar` at 27 C: for each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. A search takes 2.5 us at 10 MHz and must start at least 5 us after the supply and bias are up. The code is then held on the pins.
 
@@ -31,7 +31,7 @@ The DAC sinks code times 45 nA from `in`, which moves `pre` by 4.5 mV a step, an
 | Pin | Direction | Description |
 |---|---|---|
 | in | analog in | sensor input, current into the pin is positive charge |
-| out | analog out | shaper output around its own baseline (about 0.72 V), drives 2 pF |
+| out | analog out | shaper output around its own baseline (about 0.8 V), drives 2 pF |
 | vref | analog in | trim target from the tester, within 50 mV of `pre` at tt, 27 C, code 16 (about 0.63 V) |
 | trim4 to trim0 | digital in | DAC code, 1.8 V CMOS |
 | clk_cmp | digital in | comparator clock, rising edge decides |
@@ -93,4 +93,4 @@ The project needs ngspice 45 with d_cosim and Icarus Verilog, the sky130A PDK un
 
 ## Open items
 
-The drawn preamplifier core and DAC, the Verilog-A model, the logic's bench, reset test and flow, the trim procedure and three more planted faults are not built yet. `signoff/pending` lists each with its reason. The shaper jumps early by about a third of its peak before the main lobe, and its own noise is three quarters of the output noise (doc/notes/shaper-feedthrough.md).
+The drawn preamplifier core and DAC, the Verilog-A model, the logic's bench, reset test and flow, the trim procedure and three more planted faults are not built yet. `signoff/pending` lists each with its reason. The shaper's output leads its own filter node by 7 to 9 percent of the peak before the main lobe, its own noise is still about two thirds of the output noise, and at ss_cold its baseline is 1.5 percent of full scale off 2 us after a tenfold overload (doc/notes/shaper-feedthrough.md, shaper-noise.md and shaper-baseline-recovery.md). The results table above holds the first cut's sign-off run and has not been rerun whole since the shaper changed.

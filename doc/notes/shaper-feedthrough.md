@@ -16,10 +16,12 @@ The amplifier is now a PMOS input pair (40 uA a side) on a long NMOS mirror, fol
 
 | Corner | Lead of `out` over `plus` (% of peak) | Peak (ns) |
 |---|---|---|
-| tt | 7.9 | 51.0 |
-| ss_cold | 8.8 | 63.1 |
-| ff_hot | 6.7 | 42.2 |
+| tt | 7.9 | 50.9 |
+| ss_cold | 8.9 | 62.9 |
+| ff_hot | 6.8 | 42.1 |
 
-The row's limit of 5 % is not met. A larger `xr1` against a smaller `xr2`, an RC pole before the network, or more current in the second stage each take the lead down further. The pole slows the chain, so the network must be retuned for 50 ns, and the current has to be saved elsewhere in the channel.
+The row's limit of 5 % is not met.
+
+We also tried an RC pole ahead of the network (2 kohm and 2 pF between `inp` and `xc0`), with the network's time constants cut by a quarter to keep the 50 ns peak. It took the lead to 4.4 % at tt and 4.9 % at ss_cold, but only to 6.7 % at ff_hot, and the shorter network brought its poles up to the amplifier's crossover. `shaper_loop` gave 47.5 degrees at ff_hot, and a larger zero resistor that restored 52 degrees at tt left ff_hot at 49.5 degrees and raised the ENC at tt to 2707 e. The pole is therefore not in the cell. A larger `xr1` against a smaller `xr2`, or more current in the second stage, each take the lead down further, and the current has to be saved elsewhere in the channel.
 
 The figures come from schematic simulations: scratch decks of the shaper with its neighbours while it was being changed, and `signoff sim signoff/lagless.toml shaper_pulse --corner CORNER` for the table.
