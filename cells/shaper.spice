@@ -6,7 +6,7 @@ xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd
 xmb1 pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt tail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32       ; 80 uA
-xml out pgate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=11.6 as=11.6 pd=85.8 ps=85.8         ; 200 uA
+xml out pgate vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=2 nf=24 ad=13.92 as=13.92 pd=102.96 ps=102.96   ; 240 uA
 
 * BASELINE
 * The CR returns its signal current to base, so base must be stiff in band. A large capacitor on
@@ -36,8 +36,8 @@ xm1 mirror fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=58
 xm2 x plus tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=58 pd=411.6 ps=411.6
 xm3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58     ; gm a third of xm1
 xm4 x mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm5 out x vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64     ; 3.6 mS
-xrz x zc vss sky130_fd_pr__res_high_po w=1 l=3                                                      ; 1.35 kohm, left-half-plane zero
+xm5 out x vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=29 pd=205.8 ps=205.8          ; 4.3 mS
+xrz x zc vss sky130_fd_pr__res_high_po w=1 l=2                                                      ; 1 kohm, left-half-plane zero
 xcc zc out sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                                 ; 2 pF
 * The output capacitor limits the second stage's noise bandwidth. More of it costs phase margin.
 xco out vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                                ; 2 pF
