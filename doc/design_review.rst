@@ -77,15 +77,15 @@ failed, its severity, what was changed, and the run that now covers it. Runs are
      - The shaper's full scale at ``out`` was about 14 mV, and its own sources gave 78 % of
        the output noise power.
      - serious
-     - Two-stage amplifier (57 nV per electron at tt instead of 41), network 2.5 times lower
+     - Two-stage amplifier (58 nV per electron at tt instead of 41), network 2.5 times lower
        in impedance, long mirror, large baseline and bias devices. The shaper still gives
-       56 to 68 %, which is listed as open.
+       56 to 67 %, which is listed as open.
      - ``noise`` bench, rows ``enc``, ``enc_typical`` and ``shaper_noise_share``.
    * - 13
      - Supply rejection was taken at ``pre``, while ``out`` was 8 dB worse.
      - minor
      - The row reads ``out``. The baseline is referred to ``vss`` and the two-stage
-       amplifier rejects the supply at 1 MHz by 37 to 57 dB.
+       amplifier rejects the supply at 1 MHz by 37 to 58 dB.
      - ``supply`` bench (``psrr_db`` at ``out``, ``psrr_pre_db`` beside it).
    * - 15
      - ``out`` was 3.4 % (tt) and 5.7 % (ss_cold) of full scale off its baseline 2 us after a

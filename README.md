@@ -93,4 +93,4 @@ The project needs ngspice 45 with d_cosim and Icarus Verilog, the sky130A PDK un
 
 ## Open items
 
-The drawn preamplifier core and DAC, the Verilog-A model, the logic's bench, reset test and flow, the trim procedure and three more planted faults are not built yet. `signoff/pending` lists each with its reason. The shaper's output leads its own filter node by 7 to 9 percent of the peak before the main lobe, its own noise is still about two thirds of the output noise, and at ss_cold its baseline is 1.5 percent of full scale off 2 us after a tenfold overload (doc/notes/shaper-feedthrough.md, shaper-noise.md and shaper-baseline-recovery.md). The results table above holds the first cut's sign-off run and has not been rerun whole since the shaper changed.
+The drawn preamplifier core and DAC, the Verilog-A model, the logic's bench, reset test and flow, the trim procedure and three more planted faults are not built yet. `signoff/pending` lists each with its reason. The shaper's output leads its own filter node by 7 to 8 percent of the peak before the main lobe, its own noise is still about two thirds of the output noise, and at ss_cold its baseline is 1.5 percent of full scale off 2 us after a tenfold overload (doc/notes/shaper-feedthrough.md, shaper-noise.md and shaper-baseline-recovery.md). The results table above holds the first cut's sign-off run and has not been rerun whole since the shaper changed.

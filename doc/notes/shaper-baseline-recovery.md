@@ -10,9 +10,9 @@ The diode now carries 30 uA (24/8 um, 5 kohm), the resistor is 1 kohm and the ca
 
 | Corner | `out` off baseline at 2 us (% of full scale) | Full scale at `out` (mV) |
 |---|---|---|
-| tt | 0.97 | 20.5 |
-| ss_cold | 1.50 | 17.9 |
-| ff_hot | 0.65 | 24.8 |
+| tt | 0.97 | 20.6 |
+| ss_cold | 1.49 | 18.0 |
+| ff_hot | 0.65 | 25.0 |
 
 ss_cold still misses the 1 % row. Note that the wider filter passes more of the bias cell's noise, which enters through the baseline leg's mirror, so the ENC at tt rose from 2553 to 2618 e with this change.
 

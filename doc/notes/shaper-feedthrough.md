@@ -12,16 +12,16 @@ We swept the network with a behavioural amplifier in scratch decks. The lead goe
 
 ## Fix
 
-The amplifier is now a PMOS input pair (40 uA a side) on a long NMOS mirror, followed by an NMOS common-source stage of 200 uA (3.6 mS), Miller-compensated with 2 pF and a 1.35 kohm zero resistor. The feedthrough row reads the lead of `out` over `plus` in the direction of the main lobe, from the pulse to the peak, over the peak. The amplifier's own lag reads negative and is not counted.
+The amplifier is now a PMOS input pair (40 uA a side) on a long NMOS mirror, followed by an NMOS common-source stage of 240 uA, Miller-compensated with 2 pF and a 1 kohm zero resistor. The feedthrough row reads the lead of `out` over `plus` in the direction of the main lobe, from the pulse to the peak, over the peak. The amplifier's own lag reads negative and is not counted.
 
 | Corner | Lead of `out` over `plus` (% of peak) | Peak (ns) |
 |---|---|---|
-| tt | 7.9 | 50.9 |
-| ss_cold | 8.9 | 62.9 |
-| ff_hot | 6.8 | 42.1 |
+| tt | 7.1 | 50.7 |
+| ss_cold | 7.9 | 62.7 |
+| ff_hot | 6.7 | 42.0 |
 
 The row's limit of 5 % is not met.
 
-We also tried an RC pole ahead of the network (2 kohm and 2 pF between `inp` and `xc0`), with the network's time constants cut by a quarter to keep the 50 ns peak. It took the lead to 4.4 % at tt and 4.9 % at ss_cold, but only to 6.7 % at ff_hot, and the shorter network brought its poles up to the amplifier's crossover. `shaper_loop` gave 47.5 degrees at ff_hot, and a larger zero resistor that restored 52 degrees at tt left ff_hot at 49.5 degrees and raised the ENC at tt to 2707 e. The pole is therefore not in the cell. A larger `xr1` against a smaller `xr2`, or more current in the second stage, each take the lead down further, and the current has to be saved elsewhere in the channel.
+We also tried an RC pole ahead of the network (2 kohm and 2 pF between `inp` and `xc0`), with the network's time constants cut by a quarter to keep the 50 ns peak. With a 200 uA second stage it took the lead from 7.9 to 4.4 % at tt and from 8.9 to 4.9 % at ss_cold, but left ff_hot at 6.7 %, and the shorter network brought its poles up to the amplifier's crossover. `shaper_loop` gave 47.5 degrees at ff_hot, and a larger zero resistor that restored 52 degrees at tt left ff_hot at 49.5 degrees and raised the ENC at tt from 2618 to 2707 e. The pole is therefore not in the cell. A larger `xr1` against a smaller `xr2`, or more current in the second stage, each take the lead down further, and the current has to be saved elsewhere in the channel.
 
 The figures come from schematic simulations: scratch decks of the shaper with its neighbours while it was being changed, and `signoff sim signoff/lagless.toml shaper_pulse --corner CORNER` for the table.

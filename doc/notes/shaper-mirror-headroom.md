@@ -6,12 +6,12 @@ To keep the mirror's noise small beside the input pair's, the first try used 4/4
 
 ## Fix
 
-The mirror is 10/4 um. Its gm is 0.21 mS, a third of the input pair's, and the mirror node sits at 0.97 V at ff_hot, which leaves the input device 90 mV above its saturation voltage. At ss_cold the tail source is the tightest device, at 30 mV above its saturation voltage.
+The mirror is 10/4 um. Its gm is 0.21 mS, a third of the input pair's, and the mirror node sits at 0.97 V at ff_hot, which leaves the input device 89 mV above its saturation voltage. At ss_cold the tail source is the tightest device, at 30 mV above its saturation voltage.
 
 | Corner | Mirror node (V) | Tail (V) | Input device margin (mV) | Tail source margin (mV) |
 |---|---|---|---|---|
 | tt | 0.892 | 1.277 | 324 | 192 |
 | ss_cold | 0.851 | 1.423 | 532 | 31 |
-| ff_hot | 0.973 | 1.154 | 90 | 356 |
+| ff_hot | 0.973 | 1.154 | 89 | 356 |
 
 The figures come from operating points of the channel in scratch decks (schematic).
