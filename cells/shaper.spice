@@ -10,8 +10,8 @@ xml out pgate vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=2 nf=24 ad=13.92 as=13.92 p
 
 * BASELINE
 * The CR returns its signal current to base, so base must be stiff in band. A large capacitor on
-* a low-impedance diode keeps the filter near 100 kHz, so an overload leaves a small charge on base
-* that is gone within 2 us. The diode's large area keeps its 1/f noise low.
+* a low-impedance diode does that with the filter still near 100 kHz, so the charge an overload
+* leaves on base decays in about 1.5 us. The diode's large area keeps its 1/f noise low.
 xmbl bref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16      ; 30 uA
 xmbd bref bref vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16      ; about 0.8 V, 5 kohm
 xrb bref base vss sky130_fd_pr__res_high_po w=1 l=2                                                 ; 1 kohm
@@ -19,8 +19,8 @@ xcb vss base vss vss sky130_fd_pr__nfet_01v8 w=1400 l=20 nf=140 ad=203 as=203 pd
 
 * NETWORK
 * The CR and the Sallen-Key form one network, so the CR is not loaded, and follower B is part of
-* xr1. Impedances are 2.5 times lower than in the first cut for kT/C. xr1 is kept high and xr2
-* low, because the edge current through xr1 lands on xc1 and must be sunk by the amplifier.
+* xr1. xc2 is large for its kT/C noise. xr1 is kept high and xr2 low, because the edge current
+* through xr1 lands on xc1 and must be sunk by the amplifier.
 xc0 inp hp sky130_fd_pr__cap_mim_m3_1 w=43.3 l=43.3                                                 ; 3.75 pF
 xr1 hp mid vss sky130_fd_pr__res_high_po w=1 l=34.3                                                 ; 11.5 kohm
 xrcr mid base vss sky130_fd_pr__res_high_po w=1 l=20.2                                              ; 6.9 kohm
