@@ -18,8 +18,6 @@ vclk clk_cmp 0 0
 * CHANNEL
 xsen pad 0 sensor cd=20p
 itrain 0 pad pwl(0 0 1.0u 0 {1.0u+2n} {1*qfull/8/21n} {1.0u+42n} 0 2.0u 0 {2.0u+2n} {2*qfull/8/21n} {2.0u+42n} 0 3.0u 0 {3.0u+2n} {3*qfull/8/21n} {3.0u+42n} 0 4.0u 0 {4.0u+2n} {4*qfull/8/21n} {4.0u+42n} 0 5.0u 0 {5.0u+2n} {5*qfull/8/21n} {5.0u+42n} 0 6.0u 0 {6.0u+2n} {6*qfull/8/21n} {6.0u+42n} 0 7.0u 0 {7.0u+2n} {7*qfull/8/21n} {7.0u+42n} 0 8.0u 0 {8.0u+2n} {8*qfull/8/21n} {8.0u+42n} 0)
-* A steady 2 uA through Rf holds pre at full scale for the saturation check.
-ifull 0 pad dc 0
 vq pad in 0
 xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd 0 channel
 cload out 0 2p
@@ -86,31 +84,6 @@ foreach end low high
   alter vt0 dc = $&bit*$supply
   option temp=$corner_temp
 
-  * SATURATION AT FULL SCALE
-  alter ifull dc = 2u
-  op
-  let worst = 1e3*(@m.xdut.xpre.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xpre.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let margin = 1e3*(@m.xdut.xpre.xminj.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xpre.xminj.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let worst = (margin lt worst)*margin + (margin ge worst)*worst
-  let margin = 1e3*(@m.xdut.xpre.xmc1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xpre.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let worst = (margin lt worst)*margin + (margin ge worst)*worst
-  let margin = 1e3*(@m.xdut.xpre.xmc2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xpre.xmc2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let worst = (margin lt worst)*margin + (margin ge worst)*worst
-  let margin = 1e3*(@m.xdut.xpre.xmp4.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xpre.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
-  let worst = (margin lt worst)*margin + (margin ge worst)*worst
-  let margin = 1e3*(@m.xdut.xpre.xmp5.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xpre.xmp5.msky130_fd_pr__pfet_01v8[vdsat])
-  let worst = (margin lt worst)*margin + (margin ge worst)*worst
-  let margin = 1e3*(@m.xdut.xpre.xma.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xpre.xma.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let worst = (margin lt worst)*margin + (margin ge worst)*worst
-  let margin = 1e3*(@m.xdut.xpre.xmsa.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xpre.xmsa.msky130_fd_pr__nfet_01v8[vdsat])
-  let worst = (margin lt worst)*margin + (margin ge worst)*worst
-  let margin = 1e3*(@m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let worst = (margin lt worst)*margin + (margin ge worst)*worst
-  let margin = 1e3*(@m.xdut.xpre.xmsb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xpre.xmsb.msky130_fd_pr__nfet_01v8[vdsat])
-  let worst = (margin lt worst)*margin + (margin ge worst)*worst
-  set saturation_$end = "$&worst"
-  alter ifull dc = 0
-
   * EIGHT CHARGES
   tran 0.2n 8.9u
   wrdata linearity_{$end}.txt v(out) i(vq)
@@ -118,9 +91,5 @@ end
 
 echo "code_low = $code_low"
 echo "code_high = $code_high"
-echo "saturation_low_mv = $saturation_low"
-echo "saturation_high_mv = $saturation_high"
-echo "saturation_mv = $saturation_low"
-echo "saturation_mv = $saturation_high"
 .endc
 .end

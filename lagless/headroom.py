@@ -15,7 +15,7 @@ DEVICES = {
     "follower_b": ("vdd", "hg", "preb"),
     "sink_b": ("preb", "vsink", "vss"),
 }
-STATES = ("idle", "full")
+STATES = ("idle", "full", "low_full", "high_full")  # code 16, then the codes of the vref ends
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from lagless import MeasurementError
-from lagless.headroom import DEVICES, find_devices, margins, probes
+from lagless.headroom import DEVICES, STATES, find_devices, margins, probes
 
 CASES = Path(__file__).parent / "cases"
 
@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 def printed(values):
     """ngspice print lines for every device at both states, from (vds, vdsat) pairs."""
     lines = []
-    for state in ("idle", "full"):
+    for state in STATES:
         for label in DEVICES:
             vds, vdsat = values.get((label, state), (0.5, 0.1))
             lines.append(f"{label}_{state}_vds = {vds:.6e}")
@@ -45,9 +45,10 @@ def test_probe_path():
 
 
 def test_margin_known_answer():
-    figures, worst = margins(printed({("m1", "idle"): (0.30, 0.10)}))
+    figures, worst = margins(printed({("m1", "idle"): (0.30, 0.10), ("load", "high_full"): (0.35, 0.10)}))
     assert figures["m1_idle_mv"] == pytest.approx(200.0, abs=1e-6)
     assert figures["sink_a_full_mv"] == pytest.approx(400.0, abs=1e-6)
+    assert figures["load_high_full_mv"] == pytest.approx(250.0, abs=1e-6)
     assert worst == "m1_idle_mv"
 
 
