@@ -7,7 +7,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "crossings/crossings.toml"
 CORNERS = {
     "ss_lowv_cold": "ss, 1.7 V, -40 C, passives typical",
     "ff_lowv_hot": "ff, 1.7 V, 105 C, passives typical",
@@ -18,12 +17,17 @@ CORNERS = {
     "tt_rc_high": "tt, 1.8 V, 27 C, res and cap high",
 }
 BENCHES = {
-    "startup": "bias",
-    "loop": "preamplifier",
-    "headroom": "preamplifier",
-    "pulse": "preamplifier",
-    "shaper_loop": "shaper",
-    "trim": "DAC, comparator and trim logic",
+    "startup": ("lagless", "bias"),
+    "loop": ("lagless", "preamplifier"),
+    "headroom": ("lagless", "preamplifier"),
+    "pulse": ("lagless", "preamplifier"),
+    "shaper_loop": ("lagless", "shaper"),
+    "shaper_pulse": ("lagless", "shaper"),
+    "shaper_overload": ("lagless", "shaper"),
+    "comparator_offset": ("lagless", "comparator"),
+    "comparator_kickback": ("lagless", "comparator"),
+    "trimdac_dnl": ("trimdac", "DAC"),
+    "trim": ("lagless", "DAC, comparator and trim logic"),
 }
 
 
@@ -42,9 +46,10 @@ def table_rows(table):
 def run_bench(bench):
     results = []
     for corner in CORNERS:
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+        config = BENCHES[bench][0]
+        command = ["signoff", "sim", f"crossings/{config}.toml", bench, "--corner", corner, "--samples", "0"]
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        table = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / "table.md"
+        table = ROOT / "build" / "signoff" / f"crossings-{config}.sim.{bench}" / "spec" / "table.md"
         if done.returncode != 0 or not table.is_file():
             results.append((bench, "", "", "", corner, f"did not run (exit {done.returncode})"))
             continue
@@ -60,8 +65,9 @@ def main():
         "# Crossings",
         "",
         f"Each block's shortest bench was run once on {today} by `make crossings` "
-        f"(`signoff sim {CONFIG} BENCH --corner CORNER`), on the netlists that `signoff/lagless.toml` names "
-        "(the drawn cells extracted, the rest schematic). This file is written by crossings/run.py.",
+        "(`signoff sim crossings/CONFIG.toml BENCH --corner CORNER --samples 0`, nominal devices), on the "
+        "netlists that the configurations in signoff/ name (the drawn preamplifier core and DAC extracted, "
+        "the rest schematic). This file is written by crossings/run.py.",
         "",
         "| Corner | Conditions |",
         "|---|---|",
@@ -69,7 +75,7 @@ def main():
         "",
         "| Bench | Block | Row | Limit | Worst | Where | Status |",
         "|---|---|---|---|---|---|---|",
-        *[f"| {bench} | {BENCHES[bench]} | {about} | {limit} | {worst} | {where} | {status} |"
+        *[f"| {bench} | {BENCHES[bench][1]} | {about} | {limit} | {worst} | {where} | {status} |"
           for bench, about, limit, worst, where, status in results],
         "",
     ]
