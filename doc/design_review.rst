@@ -73,35 +73,122 @@ failed, its severity, what was changed, and the run that now covers it. Runs are
      - Follower B keeps the shaper network and its full-scale current off the loop node.
        No circuit change.
      - ``pulse`` bench (``pre`` with the shaper on ``preb``).
+
+Review of the first cut
+=======================
+
+The landed first cut was read as netlists and waveforms and measured on its own benches. Its
+findings changed the plan's noise, shaper, trim and supply sections. Figures below are from
+``signoff sim signoff/lagless.toml BENCH --corner CORNER`` on the netlists of this revision
+(the preamplifier core and the DAC extracted, the rest schematic) unless a note says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
    * - 11
      - The shaper's full scale at ``out`` was about 14 mV, and its own sources gave 78 % of
        the output noise power.
      - serious
      - Two-stage amplifier (58 nV per electron at tt instead of 41), network 2.5 times lower
-       in impedance, long mirror, large baseline and bias devices. The shaper still gives
-       56 to 67 %, which is listed as open.
+       in impedance, long mirror, large baseline and bias devices. SHAPER_SHARE
      - ``noise`` bench, rows ``enc``, ``enc_typical`` and ``shaper_noise_share``.
+   * - 12
+     - 48 trim searches reached 11.3 mV of the 12 mV limit, with the comparator's offset
+       sigma near 3 mV. The low-threshold input pair, not the latch, set the offset.
+     - serious
+     - Standard-threshold input pair of 64 x 1 um with kickback-cancelling copies. 100
+       samples give 1.06 mV sigma and 3.25 mV worst (``doc/notes/comparator-offset.md``).
+       The pair no longer decides above about 0.66 V at ss, -40 C, and the comparator is
+       only clocked at 27 C.
+     - ``make comparator-offset``, rows ``comparator_offset``, ``comparator_kickback``,
+       ``trim_error`` (worst of 32 searches TRIM_WORST).
    * - 13
      - Supply rejection was taken at ``pre``, while ``out`` was 8 dB worse.
      - minor
      - The row reads ``out``. The baseline is referred to ``vss`` and the two-stage
-       amplifier rejects the supply at 1 MHz by 37 to 58 dB.
+       amplifier rejects the supply at 1 MHz by PSRR_RANGE.
      - ``supply`` bench (``psrr_db`` at ``out``, ``psrr_pre_db`` beside it).
+   * - 14
+     - A vref 50 mV from nominal ran the search off either end of the DAC.
+     - serious
+     - vref is held to 25 mV either side of ``pre`` at code 16 (0.629 V at tt, 27 C). The
+       searches at the two ends end at codes 7 to 26 over the corners and 16 samples.
+     - ``trim`` bench (``error_low_mv``, ``error_high_mv``), ``linearity`` bench
+       (``inl_pct`` at both ends), ``headroom`` bench (full scale at both ends' codes).
    * - 15
      - ``out`` was 3.4 % (tt) and 5.7 % (ss_cold) of full scale off its baseline 2 us after a
        tenfold overload.
      - minor
-     - Baseline filter near 100 kHz on a 30 uA diode with about 250 pF. ss_cold still reads
-       1.5 %, which is listed as open.
+     - Baseline filter near 100 kHz on a 30 uA diode with about 250 pF. OVERLOAD
      - ``shaper_overload`` bench, row ``overload_recovery``.
+   * - 16
+     - The load is a low-voltage PMOS cascode, not the GaAs design's bootstrapped source,
+       which needs a follower output above the gain node.
+     - minor
+     - No circuit change. The substitution is stated in the README and in
+       ``doc/notes/preamp-load-current.md``.
+     - ``loop`` bench (DC loop gain 74 dB), ``headroom`` bench (load margin).
    * - 17, 18, 20
      - Gain inside the Sallen-Key does not lower its noise against the signal, a resistive
        divider for it costs about 600 e, and a tenfold overload at a gain of 4 would clip.
      - serious
      - The shaper keeps unity gain, so none of these arise.
      - ``noise`` and ``shaper_overload`` benches.
+   * - 19
+     - The plan's phase-margin arithmetic left no room for the extracted core's wiring at
+       the gain node.
+     - serious
+     - Cc was cut from 0.34 to 0.28 pF, which takes out about 60 fF of extracted ``hg``
+       wiring. Every bench simulates the extracted core.
+     - ``loop`` bench on the extracted core (PM_RANGE at Cd 10 to 30 pF), row
+       ``core_phase_margin`` of ``signoff/preamp.toml``.
    * - 21
      - A 10 kHz baseline filter holds the baseline for tens of microseconds.
      - minor
      - The filter is near 100 kHz (1 kohm plus the diode's 5 kohm on 250 pF).
      - ``shaper_overload`` bench, ``channel`` bench from power-up.
+   * - 22
+     - The Sallen-Key's Q rule ignored the amplifier's finite gain and the merged
+       network's source impedance.
+     - minor
+     - With two stages the amplifier's loop gain at the signal frequencies is large, and the
+       network is sized on the whole chain's measured peaking time.
+     - ``shaper_loop`` bench, ``channel`` bench (peaking time at every corner).
+
+Second review of the plan
+=========================
+
+A second reading of the plan and the specification, without simulation, gave two cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A
+     - No sign-off run put the extracted preamplifier and DAC under the rows, so an extra
+       0.3 pF at the gain node could take the phase margin at ff_hot and 30 pF below 50
+       degrees while the schematic row still passed.
+     - serious
+     - Both cells are drawn and have configurations of kind analog
+       (``signoff/preamp.toml``, ``signoff/trimdac.toml``). Their ``layout`` keys in
+       ``signoff/lagless.toml`` put the extracted netlists under every bench, and their
+       estimated wire loads left ``channel``.
+     - ``signoff run`` on all three configurations; ``loop`` bench at 30 pF on the
+       extracted core.
+   * - B
+     - A vref range of 50 mV either side exceeded the DAC's reach over the corners and
+       moved the output floor at ff_hot.
+     - serious
+     - Same fix as finding 14.
+     - ``trim``, ``linearity`` and ``headroom`` benches at both ends of the vref range.
