@@ -26,7 +26,7 @@ xsar clk rst_n start cmp trim4 trim3 trim2 trim1 trim0 clk_cmp done vdd 0 trim_d
 
 .control
 option temp=27
-save v(target) v(xdut.pre) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(vdd)
+save v(target) v(out) v(xdut.pre) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(vdd)
 tran 1n 18u
 let last = length(v(done)) - 1
 let half = v(vdd)[last]/2
@@ -34,6 +34,10 @@ let done_flag = v(done)[last] gt half
 let code = 16*(v(trim4)[last] gt half) + 8*(v(trim3)[last] gt half) + 4*(v(trim2)[last] gt half) + 2*(v(trim1)[last] gt half) + (v(trim0)[last] gt half)
 meas tran pre_trimmed avg v(xdut.pre) from=17.8u to=18u
 let error_mv = 1e3*abs(pre_trimmed - v(target)[last])
-print code done_flag error_mv
+* Shaper readiness: how far out still moves over the last 2 us of the power-up run
+meas tran out_early avg v(out) from=15.8u to=16u
+meas tran out_late avg v(out) from=17.8u to=18u
+let out_drift_mv = 1e3*abs(out_late - out_early)
+print code done_flag error_mv out_drift_mv
 .endc
 .end

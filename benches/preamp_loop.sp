@@ -1,10 +1,14 @@
-preamplifier core loop gain at Cd 30 pF, biased by its own bias cell
+preamplifier core loop gain at Cd 30 pF, biased by the bias cells
 .include benches/sensor.inc
+.include cells/bias.spice
 .include cells/preamp_bias.spice
 
 * SUPPLY AND BIAS
+* The beta multiplier sets the corner's currents (about 0.7 times tt at ss_cold, 1.4 at ff_hot).
 vdd vdd 0 {vdd}
-ibias vdd ipre 10u
+xref vdd 0 ipre ishp idac bias
+xshpload ishp ishp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdacload idac idac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbias ipre vbif vbpf vbpc rc1 rc2 vsink vdd 0 preamp_bias
 
 * CORE, LOOP OPENED BETWEEN FOLLOWER A AND THE FEEDBACK PAIR
