@@ -15,21 +15,22 @@ xdut inp out vdd 0 ibias shaper
 cload out 0 2p
 
 * One AC current is injected at the amplifier gate (net fb, behind the feedback resistor) and,
-* in a second run, one at out. Neither carries DC, so both runs share the closed-loop bias.
+* in a second run, one at the amplifier output (net amp, ahead of the output filter). Neither
+* carries DC, so both runs share the closed-loop bias.
 igate 0 xdut.fb dc 0 ac 1
-iout 0 out dc 0 ac 0
+iout 0 xdut.amp dc 0 ac 0
 
 .control
 ac dec 40 1k 1g
 let z11 = v(xdut.fb)
-let z21 = v(out)
+let z21 = v(xdut.amp)
 alter @igate[acmag] = 0
 alter @iout[acmag] = 1
 ac dec 40 1k 1g
 let z12 = v(xdut.fb)
-let z22 = v(out)
+let z22 = v(xdut.amp)
 
-* The path from out back to fb is passive, so only the amplifier makes z21 differ from z12.
+* The path from amp back to fb is passive, so only the amplifier makes z21 differ from z12.
 * The loop gain is the ratio of the two-port determinants with and without that difference.
 let loop = z12*(z12-ac1.z21)/(ac1.z11*z22-z12*z12)
 let loop_mag = mag(loop)
