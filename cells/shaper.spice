@@ -34,8 +34,8 @@ xc2 plus vss sky130_fd_pr__cap_mim_m3_1 w=46.1 l=46.1                           
 * frequencies. A single stage would need about 17 mS at these impedances.
 xm1 mirror fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=58 pd=411.6 ps=411.6   ; 60 uA
 xm2 x plus tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=58 pd=411.6 ps=411.6
-xm3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58     ; long, for a low gm
-xm4 x mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58   ; long, for a low gm
+xm4 x mirror vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xm5 amp x vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=29 pd=205.8 ps=205.8
 xrz x zc vss sky130_fd_pr__res_high_po w=1 l=4.5                                                    ; 1.8 kohm, left-half-plane zero
 xcc zc amp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                                 ; 2 pF
