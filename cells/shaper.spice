@@ -46,5 +46,5 @@ xrfb amp fb vss sky130_fd_pr__res_high_po w=10 l=0.5                            
 * The RC sits outside the loop and cuts the amplifier's noise above the shaper's band. A capacitor
 * on amp would do the same only at the cost of phase margin.
 xro amp out vss sky130_fd_pr__res_high_po w=1 l=2                                                   ; 1 kohm
-xcf out vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7                                                ; 3 pF, 2 pF more outside
+xcf out vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7                                                ; 4 pF, 2 pF more outside
 .ends

@@ -1,19 +1,37 @@
 # Shaper: baseline recovery after an overload
 
+## Design
+
+The CR returns its signal current to `base` through `xrcr`. `base` is a 30 uA diode (24/8 um, about 5 kohm) behind a 1 kohm resistor, with about 500 pF of MOS capacitance (`xcb`, 56 000 um2) on `base`.
+
 ## Cause
 
-The CR returns its signal current to `base` through `xrcr`. After a 1 ns pulse of ten times full scale (570 fC) a small net charge stays on the baseline filter and leaks away at its time constant. The first filter of the two-stage shaper was 16 kohm and 100 pF, but the diode behind it adds its own 15 kohm at 10 uA, so the filter sat at 51 kHz instead of 100 kHz. `shaper_overload` then read `out` 2.3 % of full scale off its baseline 2 us after the overload at tt, about as much as the first cut's 3.4 %.
+After a 1 ns pulse of ten times full scale (570 fC) the preamplifier's follower B clips near ground for about 100 ns. The network first pulls charge out of `base` (5 mV at ss_cold) and then returns it, and what is left decays through the diode. At 2 us `out` follows `base` to within 0.02 mV, so the amplifier adds nothing. The first filter of the two-stage shaper (16 kohm, 100 pF) sat at 51 kHz and left `out` 2.3 % of full scale off at tt. With 1 kohm and 250 pF it read 0.97 % at tt and 1.49 % at ss_cold, and 1.58 % at ss_cold once the drawn preamplifier core was in the bench.
 
 ## Fix
 
-The diode now carries 30 uA (24/8 um, 5 kohm), the resistor is 1 kohm and the capacitor about 250 pF, which puts the filter at about 106 kHz and keeps `base` stiff in the shaper's band.
+The residue at 2 us is the tail of a charge dipole, which does not fall steadily with the filter's time constant. A smaller capacitor gives a larger kick that decays faster, and near 250 pF the two cancel. Doubling the capacitor to about 500 pF brought ss_cold under 1 %.
 
 | Corner | `out` off baseline at 2 us (% of full scale) | Full scale at `out` (mV) |
 |---|---|---|
-| tt | 0.97 | 20.6 |
-| ss_cold | 1.49 | 18.0 |
-| ff_hot | 0.65 | 25.0 |
+| tt | OL_TT | FS_TT |
+| ss_cold | OL_SS | FS_SS |
+| ff_hot | OL_FF | FS_FF |
 
-ss_cold still misses the 1 % row. Note that the wider filter passes more of the bias cell's noise, which enters through the baseline leg's mirror, so the ENC at tt rose from 2553 to 2618 e with this change.
+## Attempts
 
-The figures come from schematic simulations: scratch decks while the filter was being chosen, and `signoff sim signoff/lagless.toml shaper_overload --corner CORNER` for the table.
+All at ss_cold, with scratch decks from the bench's run folder (schematic, drawn core).
+
+| Baseline capacitor | Amplifier | `out` off baseline (% of full scale) |
+|---|---|---|
+| 250 pF | 80 uA and 240 uA, no output filter | 1.58 |
+| 125 pF | same | 1.72 |
+| 83 pF | same | 1.16 |
+| 500 pF | same | 0.77 |
+| 125 pF | output filter, 100 uA and 200 uA | 1.76 |
+| 375 pF | same | 1.12 |
+| 500 pF | same | 0.78 |
+
+The larger capacitor puts the filter near 53 kHz (a time constant of about 3 us), which `base` must also settle through after power-up. Smaller capacitors than 83 pF were not tried, because `base` must stay stiff in the shaper's band.
+
+The table in Fix comes from `signoff sim signoff/lagless.toml shaper_overload --corner CORNER`.

@@ -6,6 +6,14 @@ The first two-stage amplifier had a 4 pF Miller capacitor and, in a second try, 
 
 ## Fix
 
-We raised the amplifier's bandwidth instead: 2 pF Miller capacitor, a 400 um input pair in moderate inversion (0.7 mS at 40 uA), and a 1 kohm resistor in series with the Miller capacitor for a left-half-plane zero. The second stage runs at 240 uA. A 2 pF capacitor at `out` holds the second stage's noise band. The margin is now 54.7 degrees at tt, 54.2 at ss_cold and 52.4 at ff_hot, with crossover at 10.8 to 17.1 MHz. A larger output capacitor or Miller capacitor would lower the noise but takes the margin under 50 degrees, and a 0.7 kohm zero resistor left ff_hot at 50.5 degrees.
+We raised the amplifier's bandwidth instead: 2 pF Miller capacitor, a 400 um input pair in moderate inversion, and a resistor in series with the Miller capacitor for a left-half-plane zero. The second stage's noise band is now held by an RC low-pass behind the loop (`xro` and `xcf`), so the amplifier's output carries no capacitor of its own. The RC still loads the amplifier through `xro`: with 1 kohm and 4 pF it took the margin at ff_hot from 52.4 to 51.6 degrees, and a 0.5 kohm and 8 pF filter with the old output capacitor gave 45.4 degrees. With the network's resistors 10 % lower the margin at ff_hot fell to 48 to 49 degrees, and a 1.8 kohm zero resistor (1 kohm before) brought it back. The zero resistor's noise now falls mostly above the RC's corner.
 
-The figures come from schematic simulations: scratch decks of the shaper while it was being changed, and `signoff sim signoff/lagless.toml shaper_loop --corner CORNER` for the final values.
+`shaper_loop` opens the loop at `fb` and injects its second current at the amplifier's output (net `amp`), ahead of `xro`. The loop gain is taken from the two-port at `fb` and `amp`, whose path back to `fb` is passive. Its stand-in bias differs from the channel's, so it did not show the ff_hot failure of the 10/4 um mirror at 60 uA (doc/notes/shaper-mirror-headroom.md).
+
+| Corner | Phase margin (deg) | Crossover (MHz) | DC loop gain (dB) |
+|---|---|---|---|
+| tt | 62.3 | 18.8 | 41.0 |
+| ss_cold | 61.2 | 14.3 | 39.6 |
+| ff_hot | 59.8 | 22.6 | 42.3 |
+
+The figures come from schematic simulations: scratch decks of the shaper while it was being changed, and `signoff sim signoff/lagless.toml shaper_loop --corner CORNER` for the table.

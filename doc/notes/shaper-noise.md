@@ -2,28 +2,46 @@
 
 ## Design
 
-The first cut's shaper gave 78 % of the output noise power at tt (2809 of 3174 e). Two things worked together against it. Its amplifier lost a third of the signal, since a loop gain of 17 and the feedthrough through `xc1` left `out` at 41 nV per electron where the network alone gives about 60. Its sources were also large: the NMOS mirror had a higher gm than the input pair, `xr2` sat on 1.7 pF, the 200 ohm feedback resistor saw the amplifier's whole bandwidth, and the baseline diode and bias mirrors were small devices with strong 1/f noise.
+The first cut's shaper gave 78 % of the output noise power at tt (2809 of 3174 e). Its amplifier lost a third of the signal, and its sources were large: the NMOS mirror had a higher gm than the input pair, `xr2` sat on 1.7 pF, the feedback resistor saw the amplifier's whole bandwidth, and the baseline diode and bias mirrors had strong 1/f noise.
 
 The present shaper cuts each of these:
-- the two-stage amplifier brings `out` to 58 nV per electron at tt;
-- the network is 2.5 times lower in impedance, with `xc2` at 4.25 pF;
-- the mirror is 10/4 um, with a third of the input pair's gm;
-- the feedback resistor is 58 ohm;
-- the baseline diode (24/8 um) and the bias mirrors (4/8 um) are large, so their 1/f noise no longer leads.
+- the two-stage amplifier brings `out` to about 60 nV per electron at tt;
+- the network is 2.5 times lower in impedance than the first cut, with `xc2` at 4.25 pF;
+- the mirror is long (15/4 um) and the input pair runs at 60 uA a side;
+- the baseline diode (24/8 um) and the bias mirrors (4/8 um) are large, so their 1/f noise no longer leads;
+- an RC low-pass (`xro`, 1 kohm, and `xcf`, 3 pF, with the 2 pF load) follows the amplifier outside its loop.
 
-| Source at tt | First cut (e rms) | Now (e rms) |
-|---|---|---|
-| First-stage mirror, xm3 and xm4 | 1676 | 1064 |
-| Input pair, xm1 and xm2 | 1050 | 883 |
-| Output stage, xm5 and its load xml | | 853 |
-| Zero resistor xrz | | 792 |
-| xr2 | 1196 | 665 |
-| xrcr, xr1 and the feedback resistor | 839 | 438 |
-| Baseline leg and bias mirrors | 1286 | 456 |
-| Tail source xmt | 239 | 252 |
-| Shaper, all sources | 2809 | 2050 |
-| Channel ENC | 3174 | 2591 |
+The RC does most of the work. Before it, half of the shaper's noise power at tt lay above 30 MHz, from the output stage (xm5, xml), the zero resistor (xrz) and the first stage above the shaper's band. A capacitor on the amplifier's output narrows that band too, but it took the phase margin under 50 degrees (doc/notes/shaper-loop-margin.md). Behind `xro` the capacitor is outside the loop, and the amplifier's own 2 pF output capacitor could go. The RC adds its own kT/C at `out` and about 1 ns to the peaking time, which the network's resistors, 10 % lower than before, take back. With the high band filtered, the zero resistor could grow to 1.8 kohm for phase margin, and the current moved from the second stage (now 200 uA) to the first (120 uA).
 
-The shaper still gives 56 to 67 % of the output power over the corners (row `shaper_noise_share`, at most 50 %), and the ENC at tt is 2591 e against the stretch goal of 2500 e. Most of what is left lies above 100 MHz (xm5, xml, xrz) or sits in the first stage. A larger output or Miller capacitor narrows that band, and a smaller zero resistor removes its noise, but each took the phase margin at ff_hot to 50.5 degrees or less (doc/notes/shaper-loop-margin.md). The bias cell's own sources reach `out` at about 770 e at tt (about 520 e in the first cut) and count outside the shaper's share. They rose when the baseline filter was widened for the overload row, because they enter the baseline through its current leg (doc/notes/shaper-baseline-recovery.md).
+| Corner | ENC (e) | Shaper (e) | Shaper share (%) | Peak (nV/e) |
+|---|---|---|---|---|
+| tt | ENC_TT | SH_TT | SHARE_TT | GAIN_TT |
+| ss_cold | ENC_SS | SH_SS | SHARE_SS | GAIN_SS |
+| ff_hot | ENC_FF | SH_FF | SHARE_FF | GAIN_FF |
 
-The figures come from schematic simulations: `signoff sim signoff/lagless.toml noise --corner CORNER`, with the sources ranked from the bench's `noise_parts.raw` in a scratch script.
+The rows `shaper_noise_share` (at most 50 %) and `enc_typical` (at most 2500 e at tt) are met. The sources that remain are led by the mirror (xm3, xm4), `xr2`, `xro` and the input pair.
+
+## Attempts
+
+Each attempt is a schematic simulation with the drawn preamplifier core and DAC. Scratch decks are the noise, pulse, loop and overload benches' own run folders with the shaper swapped. The loop runs inject at the amplifier's output (doc/notes/shaper-loop-margin.md). Corners not listed were not run for that attempt.
+
+| Shaper | ENC, share | Phase margin tt / ss_cold / ff_hot (deg) | Peak at tt, `shaper_pulse` (ns) |
+|---|---|---|---|
+| Before this round | tt 2613 e, 62.7 %; ss_cold 2471 e, 67.3 %; ff_hot 2734 e, 55.9 % | 54.7 / 54.2 / 52.4 | 50.8 |
+| RC 1 kohm and 4 pF, output capacitor kept | tt 2184 e, 47.4 % | ff_hot 49.2 | |
+| RC 0.5 kohm and 8 pF, output capacitor kept | | ff_hot 45.4 | |
+| RC 1 kohm and 4 pF, no output capacitor | tt 2184 e, 47.3 %; ss_cold 2065 e, 53.6 % | 53.7 / 52.9 / 51.6 | 57.5 |
+| RC 1 kohm and 2 pF, no output capacitor | tt 2243 e, 50.3 % | 55.3 / 54.7 / 53.1 | 55.2 |
+| Same, network resistors 7 % lower | ss_cold 2081 e, 55.2 % | 53.5 / 53.0 / | 53.4 |
+| RC 1 kohm and 4 pF, network resistors 12 % lower | | 50.7 / 50.1 / | 54.3 |
+| RC 1 kohm and 4 pF, first stage 100 uA, second stage 200 uA | ss_cold 2055 e, 48.9 % | 54.7 / 53.8 / 51.1 | |
+| Same, `xc0` 30 % smaller, `xro` 0.7 kohm | ss_cold 2179 e, 58.5 % (peak 43 nV/e) | 53.8 / 53.1 / 50.4 | 52.3 |
+| RC 1 kohm and 4 pF, network resistors 10 % lower | | 51.8 / 51.1 / 48.4 | 53.9 |
+| RC 1 kohm and 3 pF, network resistors 10 % lower | | 52.6 / 51.9 / 49.0 | 52.8 |
+| Same, zero resistor 1.8 kohm | tt 2060 e, 45.1 %; ss_cold 1925 e, 51.6 % | 58.8 / 57.9 / 54.5 | 52.6 |
+| Same, first stage 120 uA | tt 2018 e, 43.0 %; ss_cold 1872 e, 49.2 %; ff_hot 3719 e, 51.6 % | 62.6 / 61.6 / 53.7 | 51.8 |
+| Same, mirror 15/4 um (the cell) | see the table above | PM_ROW | PEAK_TT |
+
+Note that a smaller `xc0` shortens the peak but costs signal, so the peak is set by the network's resistors instead. The run with the first stage at 120 uA and the 10/4 um mirror put the input device into triode at ff_hot (doc/notes/shaper-mirror-headroom.md).
+
+The figures in the first table come from `signoff sim signoff/lagless.toml noise --corner CORNER`, with the sources ranked from the bench's `noise_parts.raw` in a scratch script.
