@@ -14,9 +14,9 @@ The residue at 2 us is the tail of a charge dipole, which does not fall steadily
 
 | Corner | `out` off baseline at 2 us (% of full scale) | Full scale at `out` (mV) |
 |---|---|---|
-| tt | OL_TT | FS_TT |
-| ss_cold | OL_SS | FS_SS |
-| ff_hot | OL_FF | FS_FF |
+| tt | 0.49 | 21.1 |
+| ss_cold | 0.74 | 18.7 |
+| ff_hot | 0.33 | 25.1 |
 
 ## Attempts
 
@@ -31,6 +31,7 @@ All at ss_cold, with scratch decks from the bench's run folder (schematic, drawn
 | 125 pF | output filter, 100 uA and 200 uA | 1.76 |
 | 375 pF | same | 1.12 |
 | 500 pF | same | 0.78 |
+| 500 pF | the cell: output filter, 120 uA and 200 uA, 15/4 um mirror | 0.74 |
 
 The larger capacitor puts the filter near 53 kHz (a time constant of about 3 us), which `base` must also settle through after power-up. Smaller capacitors than 83 pF were not tried, because `base` must stay stiff in the shaper's band.
 

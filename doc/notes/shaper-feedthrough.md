@@ -12,16 +12,29 @@ We swept the network with a behavioural amplifier in scratch decks. The lead goe
 
 ## Fix
 
-The amplifier is now a PMOS input pair (40 uA a side) on a long NMOS mirror, followed by an NMOS common-source stage of 240 uA, Miller-compensated with 2 pF and a 1 kohm zero resistor. The feedthrough row reads the lead of `out` over `plus` in the direction of the main lobe, from the pulse to the peak, over the peak. The amplifier's own lag reads negative and is not counted.
+The amplifier is a PMOS input pair (60 uA a side) on a long NMOS mirror, followed by an NMOS common-source stage of 200 uA, Miller-compensated with 2 pF and a 1.8 kohm zero resistor. An RC low-pass (`xro`, 1 kohm, and `xcf`, 4 pF, with the 2 pF load) follows it outside the loop, so the edge that the amplifier passes to its own output reaches `out` filtered. The feedthrough row reads the lead of `out` over `plus` in the direction of the main lobe, from the pulse to the peak, over the peak. The amplifier's own lag reads negative and is not counted.
 
 | Corner | Lead of `out` over `plus` (% of peak) | Peak (ns) |
 |---|---|---|
-| tt | 7.1 | 50.7 |
-| ss_cold | 7.9 | 62.7 |
-| ff_hot | 6.7 | 42.0 |
+| tt | 4.5 | 52.7 |
+| ss_cold | 4.6 | 64.6 |
+| ff_hot | 8.1 | 43.5 |
 
-The row's limit of 5 % is not met.
+The row's limit of 5 % is met at tt and ss_cold and missed at ff_hot. At ff_hot the lead is no longer at the edge. With the 3 pF filter, `out` stayed within 0.04 mV of `plus` 2 ns after the pulse and then lagged it by up to 3.4 mV on the rise, and the largest lead came 42.6 ns after the pulse, at the peak itself, where the RC's delay keeps `out` at its peak while `plus`, which peaks earlier, already falls. A larger output filter raises this figure (7.6 % with 3 pF, 8.1 % with 4 pF at ff_hot), while it lowers the noise. We kept the 4 pF filter, because the noise share at ss_cold needs it.
 
-We also tried an RC pole ahead of the network (2 kohm and 2 pF between `inp` and `xc0`), with the network's time constants cut by a quarter to keep the 50 ns peak. With a 200 uA second stage it took the lead from 7.9 to 4.4 % at tt and from 8.9 to 4.9 % at ss_cold, but left ff_hot at 6.7 %, and the shorter network brought its poles up to the amplifier's crossover. `shaper_loop` gave 47.5 degrees at ff_hot, and a larger zero resistor that restored 52 degrees at tt left ff_hot at 49.5 degrees and raised the ENC at tt from 2618 to 2707 e. The pole is therefore not in the cell. A larger `xr1` against a smaller `xr2`, or more current in the second stage, each take the lead down further, and the current has to be saved elsewhere in the channel.
+## Attempts
 
-The figures come from schematic simulations: scratch decks of the shaper with its neighbours while it was being changed, and `signoff sim signoff/lagless.toml shaper_pulse --corner CORNER` for the table.
+| Shaper | Lead at tt / ss_cold / ff_hot (%) |
+|---|---|
+| Before this round, with the drawn core | 7.5 at tt |
+| Output filter 1 kohm and 4 pF, no output capacitor | 6.1 at tt |
+| Output filter 1 kohm and 2 pF, no output capacitor | 4.7 at tt |
+| Same, network resistors 7 % lower | 5.1 at tt |
+| Output filter 1 kohm and 4 pF, network resistors 12 % lower | 6.9 at tt |
+| Output filter 1 kohm and 3 pF, 120 uA first stage, 10/4 um mirror | 4.5 / 4.2 / 43 (input device in triode) |
+| Same with the 15/4 um mirror | 3.9 / 3.9 / 7.6 |
+| Output filter 4 pF (the cell) | 4.5 / 4.6 / 8.1 |
+
+Earlier, an RC pole ahead of the network (2 kohm and 2 pF between `inp` and `xc0`), with the network's time constants cut by a quarter, took the lead from 7.9 to 4.4 % at tt and from 8.9 to 4.9 % at ss_cold, but left ff_hot at 6.7 % and the phase margin at ff_hot at 47.5 degrees.
+
+The figures come from schematic simulations: scratch decks built on the bench's run folders while the shaper was being changed, and `signoff sim signoff/lagless.toml shaper_pulse --corner CORNER` for the table and the last two rows of the attempts.

@@ -12,8 +12,8 @@ We raised the amplifier's bandwidth instead: 2 pF Miller capacitor, a 400 um inp
 
 | Corner | Phase margin (deg) | Crossover (MHz) | DC loop gain (dB) |
 |---|---|---|---|
-| tt | 62.3 | 18.8 | 41.0 |
-| ss_cold | 61.2 | 14.3 | 39.6 |
-| ff_hot | 59.8 | 22.6 | 42.3 |
+| tt | 61.5 | 18.3 | 41.0 |
+| ss_cold | 60.2 | 13.8 | 39.6 |
+| ff_hot | 59.0 | 22.0 | 42.3 |
 
 The figures come from schematic simulations: scratch decks of the shaper while it was being changed, and `signoff sim signoff/lagless.toml shaper_loop --corner CORNER` for the table.

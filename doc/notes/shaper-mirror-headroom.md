@@ -2,16 +2,18 @@
 
 ## Cause
 
-To keep the mirror's noise small beside the input pair's, the first try used 4/4 um mirror devices. At ff_hot the bias runs 1.4 times its tt current and the devices are hot, so the mirror node rose to 1.313 V against a tail of 1.314 V. The input device on the mirror side went into triode, the loop lost its gain and `out` sat at 7 mV. The noise bench still printed a figure, with an ENC of 21 000 e and a peak 6.7 ns after the pulse.
+The NMOS mirror under the PMOS input pair sets the input devices' drain voltage, and at ff_hot the bias runs about 1.4 times its tt current while the devices are hot. Two designs have run out of room there:
+- A 4/4 um mirror at 40 uA a side put the mirror node at 1.313 V against a tail of 1.314 V. The loop lost its gain, `out` sat at 7 mV, and the noise bench still printed an ENC of 21 000 e.
+- The 10/4 um mirror that fixed it took the first stage to 60 uA a side, and the mirror node rose to 1.102 V against a tail of 1.175 V. `xm1` had 73 mV across it against a saturation voltage of 120 mV, and `out` sat 25 mV below `plus`. `shaper_loop` still gave 53.7 degrees, because its stand-in bias is not the channel's, but `shaper_pulse` at ff_hot showed a 24 mV peak and a 43 % lead, and `noise` an ENC of 3719 e.
 
 ## Fix
 
-The mirror is 10/4 um. Its gm is 0.21 mS, a third of the input pair's, and the mirror node sits at 0.97 V at ff_hot, which leaves the input device 89 mV above its saturation voltage. At ss_cold the tail source is the tightest device, at 30 mV above its saturation voltage.
+The mirror is 15/4 um at 60 uA a side, which puts its node back below 1 V at ff_hot. The tightest device is now the tail source at ss_cold, 14 mV above its saturation voltage (31 mV with the 80 uA tail).
 
-| Corner | Mirror node (V) | Tail (V) | Input device margin (mV) | Tail source margin (mV) |
+| Corner | Mirror node (V) | Tail (V) | `xm1` Vds - Vdsat (mV) | `xmt` Vds - Vdsat (mV) |
 |---|---|---|---|---|
-| tt | 0.892 | 1.277 | 324 | 192 |
-| ss_cold | 0.851 | 1.423 | 532 | 31 |
-| ff_hot | 0.973 | 1.154 | 89 | 356 |
+| tt | 0.891 | 1.296 | 337 | 172 |
+| ss_cold | 0.849 | 1.439 | 546 | 14 |
+| ff_hot | 0.973 | 1.176 | 101 | 333 |
 
-The figures come from operating points of the channel in scratch decks (schematic).
+The figures come from operating points of the channel, taken in scratch decks built on the `shaper_pulse` bench (schematic shaper, drawn core). The failing case was seen in `signoff sim signoff/lagless.toml shaper_pulse --corner ff_hot` and `signoff sim signoff/lagless.toml noise --corner ff_hot`.

@@ -9,17 +9,19 @@ The present shaper cuts each of these:
 - the network is 2.5 times lower in impedance than the first cut, with `xc2` at 4.25 pF;
 - the mirror is long (15/4 um) and the input pair runs at 60 uA a side;
 - the baseline diode (24/8 um) and the bias mirrors (4/8 um) are large, so their 1/f noise no longer leads;
-- an RC low-pass (`xro`, 1 kohm, and `xcf`, 3 pF, with the 2 pF load) follows the amplifier outside its loop.
+- an RC low-pass (`xro`, 1 kohm, and `xcf`, 4 pF, with the 2 pF load) follows the amplifier outside its loop.
 
-The RC does most of the work. Before it, half of the shaper's noise power at tt lay above 30 MHz, from the output stage (xm5, xml), the zero resistor (xrz) and the first stage above the shaper's band. A capacitor on the amplifier's output narrows that band too, but it took the phase margin under 50 degrees (doc/notes/shaper-loop-margin.md). Behind `xro` the capacitor is outside the loop, and the amplifier's own 2 pF output capacitor could go. The RC adds its own kT/C at `out` and about 1 ns to the peaking time, which the network's resistors, 10 % lower than before, take back. With the high band filtered, the zero resistor could grow to 1.8 kohm for phase margin, and the current moved from the second stage (now 200 uA) to the first (120 uA).
+The RC does most of the work. Before it, half of the shaper's noise power at tt lay above 30 MHz, from the output stage (xm5, xml), the zero resistor (xrz) and the first stage above the shaper's band. A capacitor on the amplifier's output narrows that band too, but it took the phase margin under 50 degrees (doc/notes/shaper-loop-margin.md). Behind `xro` the capacitor is outside the loop, and the amplifier's own 2 pF output capacitor could go. The RC adds its own kT/C at `out` and delays the peak (57.5 instead of 50.8 ns at tt on `shaper_pulse` with 4 pF), so the network's resistors are 10 % lower than before. With the high band filtered, the zero resistor could grow to 1.8 kohm for phase margin, and the current moved from the second stage (now 200 uA) to the first (120 uA).
 
 | Corner | ENC (e) | Shaper (e) | Shaper share (%) | Peak (nV/e) |
 |---|---|---|---|---|
-| tt | ENC_TT | SH_TT | SHARE_TT | GAIN_TT |
-| ss_cold | ENC_SS | SH_SS | SHARE_SS | GAIN_SS |
-| ff_hot | ENC_FF | SH_FF | SHARE_FF | GAIN_FF |
+| tt | 2018 | 1320 | 42.8 | 58.8 |
+| ss_cold | 1877 | 1316 | 49.1 | 51.9 |
+| ff_hot | 2215 | 1343 | 36.8 | 69.7 |
 
-The rows `shaper_noise_share` (at most 50 %) and `enc_typical` (at most 2500 e at tt) are met. The sources that remain are led by the mirror (xm3, xm4), `xr2`, `xro` and the input pair.
+The rows `shaper_noise_share` (at most 50 %) and `enc_typical` (at most 2500 e at tt) are met.
+
+The current taken from the second stage went to the first, so the channel draws 1.453 mA at tt as before. Supply rejection at `out` at 1 MHz fell from 42.8, 37.2 and 57.9 dB to 39.0, 35.3 and 44.9 dB at tt, ss_cold and ff_hot (`signoff sim signoff/lagless.toml supply --corner CORNER`). The sources that remain are led by the mirror (xm3, xm4), `xr2`, `xro` and the input pair.
 
 ## Attempts
 
@@ -40,7 +42,8 @@ Each attempt is a schematic simulation with the drawn preamplifier core and DAC.
 | RC 1 kohm and 3 pF, network resistors 10 % lower | | 52.6 / 51.9 / 49.0 | 52.8 |
 | Same, zero resistor 1.8 kohm | tt 2060 e, 45.1 %; ss_cold 1925 e, 51.6 % | 58.8 / 57.9 / 54.5 | 52.6 |
 | Same, first stage 120 uA | tt 2018 e, 43.0 %; ss_cold 1872 e, 49.2 %; ff_hot 3719 e, 51.6 % | 62.6 / 61.6 / 53.7 | 51.8 |
-| Same, mirror 15/4 um (the cell) | see the table above | PM_ROW | PEAK_TT |
+| Same, mirror 15/4 um | ss_cold 1902 e, 50.6 %; ff_hot 2235 e, 38.0 % | 62.3 / 61.2 / 59.8 | 51.6 |
+| Same, output filter 4 pF (the cell) | see the table above | 61.5 / 60.2 / 59.0 | 52.7 |
 
 Note that a smaller `xc0` shortens the peak but costs signal, so the peak is set by the network's resistors instead. The run with the first stage at 120 uA and the 10/4 um mirror put the input device into triode at ff_hot (doc/notes/shaper-mirror-headroom.md).
 
