@@ -9,9 +9,9 @@ xmt tail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.96 as=6.96 pd
 xml amp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=11.6 as=11.6 pd=85.8 ps=85.8         ; 200 uA
 
 * BASELINE
-* The CR returns its signal current to base, so base must be stiff in band. After an overload the
-* network leaves a dipole of charge on base, whose tail at 2 us shrinks as the capacitor grows, so
-* the capacitor is large. The diode's large area keeps its 1/f noise low.
+* The CR returns its signal current to base, so base must be stiff in band. An overload leaves a
+* dipole of charge on base, and at 500 pF what is left of it 2 us later is half of that at 250 pF.
+* The diode's large area keeps its 1/f noise low.
 xmbl bref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16      ; 30 uA
 xmbd bref bref vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16      ; about 0.8 V, 5 kohm
 xrb bref base vss sky130_fd_pr__res_high_po w=1 l=2                                                 ; 1 kohm
