@@ -10,7 +10,7 @@ After a 1 ns pulse of ten times full scale (570 fC) the preamplifier's follower 
 
 ## Fix
 
-The residue at 2 us is the tail of a charge dipole, which does not fall steadily with the filter's time constant. A smaller capacitor gives a larger kick that decays faster, and near 250 pF the two cancel. Doubling the capacitor to about 500 pF brought ss_cold under 1 %.
+The residue at 2 us is the tail of that charge dipole, and it does not fall steadily as the capacitor shrinks: 83 pF left less than 125 or 250 pF (attempts below). Doubling the capacitor to about 500 pF brought ss_cold under 1 %, at twice the area.
 
 | Corner | `out` off baseline at 2 us (% of full scale) | Full scale at `out` (mV) |
 |---|---|---|

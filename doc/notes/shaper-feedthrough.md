@@ -2,11 +2,11 @@
 
 ## Design
 
-The shaper is one network: the CR (`xc0`, `xr1` with follower B, `xrcr` to `base`) and a unity-gain Sallen-Key (`xc1` from `mid` to `out`, `xr2` and `xc2` to `plus`) around a two-stage amplifier. Its impedances are 2.5 times lower than in the first cut (C2 4.25 pF, C1 10.8 pF), which cuts the network's kT/C noise by the same factor. `xr1` is kept high and `xr2` low, at the same time constants, because the edge current through `xr1` is what lands on `xc1`.
+The shaper is one network: the CR (`xc0`, `xr1` with follower B, `xrcr` to `base`) and a unity-gain Sallen-Key (`xc1` from `mid` to the amplifier's output `amp`, `xr2` and `xc2` to `plus`) around a two-stage amplifier, followed by an RC to `out`. Its impedances are 2.5 times lower than in the first cut (C2 4.25 pF, C1 10.8 pF), which cuts the network's kT/C noise by the same factor. `xr1` is kept high and `xr2` low, at the same time constants, because the edge current through `xr1` is what lands on `xc1`.
 
 ## Cause
 
-When the preamplifier's edge reaches `hp`, `mid` and `out` have not moved yet, so the whole current through `xr1` flows through `xc1` into `out`, and the amplifier must sink it. `out` then leads the filter's own node (`plus`) by that current times the closed-loop output impedance. In the first cut a single-stage amplifier of 2 mS gave a lead of 21 % of the peak (17 % at 20 ns), and the low loop gain (17) left `out` 15 % short of `plus` at the peak.
+When the preamplifier's edge reaches `hp`, `mid` and `amp` have not moved yet, so the whole current through `xr1` flows through `xc1` into `amp`, and the amplifier must sink it. `amp` then leads the filter's own node (`plus`) by that current times the closed-loop output impedance. In the first cut a single-stage amplifier of 2 mS gave a lead of 21 % of the peak (17 % at 20 ns), and the low loop gain (17) left `out` 15 % short of `plus` at the peak.
 
 We swept the network with a behavioural amplifier in scratch decks. The lead goes as the impedance scaling over the output transconductance: at 6 times lower impedance a single stage needs about 40 mS for 5 %, far beyond the shaper's 0.3 mA. A two-stage amplifier lowers the closed-loop output impedance by its loop gain at the signal frequencies.
 
@@ -20,7 +20,17 @@ The amplifier is a PMOS input pair (60 uA a side) on a long NMOS mirror, followe
 | ss_cold | 4.6 | 64.6 |
 | ff_hot | 8.1 | 43.5 |
 
-The row's limit of 5 % is met at tt and ss_cold and missed at ff_hot. At ff_hot the lead is no longer at the edge. With the 3 pF filter, `out` stayed within 0.04 mV of `plus` 2 ns after the pulse and then lagged it by up to 3.4 mV on the rise, and the largest lead came 42.6 ns after the pulse, at the peak itself, where the RC's delay keeps `out` at its peak while `plus`, which peaks earlier, already falls. A larger output filter raises this figure (7.6 % with 3 pF, 8.1 % with 4 pF at ff_hot), while it lowers the noise. We kept the 4 pF filter, because the noise share at ss_cold needs it.
+The row's limit of 5 % is met at tt and ss_cold and missed at ff_hot, where the largest lead is no longer at the edge. A scratch copy of the bench at ff_hot that also saved `amp` gave these points (mV from baseline, in the lobe's direction):
+
+| Time after the pulse (ns) | `amp` | `plus` | `out` |
+|---|---|---|---|
+| 2 | 0.70 | 0.07 | 0.09 |
+| 10 | 1.52 | 2.19 | 0.88 |
+| 35.8 (peak of `plus`) | | 11.99 | |
+| 38.3 (peak of `amp`) | 12.50 | | |
+| 43.5 (peak of `out`) | 12.11 | 11.14 | 12.02 |
+
+The RC takes the edge that `amp` passes (0.63 mV over `plus` 2 ns after the pulse, 5 % of the peak) down to 0.03 mV at `out`. The lead that the row reads comes at the peak of `out` instead, 7.7 ns after the peak of `plus` (2.5 ns of it in the amplifier and 5.2 ns in the RC), where `plus` is already falling. A larger output filter raises this figure (7.6 % with 3 pF, 8.1 % with 4 pF at ff_hot) while it lowers the noise, and we kept the 4 pF filter because the noise share at ss_cold needs it.
 
 ## Attempts
 
