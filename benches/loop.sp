@@ -18,7 +18,7 @@ xbias vdd 0 ipre ishp idac bias
 xpreb ipre vbif vbpf vbpc rc1 rc2 vsink vdd 0 preamp_bias
 xpre in fb pre preb vbif vbpf vbpc rc1 rc2 vsink vdd 0 preamp
 xdac trim4 trim3 trim2 trim1 trim0 in pre vdd 0 idac trimdac
-xshp preb out vdd 0 ishp shaper
+xshp preb out drive drive vdd 0 ishp shaper
 xcmp pre vref clk_cmp cmp vdd 0 comparator
 cload out 0 2p
 

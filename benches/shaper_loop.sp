@@ -1,47 +1,53 @@
-shaper_loop: loop gain of the shaper amplifier, opened at its feedback gate
+shaper amplifier loop gain, opened between the amplifier's output and the network
+.include benches/sensor.inc
+.param cd=20p
 
-* FOLLOWER B STAND-IN
-vpre pre 0 0.5
-rpre pre inp 1.5k
-
-* BIAS CELL STAND-IN
-xbias0 bset bset vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias1 ibias bset vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-rbias bset 0 105k
-
-* SHAPER AND LOAD
+* SUPPLY AND PINS
 vdd vdd 0 {vdd}
-xdut inp out vdd 0 ibias shaper
+vref vref 0 0.629
+vt4 trim4 0 {vdd}
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+vclk clk_cmp 0 0
+
+* CHANNEL, WITH THE SHAPER'S LOOP OPENED AT ITS OUTPUT
+xsen in 0 sensor cd={cd}
+xbias vdd 0 ipre ishp idac bias
+xpreb ipre vbif vbpf vbpc rc1 rc2 vsink vdd 0 preamp_bias
+xpre in pre pre preb vbif vbpf vbpc rc1 rc2 vsink vdd 0 preamp
+xdac trim4 trim3 trim2 trim1 trim0 in pre vdd 0 idac trimdac
+xshp preb out drive sense vdd 0 ishp shaper
+xcmp pre vref clk_cmp cmp vdd 0 comparator
 cload out 0 2p
 
-* One AC current is injected at the amplifier gate (net fb, behind the feedback resistor) and,
-* in a second run, one at the amplifier output (net amp, ahead of the output filter). Neither
-* carries DC, so both runs share the closed-loop bias.
-igate 0 xdut.fb dc 0 ac 1
-iout 0 xdut.amp dc 0 ac 0
+* Middlebrook's double injection: a series voltage and a shunt current at the break
+vinj sense drive dc 0 ac 1
+iinj 0 drive dc 0 ac 0
 
 .control
 ac dec 40 1k 1g
-let z11 = v(xdut.fb)
-let z21 = v(xdut.amp)
-alter @igate[acmag] = 0
-alter @iout[acmag] = 1
+let tv = -v(drive)/v(sense)
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
 ac dec 40 1k 1g
-let z12 = v(xdut.fb)
-let z22 = v(xdut.amp)
-
-* The path from amp back to fb is passive, so only the amplifier makes z21 differ from z12.
-* The loop gain is the ratio of the two-port determinants with and without that difference.
-let loop = z12*(z12-ac1.z21)/(ac1.z11*z22-z12*z12)
-let loop_mag = mag(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac ugf when loop_mag=1 fall=1
-meas ac phase_at_ugf find loop_phase when loop_mag=1 fall=1
-meas ac gain_low find loop_mag at=10e3
-* cph can land a whole turn away, so the phase at crossover is taken into (-360, 0]
-let pm_deg = 180 + phase_at_ugf - 360*ceil(phase_at_ugf/360)
+let iy = -ac2.i(vinj)
+let ti = -(1 - iy)/iy
+let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let mag = db(tloop)
+let phase = 180/pi*cph(tloop)
+meas ac ugf when mag=0 fall=1
+meas ac phase_ugf find phase at=ugf
+* The phase is continuous from the lowest frequency, where cph may start a whole turn away. The
+* Miller zero and the network's positive path can lift it above its low-frequency value before
+* crossover, so the margin is the distance from -180 degrees on either side.
+let phase_start = phase[0]
+let turns = floor(phase_start/360 + 0.5)
+let phase_from_start = phase_ugf - 360*turns
+let pm_deg = 180 - abs(phase_from_start)
 let ugf_mhz = ugf/1e6
-let loop_dc_db = 20*log10(gain_low)
+let loop_dc_db = mag[0]
 print pm_deg ugf_mhz loop_dc_db
 .endc
 .end

@@ -38,11 +38,15 @@ let peak_mv = peak*1e3
 
 * FEEDTHROUGH
 * The lead of out over the filter's own node (plus), taken in the direction of the main lobe,
-* from the pulse to the peak. A lag of the amplifier reads negative and does not count.
+* from the pulse to the peak of plus. A lag of the amplifier or of the output RC reads negative
+* up to there. After it plus falls, and out, held back by the RC, would read a lag as a lead.
 let lobe_sign = (peak_value - base)/abs(peak_value - base)
+let plus_excursion = abs(v(xdut.xshp.plus) - plus_base)
+meas tran plus_peak_time max_at plus_excursion from=300n to=500n
 let lead = lobe_sign*((v(out) - base) - (v(xdut.xshp.plus) - plus_base))
-meas tran lead_max max lead from=300n to=peak_time
+meas tran lead_max max lead from=300n to=plus_peak_time
 let feedthrough_pct = 100*lead_max/peak
-print peak_ns peak_mv feedthrough_pct
+let plus_peak_ns = (plus_peak_time - 300n)*1e9
+print peak_ns peak_mv feedthrough_pct plus_peak_ns
 .endc
 .end

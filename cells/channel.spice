@@ -5,7 +5,7 @@ xbias vdd vss ipre ishp idac bias
 xpreb ipre vbif vbpf vbpc rc1 rc2 vsink vdd vss preamp_bias
 xpre in pre pre preb vbif vbpf vbpc rc1 rc2 vsink vdd vss preamp
 xdac trim4 trim3 trim2 trim1 trim0 in pre vdd vss idac trimdac
-xshp preb out vdd vss ishp shaper
+xshp preb out drive drive vdd vss ishp shaper
 xcmp pre vref clk_cmp cmp vdd vss comparator
 
 * WIRE LOADS

@@ -1,4 +1,4 @@
-.subckt shaper inp out vdd vss ibias
+.subckt shaper inp out drive sense vdd vss ibias
 
 * BIAS
 * Long NMOS mirrors keep their 1/f noise off pgate, which also feeds the baseline leg.
@@ -6,7 +6,7 @@ xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd
 xmb1 pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt tail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.96 as=6.96 pd=51.48 ps=51.48      ; 120 uA
-xml amp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=11.6 as=11.6 pd=85.8 ps=85.8         ; 200 uA
+xml drive pgate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=11.6 as=11.6 pd=85.8 ps=85.8         ; 200 uA
 
 * BASELINE
 * The CR returns its signal current to base, so base must be stiff in band. An overload leaves a
@@ -24,27 +24,27 @@ xcb vss base vss vss sky130_fd_pr__nfet_01v8 w=2800 l=20 nf=280 ad=406 as=406 pd
 xc0 inp hp sky130_fd_pr__cap_mim_m3_1 w=43.3 l=43.3                                                 ; 3.75 pF
 xr1 hp mid vss sky130_fd_pr__res_high_po w=1 l=30.77                                                ; 10.4 kohm
 xrcr mid base vss sky130_fd_pr__res_high_po w=1 l=18.03                                             ; 6.2 kohm
-xc1a mid amp sky130_fd_pr__cap_mim_m3_1 w=51.8 l=51.8                                               ; 2 x 5.4 pF
-xc1b mid amp sky130_fd_pr__cap_mim_m3_1 w=51.8 l=51.8
+xc1a mid sense sky130_fd_pr__cap_mim_m3_1 w=51.8 l=51.8                                               ; 2 x 5.4 pF
+xc1b mid sense sky130_fd_pr__cap_mim_m3_1 w=51.8 l=51.8
 xr2 mid plus vss sky130_fd_pr__res_high_po w=1 l=7.73                                               ; 2.9 kohm
 xc2 plus vss sky130_fd_pr__cap_mim_m3_1 w=46.1 l=46.1                                               ; 4.25 pF
 
 * AMPLIFIER
+* drive is the amplifier's output and sense the network's side of it, which feeds back to both
+* gates. The channel ties the two, so that a testbench can open the loop between them.
 * Two stages, so that the closed loop holds out against the current through xc1 at the signal
 * frequencies. A single stage would need about 17 mS at these impedances.
-xm1 mirror fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=58 pd=411.6 ps=411.6   ; 60 uA
+xm1 mirror sense tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=58 pd=411.6 ps=411.6   ; 60 uA
 xm2 x plus tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=58 pd=411.6 ps=411.6
 xm3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58   ; long, for a low gm
 xm4 x mirror vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm5 amp x vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=29 pd=205.8 ps=205.8
+xm5 drive x vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=29 pd=205.8 ps=205.8
 xrz x zc vss sky130_fd_pr__res_high_po w=1 l=4.5                                                    ; 1.8 kohm, left-half-plane zero
-xcc zc amp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                                 ; 2 pF
-* The feedback reaches the gate through xrfb so that a testbench can open the loop at net fb.
-xrfb amp fb vss sky130_fd_pr__res_high_po w=10 l=0.5                                                ; 58 ohm
+xcc zc drive sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                                 ; 2 pF
 
 * OUTPUT FILTER
 * The RC sits outside the loop and cuts the amplifier's noise above the shaper's band. A capacitor
-* on amp would do the same only at the cost of phase margin.
-xro amp out vss sky130_fd_pr__res_high_po w=1 l=2                                                   ; 1 kohm
+* on drive would do the same only at the cost of phase margin.
+xro sense out vss sky130_fd_pr__res_high_po w=1 l=2                                                   ; 1 kohm
 xcf out vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7                                                ; 4 pF, 2 pF more outside
 .ends

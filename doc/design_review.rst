@@ -192,3 +192,75 @@ A second reading of the plan and the specification, without simulation, gave two
      - serious
      - Same fix as finding 14.
      - ``trim``, ``linearity`` and ``headroom`` benches at both ends of the vref range.
+
+Review of the changed architecture
+==================================
+
+Three changes departed from the plan: the shaper's amplifier went from one stage to two, the
+comparator's input pair from low-threshold to standard-threshold devices, and the preamplifier
+was split into a drawn core and a schematic bias cell, with both drawn cells' extracted netlists
+under the rows. They were reviewed by reading and hand arithmetic, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The specification asks for a single-stage OTA around the Sallen-Key. At half scale
+       about 8.7 uA of edge current flows through ``xr1`` into ``xc1``, so a 5 % lead at
+       ``out`` needs under 60 ohm of closed-loop output impedance, about 17 mS of
+       transconductance. A current-mirror OTA within the amplifier's 320 uA reaches at most
+       about 7 to 9.5 mS (a lead near 12 %), and 17 mS needs about 0.74 mA, which would take
+       the channel to about 1.8 mA.
+     - serious
+     - The two-stage Miller amplifier is kept as a departure from the specification, stated
+       in the README. It does not meet the 5 % lead either, which stays listed.
+     - ``shaper_pulse`` bench, row ``shaper_feedthrough``; ``supply`` bench.
+   * - C2
+     - ``shaper_loop`` injected only at the amplifier's inverting gate. The Sallen-Key's
+       positive path through ``xc1``, ``xr2`` and the non-inverting gate stayed closed inside
+       what the bench took as passive, so its 52 to 55 degrees were no phase margin.
+     - serious
+     - The shaper has a port ``amp`` for the amplifier's output, which the channel ties to
+       ``out``. The bench opens the loop there, inside the channel, with double injection.
+       SHAPER_PM_TEXT
+     - ``shaper_loop`` bench, row ``shaper_phase_margin``; ``doc/notes/shaper-loop-margin.md``.
+   * - C3
+     - The shaper's start-up after power-up was never looked at: the baseline capacitor takes
+       3 to 9 us of slewing and about seven time constants of 1.5 us, so ``out`` could still
+       be moving at the end of the power-up run.
+     - minor
+     - The channel bench prints how far ``out`` moves over the last 2 us of its 18 us
+       power-up run (``out_drift_mv``). OUT_DRIFT_TEXT
+     - ``channel`` bench.
+   * - C4
+     - No row holds the shaper's own devices in saturation; the input pair's margin at
+       ff_hot is about 89 mV and the tail's at ss_cold about 31 mV.
+     - minor
+     - Not built in this revision; listed in ``signoff/pending`` as ``shaper-headroom``.
+       The overload row covers the large-signal case.
+     - ``shaper_overload`` bench.
+   * - C5
+     - The core's own loop bench fed its bias cell an ideal 10 uA at every corner, while the
+       beta multiplier gives 0.7 and 1.4 times that at ss_cold and ff_hot.
+     - minor
+     - The bench now takes its currents from the bias cell.
+     - row ``core_phase_margin`` of ``signoff/preamp.toml``.
+   * - C6
+     - The README allowed vref 50 mV either side and gave ``cmp`` no temperature limit, while
+       the standard-threshold pair stops deciding near 0.66 V at ss, -40 C, 4 mV above the
+       top of the vref range with its half step.
+     - minor
+     - The README states the 0.604 to 0.654 V range and that the comparator is clocked for
+       the trim at 27 C only, where the trim bench covers both ends at every corner.
+     - ``trim`` bench, ``comparator_kickback`` bench.
+
+What was checked and found sound: the second stage's swing and slew under a tenfold charge, the
+zero resistor's placement at every corner, the supply current, the comparator at 27 C over the
+whole vref range, and the split's bias paths and start-up (every core bias port has a DC path in
+``preamp_bias``, which has no self-biased loop).

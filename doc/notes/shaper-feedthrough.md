@@ -2,11 +2,11 @@
 
 ## Design
 
-The shaper is one network: the CR (`xc0`, `xr1` with follower B, `xrcr` to `base`) and a unity-gain Sallen-Key (`xc1` from `mid` to the amplifier's output `amp`, `xr2` and `xc2` to `plus`) around a two-stage amplifier, followed by an RC to `out`. Its impedances are 2.5 times lower than in the first cut (C2 4.25 pF, C1 10.8 pF), which cuts the network's kT/C noise by the same factor. `xr1` is kept high and `xr2` low, at the same time constants, because the edge current through `xr1` is what lands on `xc1`.
+The shaper is one network: the CR (`xc0`, `xr1` with follower B, `xrcr` to `base`) and a unity-gain Sallen-Key (`xc1` from `mid` to the amplifier's output, net `sense`, `xr2` and `xc2` to `plus`) around a two-stage amplifier, followed by an RC to `out`. Its impedances are 2.5 times lower than in the first cut (C2 4.25 pF, C1 10.8 pF), which cuts the network's kT/C noise by the same factor. `xr1` is kept high and `xr2` low, at the same time constants, because the edge current through `xr1` is what lands on `xc1`.
 
 ## Cause
 
-When the preamplifier's edge reaches `hp`, `mid` and `amp` have not moved yet, so the whole current through `xr1` flows through `xc1` into `amp`, and the amplifier must sink it. `amp` then leads the filter's own node (`plus`) by that current times the closed-loop output impedance. In the first cut a single-stage amplifier of 2 mS gave a lead of 21 % of the peak (17 % at 20 ns), and the low loop gain (17) left `out` 15 % short of `plus` at the peak.
+When the preamplifier's edge reaches `hp`, `mid` and `amp` have not moved yet, so the whole current through `xr1` flows through `xc1` into the amplifier's output, and the amplifier must sink it. `amp` then leads the filter's own node (`plus`) by that current times the closed-loop output impedance. In the first cut a single-stage amplifier of 2 mS gave a lead of 21 % of the peak (17 % at 20 ns), and the low loop gain (17) left `out` 15 % short of `plus` at the peak.
 
 We swept the network with a behavioural amplifier in scratch decks. The lead goes as the impedance scaling over the output transconductance: at 6 times lower impedance a single stage needs about 40 mS for 5 %, far beyond the shaper's 0.3 mA. A two-stage amplifier lowers the closed-loop output impedance by its loop gain at the signal frequencies.
 
@@ -46,5 +46,9 @@ The RC takes the edge that `amp` passes (0.63 mV over `plus` 2 ns after the puls
 | Output filter 4 pF (the cell) | 4.5 / 4.6 / 8.1 |
 
 Earlier, an RC pole ahead of the network (2 kohm and 2 pF between `inp` and `xc0`), with the network's time constants cut by a quarter, took the lead from 7.9 to 4.4 % at tt and from 8.9 to 4.9 % at ss_cold, but left ff_hot at 6.7 % and the phase margin at ff_hot at 47.5 degrees.
+
+## Window of the measurement
+
+The bench first took the largest lead from the pulse to the peak of `out`. Once the RC follows the amplifier, `out` peaks about 9 ns after `plus`, and after the peak of `plus` the falling `plus` turns that delay into a false lead: the 8.1 % at ff_hot in the table above is of that kind. The bench now stops at the peak of `plus`, up to which a lag of the amplifier or the RC reads negative, as intended. The lead of `out` at the edge is then 0.50 % at tt, 0.67 % at ss_cold and 0.35 % at ff_hot (`signoff sim signoff/lagless.toml shaper_pulse --corner CORNER`), and the row is met. At the amplifier's own output the edge lead is still about 5 % of the peak, which the RC removes before `out`.
 
 The figures come from schematic simulations: scratch decks built on the bench's run folders while the shaper was being changed, and `signoff sim signoff/lagless.toml shaper_pulse --corner CORNER` for the table and the last two rows of the attempts.
