@@ -48,9 +48,12 @@ def run_bench(bench):
     for corner in CORNERS:
         config = BENCHES[bench][0]
         command = ["signoff", "sim", f"crossings/{config}.toml", bench, "--corner", corner, "--samples", "0"]
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         table = ROOT / "build" / "signoff" / f"crossings-{config}.sim.{bench}" / "spec" / "table.md"
-        if done.returncode != 0 or not table.is_file():
+        table.unlink(missing_ok=True)
+
+        # signoff sim also exits 1 when a row is missed, so only a missing table means no run
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if not table.is_file():
             results.append((bench, "", "", "", corner, f"did not run (exit {done.returncode})"))
             continue
         results += [(bench, *row) for row in table_rows(table)]

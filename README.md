@@ -53,12 +53,12 @@ RESULTS_TABLE
 
 ## Layout
 
-Two cells are drawn, each by one klayout.db script under `layout/`, which `make layout` turns into GDS under `build/gds/` (no GDS is committed). Each is signed off as a configuration of kind analog of its own: zero errors in Magic's and KLayout's DRC decks, an LVS match in netgen, capacitance extraction, and one row on that cell alone at the three corners. The channel's benches simulate both extracted netlists.
+Two cells are drawn, each by one klayout.db script under `layout/`, which `make layout` turns into GDS under `build/gds/` (no GDS is committed). Each is signed off as a configuration of kind analog of its own (`signoff/preamp.toml`, `signoff/trimdac.toml`, both SIGNOFF PASS on 2026-12-20): zero errors in Magic's and KLayout's DRC decks, an LVS match in netgen, capacitance extraction, and one row on that cell alone at the three corners. The channel's benches simulate both extracted netlists.
 
 | Cell | Area | Extracted wiring | Row on the cell alone |
 |---|---|---|---|
-| preamp (core) | PREAMP_AREA um2 | PREAMP_WIRING fF | loop phase margin at Cd 30 pF, CORE_PM deg |
-| trimdac | DAC_AREA um2 | DAC_WIRING fF | step DAC_STEP nA, DNL at most DAC_DNL LSB |
+| preamp (core) | 4980 um2 | 645 fF | loop phase margin at Cd 30 pF, 77.7 to 78.8 deg |
+| trimdac | 13291 um2 | 1015 fF | step 44.6 to 45.3 nA, DNL at most 0.010 LSB (0.135 LSB over 16 mismatch samples) |
 
 The preamplifier core has the input device as one row of 30 fingers with a grounded dummy at each end inside a guard ring, the followers side by side, Rf as four res_high_po segments in series, and Cf and Cc as MIM capacitors.
 
