@@ -4,7 +4,7 @@
 xmnb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16       ; 10 uA reference
 xmnl vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16       ; load leg
 xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16            ; load diode, 1/20 of xmp4
-xr3 vbp vbpc vss sky130_fd_pr__res_high_po w=1 l=45                                                  ; 15 kohm, splits 0.3 V between xmp4 and xmp5
+xr3 vbp vbpc vss sky130_fd_pr__res_high_po w=1 l=54                                                  ; 18 kohm, splits 0.35 V between xmp4 and xmp5
 xmni vbi ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16        ; injector leg
 xmpi vbi vbi si vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58            ; injector diode, 1/70 of xminj
 xrsi vdd si vss sky130_fd_pr__res_high_po w=0.35 l=37                                                ; 70 times xrsinj
