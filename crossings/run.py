@@ -1,6 +1,8 @@
 # Runs each block's shortest bench at the crossings of the specification's ranges and writes
-# doc/crossings.md. A bench that fails to run is entered as a miss with its exit status.
+# doc/crossings.md. A bench that fails to run is entered as a miss with its exit status. Named
+# benches (run.py trim) are run again and replace their own lines in the table.
 import datetime
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -30,6 +32,14 @@ BENCHES = {
     "trim": ("lagless", "DAC, comparator and trim logic"),
 }
 
+# Rows that hold only at the sign-off corners leave no table at a crossing, so these figures are
+# taken from what the bench printed.
+PRINTED = {
+    "trim": ("error_low_mv", "error_high_mv", "drift_mv"),
+    "comparator_offset": ("offset_mv",),
+}
+MARK = "| Bench | Block | Row | Limit | Worst | Where | Status |"
+
 
 def table_rows(table):
     """Rows of the table that signoff sim leaves: description, limit, worst, unit, where, status."""
@@ -56,13 +66,45 @@ def run_bench(bench):
         if not table.is_file():
             results.append((bench, "", "", "", corner, f"did not run (exit {done.returncode})"))
             continue
-        results += [(bench, *row) for row in table_rows(table)]
+        rows = table_rows(table)
+        if rows:
+            results += [(bench, *row) for row in rows]
+            continue
+        printed = re.search(rf"^{bench} {corner}\b[^:]*: (.*)$", done.stdout, re.M)
+        figures = dict(re.findall(r"(\w+)=([^,\s]+)", printed[1])) if printed else {}
+        wanted = [f"{name} = {figures[name]}" for name in PRINTED.get(bench, ()) if name in figures]
+        if not wanted:
+            results.append((bench, "", "", "", corner, "no row at this corner and no figure printed"))
+            continue
+        results.append((bench, ", ".join(wanted), "", "", corner, "printed; its rows hold at the sign-off corners only"))
     return results
 
 
-def main():
+def earlier_lines(path, benches):
+    """Table lines of a previous run for the benches not run now."""
+    if not path.is_file():
+        return {}
+    kept = {}
+    for line in path.read_text().split(MARK, 1)[-1].splitlines()[2:]:
+        bench = line.strip("|").split("|")[0].strip()
+        if bench in BENCHES and bench not in benches:
+            kept.setdefault(bench, []).append(line)
+    return kept
+
+
+def main(arguments):
+    unknown = [name for name in arguments if name not in BENCHES]
+    if unknown:
+        print(f"no such bench: {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    benches = arguments or list(BENCHES)
+    document = ROOT / "doc" / "crossings.md"
+    kept = earlier_lines(document, benches)
     with ThreadPoolExecutor(max_workers=4) as pool:
-        results = [line for lines in pool.map(run_bench, BENCHES) for line in lines]
+        results = [line for lines in pool.map(run_bench, benches) for line in lines]
+    fresh = {}
+    for bench, about, limit, worst, where, status in results:
+        fresh.setdefault(bench, []).append(f"| {bench} | {BENCHES[bench][1]} | {about} | {limit} | {worst} | {where} | {status} |")
     today = datetime.date.today().isoformat()
     lines = [
         "# Crossings",
@@ -70,23 +112,23 @@ def main():
         f"Each block's shortest bench was run once on {today} by `make crossings` "
         "(`signoff sim crossings/CONFIG.toml BENCH --corner CORNER --samples 0`, nominal devices), on the "
         "netlists that the configurations in signoff/ name (the drawn preamplifier core and DAC extracted, "
-        "the rest schematic). This file is written by crossings/run.py.",
+        "the rest schematic). This file is written by crossings/run.py; a miss that was mended keeps "
+        "its note under doc/notes/.",
         "",
         "| Corner | Conditions |",
         "|---|---|",
         *[f"| {name} | {text} |" for name, text in CORNERS.items()],
         "",
-        "| Bench | Block | Row | Limit | Worst | Where | Status |",
+        MARK,
         "|---|---|---|---|---|---|---|",
-        *[f"| {bench} | {BENCHES[bench][1]} | {about} | {limit} | {worst} | {where} | {status} |"
-          for bench, about, limit, worst, where, status in results],
+        *[line for bench in BENCHES for line in fresh.get(bench, kept.get(bench, [f"| {bench} | {BENCHES[bench][1]} |  |  |  |  | not run |"]))],
         "",
     ]
-    (ROOT / "doc" / "crossings.md").write_text("\n".join(lines))
-    misses = [line for line in results if not line[5].startswith("met")]
-    print(f"{len(results)} results, {len(misses)} not met; table in doc/crossings.md")
+    document.write_text("\n".join(lines))
+    misses = [line for line in results if not line[5].startswith(("met", "printed"))]
+    print(f"{len(results)} results, {len(misses)} neither met nor printed; table in doc/crossings.md")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

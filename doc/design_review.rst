@@ -96,7 +96,8 @@ findings changed the plan's noise, shaper, trim and supply sections. Figures bel
        the output noise power.
      - serious
      - Two-stage amplifier (58 nV per electron at tt instead of 41), network 2.5 times lower
-       in impedance, long mirror, large baseline and bias devices. SHAPER_SHARE
+       in impedance, long mirror, large baseline and bias devices. The shaper now gives 36.5 to 48.9 % of the output noise
+       power, and the ENC at tt is 2012 e.
      - ``noise`` bench, rows ``enc``, ``enc_typical`` and ``shaper_noise_share``.
    * - 12
      - 48 trim searches reached 11.3 mV of the 12 mV limit, with the comparator's offset
@@ -107,12 +108,12 @@ findings changed the plan's noise, shaper, trim and supply sections. Figures bel
        The pair no longer decides above about 0.66 V at ss, -40 C, and the comparator is
        only clocked at 27 C.
      - ``make comparator-offset``, rows ``comparator_offset``, ``comparator_kickback``,
-       ``trim_error`` (worst of 32 searches TRIM_WORST).
+       ``trim_error`` (worst of 32 searches 4.1 mV, ss_cold sample 14).
    * - 13
      - Supply rejection was taken at ``pre``, while ``out`` was 8 dB worse.
      - minor
      - The row reads ``out``. The baseline is referred to ``vss`` and the two-stage
-       amplifier rejects the supply at 1 MHz by PSRR_RANGE.
+       amplifier rejects the supply at 1 MHz by 35.4 to 44.8 dB.
      - ``supply`` bench (``psrr_db`` at ``out``, ``psrr_pre_db`` beside it).
    * - 14
      - A vref 50 mV from nominal ran the search off either end of the DAC.
@@ -125,7 +126,8 @@ findings changed the plan's noise, shaper, trim and supply sections. Figures bel
      - ``out`` was 3.4 % (tt) and 5.7 % (ss_cold) of full scale off its baseline 2 us after a
        tenfold overload.
      - minor
-     - Baseline filter near 100 kHz on a 30 uA diode with about 250 pF. OVERLOAD
+     - Baseline filter at about 53 kHz: a 30 uA diode (about 5 kohm) and 1 kohm on about
+       500 pF of MOS capacitor, with an RC behind the amplifier. Two microseconds after a tenfold charge ``out`` is 0.33 to 0.74 % of full scale off.
      - ``shaper_overload`` bench, row ``overload_recovery``.
    * - 16
      - The load is a low-voltage PMOS cascode, not the GaAs design's bootstrapped source,
@@ -146,12 +148,15 @@ findings changed the plan's noise, shaper, trim and supply sections. Figures bel
      - serious
      - Cc was cut from 0.34 to 0.28 pF, which takes out about 60 fF of extracted ``hg``
        wiring. Every bench simulates the extracted core.
-     - ``loop`` bench on the extracted core (PM_RANGE at Cd 10 to 30 pF), row
+     - ``loop`` bench on the extracted core (75.8 to 82.4 degrees at Cd 10 to 30 pF), row
        ``core_phase_margin`` of ``signoff/preamp.toml``.
    * - 21
      - A 10 kHz baseline filter holds the baseline for tens of microseconds.
      - minor
-     - The filter is near 100 kHz (1 kohm plus the diode's 5 kohm on 250 pF).
+     - The filter sits at about 53 kHz, below the plan's 100 kHz, because the overload
+       residue at ss_cold needed the larger capacitor. ``out`` still moves by 2.5 mV (tt), 4.1 mV (ss_cold) and 2.6 mV
+       (ff_hot) over the last 2 us, 12 to 22 % of its full scale, so the baseline has not
+       settled 17 us after the supply. Its readiness time is listed as open.
      - ``shaper_overload`` bench, ``channel`` bench from power-up.
    * - 22
      - The Sallen-Key's Q rule ignored the amplifier's finite gain and the merged
@@ -219,7 +224,8 @@ under the rows. They were reviewed by reading and hand arithmetic, without simul
        the channel to about 1.8 mA.
      - serious
      - The two-stage Miller amplifier is kept as a departure from the specification, stated
-       in the README. It does not meet the 5 % lead either, which stays listed.
+       in the README. At its own output the edge lead is still about 5 % of the peak; an RC
+       behind the loop (1 kohm, 4 pF) takes it to 0.35 to 0.66 % at ``out``.
      - ``shaper_pulse`` bench, row ``shaper_feedthrough``; ``supply`` bench.
    * - C2
      - ``shaper_loop`` injected only at the amplifier's inverting gate. The Sallen-Key's
@@ -228,7 +234,7 @@ under the rows. They were reviewed by reading and hand arithmetic, without simul
      - serious
      - The shaper has a port ``amp`` for the amplifier's output, which the channel ties to
        ``out``. The bench opens the loop there, inside the channel, with double injection.
-       SHAPER_PM_TEXT
+       The margin is 107.7 to 114.1 degrees, with crossover near 100 to 130 MHz.
      - ``shaper_loop`` bench, row ``shaper_phase_margin``; ``doc/notes/shaper-loop-margin.md``.
    * - C3
      - The shaper's start-up after power-up was never looked at: the baseline capacitor takes
@@ -236,7 +242,9 @@ under the rows. They were reviewed by reading and hand arithmetic, without simul
        be moving at the end of the power-up run.
      - minor
      - The channel bench prints how far ``out`` moves over the last 2 us of its 18 us
-       power-up run (``out_drift_mv``). OUT_DRIFT_TEXT
+       power-up run (``out_drift_mv``). ``out`` still moves by 2.5 mV (tt), 4.1 mV (ss_cold) and 2.6 mV
+       (ff_hot) over the last 2 us, 12 to 22 % of its full scale, so the baseline has not
+       settled 17 us after the supply. Its readiness time is listed as open.
      - ``channel`` bench.
    * - C4
      - No row holds the shaper's own devices in saturation; the input pair's margin at

@@ -1,6 +1,6 @@
 # lagless-preamp
 
-lagless-preamp is a hard analog macro for SKY130 (1.8 V devices, 1.7 to 1.95 V, -40 to 105 C). It holds one channel of a current-sensitive preamplifier and CR-RC^2 shaper for photodiodes and scintillator pads of 10 to 30 pF, with a 5-bit trim of the preamplifier's output operating point and a StrongARM comparator for the trim search. The channel reaches ENC_TT electrons rms at 20 pF with a 50 ns peaking time (extracted preamplifier core and DAC, tt).
+lagless-preamp is a hard analog macro for SKY130 (1.8 V devices, 1.7 to 1.95 V, -40 to 105 C). It holds one channel of a current-sensitive preamplifier and CR-RC^2 shaper for photodiodes and scintillator pads of 10 to 30 pF, with a 5-bit trim of the preamplifier's output operating point and a StrongARM comparator for the trim search. The channel reaches 2012 electrons rms at 20 pF with a 52.6 ns peaking time (extracted preamplifier core and DAC, tt).
 
 The preamplifier follows the GaAs current-sensitive preamplifier of Camin, Fedyakin and Pessina ("Monolithic current-sensitive preamplifier for the Accordion LAr calorimeter", sections 2 and 3): a wide input device with a dual cascode drives a high-impedance gain node, and a source follower closes the loop through a feedback resistor with its capacitor, so a large pulse never saturates an integrator.
 
@@ -21,13 +21,13 @@ The preamplifier follows the GaAs current-sensitive preamplifier of Camin, Fedya
 
 ## How it works
 
-A positive charge arriving as current into `in` moves `pre` down by Rf times the current, and the feedback pole Rf Cf = 20 ns turns a short pulse into a 20 ns exponential. Most of the 0.8 mA of the input device is injected at its drain by a degenerated PMOS source, so the cascodes and the load carry 0.2 mA and the gain node keeps a high impedance under 1.7 V. The loop crosses over at about 20 to 55 MHz with LOOP_PM degrees of phase margin over Cd 10 to 30 pF and the corners.
+A positive charge arriving as current into `in` moves `pre` down by Rf times the current, and the feedback pole Rf Cf = 20 ns turns a short pulse into a 20 ns exponential. Most of the 0.8 mA of the input device is injected at its drain by a degenerated PMOS source, so the cascodes and the load carry 0.2 mA and the gain node keeps a high impedance under 1.7 V. The loop crosses over at about 20 to 55 MHz with 75.8 to 82.4 degrees of phase margin over Cd 10 to 30 pF and the corners.
 
 The load is a low-voltage PMOS cascode, not the bootstrapped current source of the GaAs design. That source needs a follower whose output sits above the gain node, which depletion devices allow and enhancement devices under 1.7 V do not. The cascode holds the load's own Vds constant in the same way and gives 74 dB of DC loop gain.
 
 The preamplifier is split in two cells. The core (`preamp`) holds every device on the signal path and is drawn. Its bias (`preamp_bias`) holds the mirrors, the cascode-gate resistors and the large MOS filter capacitors that keep the reference noise below the shaper's band, and stays schematic.
 
-Follower B drives the shaper, whose CR and two-pole Sallen-Key form one network around a two-stage Miller amplifier, so the CR is not loaded. The specification asks for a single-stage OTA there. At the network's impedance a single stage would need about 17 mS to hold `out` against the current that the preamplifier's edge drives through the Sallen-Key's feedback capacitor, which does not fit in the channel's 1.5 mA, so the second stage was added and reviewed (`doc/design_review.rst`). The 1 ns response peaks 50 ns after the pulse at tt. The response at `out` is bipolar, because the CR blocks the area of the current pulse.
+Follower B drives the shaper, whose CR and two-pole Sallen-Key form one network around a two-stage Miller amplifier, so the CR is not loaded. The specification asks for a single-stage OTA there. At the network's impedance a single stage would need about 17 mS to hold `out` against the current that the preamplifier's edge drives through the Sallen-Key's feedback capacitor, which does not fit in the channel's 1.5 mA, so the second stage was added and reviewed (`doc/design_review.rst`). An RC low-pass behind the loop (1 kohm, 4 pF) takes the amplifier's own edge and its noise above the band off `out`. The 1 ns response peaks 52.6 ns after the pulse at tt. The response at `out` is bipolar, because the CR blocks the area of the current pulse.
 
 The DAC sinks code times 45 nA from `in`, which moves `pre` by 4.5 mV a step, and steers unused units into `pre`. The tester sets `vref` half a step above its target and runs `trim_sar` at 27 C: for each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. A search takes 2.5 us at 10 MHz and must start at least 10 us after the supply and bias are up, when the bias filters and the DAC reference have settled. The code is then held on the pins.
 
@@ -36,7 +36,7 @@ The DAC sinks code times 45 nA from `in`, which moves `pre` by 4.5 mV a step, an
 | Pin | Direction | Description |
 |---|---|---|
 | in | analog in | sensor input, current into the pin is positive charge |
-| out | analog out | shaper output around its own baseline (about 0.8 V), drives 2 pF; full scale is about OUT_FS mV for the 1 ns pulse at tt |
+| out | analog out | shaper output around its own baseline (about 0.8 V), drives 2 pF; full scale is about 21 mV for the 1 ns pulse at tt |
 | vref | analog in | trim target from the tester, 0.604 to 0.654 V (25 mV either side of `pre` at tt, 27 C, code 16) |
 | trim4 to trim0 | digital in | DAC code, 1.8 V CMOS |
 | clk_cmp | digital in | comparator clock, rising edge decides; clocked for the trim at 27 C only |
@@ -47,9 +47,34 @@ Full scale moves `pre` by 0.2 V at tt and Cd 20 pF: 57 fC for a 1 ns pulse and 8
 
 ## Results
 
-RESULTS_INTRO
+All figures come from one `signoff run signoff/lagless.toml` on 2026-12-21, with the preamplifier core and the DAC extracted from their layouts and the bias cells, shaper and comparator schematic, over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.95 V, 105 C, res and cap low). The trim rows hold 16 mismatch samples at each corner, each searched at both ends of the vref range. CI writes the same table to `build/signoff/lagless/spec/table.md`. `doc/crossings.md` holds the crossings of these ranges.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst corner | Source |
+|---|---|---|---|---|
+| ENC at Cd 20 pF, 50 ns, code 16 | at most 4000 e | 2012 e | 2210 e (ff_hot) | extracted core and DAC |
+| ENC, stretch | at most 2500 e | 2012 e | tt only | extracted core and DAC |
+| Preamplifier phase margin, Cd 10 to 30 pF | at least 50 deg | 76.4 deg | 75.8 deg (ss_cold, 30 pF) | extracted core and DAC |
+| Bias start-up, 20 ns to 1 ms ramps | 0.95 to 1.05 | 1.000 | 1.000 | schematic (bias), extracted DAC as load |
+| Shaper amplifier phase margin | at least 50 deg | 114.1 deg | 107.7 deg (ss_cold) | schematic shaper in the extracted channel |
+| Preamplifier rise time, half scale | at most 25 ns | 5.8 ns | 6.9 ns (ss_cold) | extracted core and DAC |
+| Preamplifier overshoot | at most 10 % | 0.03 % | 0.04 % (ss_cold) | extracted core and DAC |
+| Shaper-peak INL, eight charges, both vref ends | at most 1 %FS | 0.09 % | 0.18 % (ff_hot) | extracted core and DAC |
+| Trim error at 27 C, comparator offset included | at most 12 mV | 4.0 mV | 4.1 mV (ss_cold, sample 14) | extracted core and DAC |
+| Trim drift to -40 and 105 C, code held | at most 150 mV | 28 mV | 35 mV (ss_cold) | extracted core and DAC |
+| Idle supply current | at most 1.5 mA | 1.45 mA | tt only | extracted core and DAC |
+| Supply rejection at `out`, 1 MHz, stretch | at least 30 dB | 39.0 dB | 35.4 dB (ss_cold) | extracted core and DAC |
+| Peaking time, whole channel trimmed, typical | 45 to 55 ns | 52.6 ns | tt only | extracted core and DAC |
+| Peaking time, whole channel trimmed | 30 to 70 ns | 52.6 ns | 64.6 ns (ss_cold), 43.6 ns (ff_hot) | extracted core and DAC |
+| Preamplifier saturation margin, code 16 and both vref ends (project row) | at least 20 mV | 59.6 mV | 43.0 mV (ss_cold) | extracted core |
+| Comparator offset sigma, 16 samples (project row) | at most 1.5 mV | 1.20 mV | tt only | schematic |
+| Comparator kickback into `pre` (project row) | at most 1 mV | 0.60 mV | 0.83 mV (ff_hot) | schematic comparator, extracted core |
+| Shaper lead at `out` before the peak (project row) | at most 5 % | 0.50 % | 0.66 % (ss_cold) | schematic shaper |
+| Shaper's share of the output noise (project row) | at most 50 % | 42.5 % | 48.9 % (ss_cold) | schematic shaper |
+| `out` 2 us after a tenfold overload (project row) | at most 1 %FS | 0.49 % | 0.74 % (ss_cold) | schematic shaper |
+| Model against transistors | at most 3 % | not built | | model |
+| Trim search logic bench, reset test, slack, routing | | not built | | |
+
+The offset sigma over 100 samples, outside CI (`make comparator-offset`), is 1.06 mV with a worst of 3.25 mV.
 
 ## Layout
 
@@ -103,4 +128,8 @@ Three longer runs are make targets outside CI. `make comparator-offset` runs the
 
 ## Open items
 
-OPEN_ITEMS
+The Verilog-A model, the logic's bench, reset test and flow, the trim procedure and two more planted faults are not built yet. `signoff/pending` lists each with its reason, together with two open points of the shaper:
+- After an 18 us power-up run `out` still moves by 2.5 to 4.1 mV over its last 2 us (12 to 22 % of full scale), so the baseline's readiness time after power-up is not established. The pulse benches start from the operating point and do not see it.
+- The shaper's own devices are not in the headroom bench yet. Scratch operating points put its tail source only 14 mV above Vdsat at ss_cold.
+
+The shaper's baseline filter uses about 500 pF of MOS capacitance (about 56,000 um2), far more area than the rest of the channel, and sits at about 53 kHz instead of the plan's 100 kHz, because the overload recovery at ss_cold needed it (`doc/notes/shaper-baseline-recovery.md`).

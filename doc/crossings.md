@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest bench was run once on 2026-12-20 by `make crossings` (`signoff sim crossings/CONFIG.toml BENCH --corner CORNER --samples 0`, nominal devices), on the netlists that the configurations in signoff/ name (the drawn preamplifier core and DAC extracted, the rest schematic). This file is written by crossings/run.py.
+Each block's shortest bench was run once on 2026-12-21 by `make crossings` (`signoff sim crossings/CONFIG.toml BENCH --corner CORNER --samples 0`, nominal devices), on the netlists that the configurations in signoff/ name (the drawn preamplifier core and DAC extracted, the rest schematic). This file is written by crossings/run.py.
 
 | Corner | Conditions |
 |---|---|
@@ -21,34 +21,34 @@ Each block's shortest bench was run once on 2026-12-20 by `make crossings` (`sig
 | startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | ff_rc_high ramp=2u | met on the schematic |
 | startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | tt_rc_low ramp=20n | met on the schematic |
 | startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | tt_rc_high ramp=1m | met on the schematic |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 74.236 deg | ss_lowv_cold cd=30p | met on the schematic |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.894 deg | ff_lowv_hot cd=30p | met on the schematic |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.413 deg | ff_highv_cold cd=30p | met on the schematic |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 72.028 deg | ss_rc_low cd=30p | met on the schematic |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 81.472 deg | ff_rc_high cd=30p | met on the schematic |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 74.304 deg | tt_rc_low cd=30p | met on the schematic |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.765 deg | tt_rc_high cd=30p | met on the schematic |
-| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 21.96 mV | ss_lowv_cold | met on the schematic |
-| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 54.106 mV | ff_lowv_hot | met on the schematic |
-| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 36.359 mV | ff_highv_cold | met on the schematic |
-| headroom | preamplifier |  |  |  | ss_rc_low | did not run (exit 1) |
-| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 35.179 mV | ff_rc_high | met on the schematic |
-| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 29.37 mV | tt_rc_low | met on the schematic |
-| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 43.32 mV | tt_rc_high | met on the schematic |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.2088 ns | ss_lowv_cold | met on the schematic |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.03565 % | ss_lowv_cold | met on the schematic |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.9454 ns | ff_lowv_hot | met on the schematic |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.037955 % | ff_lowv_hot | met on the schematic |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.7191 ns | ff_highv_cold | met on the schematic |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.037162 % | ff_highv_cold | met on the schematic |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.4759 ns | ss_rc_low | met on the schematic |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.033535 % | ss_rc_low | met on the schematic |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.2981 ns | ff_rc_high | met on the schematic |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.038306 % | ff_rc_high | met on the schematic |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.1117 ns | tt_rc_low | met on the schematic |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.032126 % | tt_rc_low | met on the schematic |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.4027 ns | tt_rc_high | met on the schematic |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.037345 % | tt_rc_high | met on the schematic |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 73.468 deg | ss_lowv_cold cd=30p | met on the schematic |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.64 deg | ff_lowv_hot cd=30p | met on the schematic |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.231 deg | ff_highv_cold cd=30p | met on the schematic |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 70.873 deg | ss_rc_low cd=30p | met on the schematic |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 81.353 deg | ff_rc_high cd=30p | met on the schematic |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 73.867 deg | tt_rc_low cd=30p | met on the schematic |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.531 deg | tt_rc_high cd=30p | met on the schematic |
+| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 38.468 mV | ss_lowv_cold | met on the schematic |
+| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 81.804 mV | ff_lowv_hot | met on the schematic |
+| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 54.446 mV | ff_highv_cold | met on the schematic |
+| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 32.22 mV | ss_rc_low | met on the schematic |
+| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 37.216 mV | ff_rc_high | met on the schematic |
+| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 51.648 mV | tt_rc_low | met on the schematic |
+| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 65.449 mV | tt_rc_high | met on the schematic |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.2403 ns | ss_lowv_cold | met on the schematic |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.03467 % | ss_lowv_cold | met on the schematic |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.954 ns | ff_lowv_hot | met on the schematic |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.037256 % | ff_lowv_hot | met on the schematic |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.7188 ns | ff_highv_cold | met on the schematic |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.036238 % | ff_highv_cold | met on the schematic |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.5205 ns | ss_rc_low | met on the schematic |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.032704 % | ss_rc_low | met on the schematic |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.3002 ns | ff_rc_high | met on the schematic |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.037354 % | ff_rc_high | met on the schematic |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.1195 ns | tt_rc_low | met on the schematic |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.031156 % | tt_rc_low | met on the schematic |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.4075 ns | tt_rc_high | met on the schematic |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.036477 % | tt_rc_high | met on the schematic |
 | shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 109.79 deg | ss_lowv_cold | met on the schematic |
 | shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 105.66 deg | ff_lowv_hot | met on the schematic |
 | shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 110.34 deg | ff_highv_cold | met on the schematic |
@@ -56,27 +56,27 @@ Each block's shortest bench was run once on 2026-12-20 by `make crossings` (`sig
 | shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 115.19 deg | ff_rc_high | met on the schematic |
 | shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 115.76 deg | tt_rc_low | met on the schematic |
 | shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 113.55 deg | tt_rc_high | met on the schematic |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.5987 % | ss_lowv_cold | met on the schematic |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.49408 % | ff_lowv_hot | met on the schematic |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.53251 % | ff_highv_cold | met on the schematic |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.52897 % | ss_rc_low | met on the schematic |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.48651 % | ff_rc_high | met on the schematic |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.42482 % | tt_rc_low | met on the schematic |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.57078 % | tt_rc_high | met on the schematic |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.51223 %FS | ss_lowv_cold | met on the schematic |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.48808 %FS | ff_lowv_hot | met on the schematic |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.51558 %FS | ff_highv_cold | met on the schematic |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.33936 %FS | ss_rc_low | met on the schematic |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.67708 %FS | ff_rc_high | met on the schematic |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.32776 %FS | tt_rc_low | met on the schematic |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.69317 %FS | tt_rc_high | met on the schematic |
-| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.40152 mV | ss_lowv_cold | met on the schematic |
-| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.68951 mV | ff_lowv_hot | met on the schematic |
-| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.66129 mV | ff_highv_cold | met on the schematic |
-| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.44335 mV | ss_rc_low | met on the schematic |
-| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.58406 mV | ff_rc_high | met on the schematic |
-| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.6576 mV | tt_rc_low | met on the schematic |
-| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.54093 mV | tt_rc_high | met on the schematic |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.59498 % | ss_lowv_cold | met on the schematic |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.49362 % | ff_lowv_hot | met on the schematic |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.53303 % | ff_highv_cold | met on the schematic |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.52206 % | ss_rc_low | met on the schematic |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.48662 % | ff_rc_high | met on the schematic |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.4245 % | tt_rc_low | met on the schematic |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.57086 % | tt_rc_high | met on the schematic |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.51093 %FS | ss_lowv_cold | met on the schematic |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.48757 %FS | ff_lowv_hot | met on the schematic |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.51511 %FS | ff_highv_cold | met on the schematic |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.33819 %FS | ss_rc_low | met on the schematic |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.67674 %FS | ff_rc_high | met on the schematic |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.32708 %FS | tt_rc_low | met on the schematic |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.69246 %FS | tt_rc_high | met on the schematic |
+| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.40148 mV | ss_lowv_cold | met on the schematic |
+| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.6895 mV | ff_lowv_hot | met on the schematic |
+| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.6611 mV | ff_highv_cold | met on the schematic |
+| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.44371 mV | ss_rc_low | met on the schematic |
+| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.58421 mV | ff_rc_high | met on the schematic |
+| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.65735 mV | tt_rc_low | met on the schematic |
+| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.54079 mV | tt_rc_high | met on the schematic |
 | trimdac_dnl | DAC | Worst differential nonlinearity over the 32 codes, iout at 0.4 V and dump at 0.6 V, 720 nA reference | at most 0.5 | 0.0066528 LSB | ss_lowv_cold | met |
 | trimdac_dnl | DAC | DAC step from code 0 to 31, iout at 0.4 V and dump at 0.6 V, 720 nA reference | at least 40, at most 50 | 44.604 nA | ss_lowv_cold | met |
 | trimdac_dnl | DAC | Worst differential nonlinearity over the 32 codes, iout at 0.4 V and dump at 0.6 V, 720 nA reference | at most 0.5 | 0.010142 LSB | ff_lowv_hot | met |
