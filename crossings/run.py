@@ -113,7 +113,8 @@ def main(arguments):
         "(`signoff sim crossings/CONFIG.toml BENCH --corner CORNER --samples 0`, nominal devices), on the "
         "netlists that the configurations in signoff/ name (the drawn preamplifier core and DAC extracted, "
         "the rest schematic). This file is written by crossings/run.py; a miss that was mended keeps "
-        "its note under doc/notes/.",
+        "its note under doc/notes/. Figures marked printed are judged by no row here; where one "
+        "exceeds the specification's limit, signoff/pending lists it.",
         "",
         "| Corner | Conditions |",
         "|---|---|",

@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest bench was run once on 2026-12-21 by `make crossings` (`signoff sim crossings/CONFIG.toml BENCH --corner CORNER --samples 0`, nominal devices), on the netlists that the configurations in signoff/ name (the drawn preamplifier core and DAC extracted, the rest schematic). This file is written by crossings/run.py.
+Each block's shortest bench was run once on 2026-12-21 by `make crossings` (`signoff sim crossings/CONFIG.toml BENCH --corner CORNER --samples 0`, nominal devices), on the netlists that the configurations in signoff/ name (the drawn preamplifier core and DAC extracted, the rest schematic). This file is written by crossings/run.py; a miss that was mended keeps its note under doc/notes/. Figures marked printed are judged by no row here; where one exceeds the specification's limit, signoff/pending lists it.
 
 | Corner | Conditions |
 |---|---|
@@ -70,6 +70,13 @@ Each block's shortest bench was run once on 2026-12-21 by `make crossings` (`sig
 | shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.67674 %FS | ff_rc_high | met on the schematic |
 | shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.32708 %FS | tt_rc_low | met on the schematic |
 | shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.69246 %FS | tt_rc_high | met on the schematic |
+| comparator_offset | comparator | offset_mv = -0.12248 |  |  | ss_lowv_cold | printed; its rows hold at the sign-off corners only |
+| comparator_offset | comparator | offset_mv = 0.00029496 |  |  | ff_lowv_hot | printed; its rows hold at the sign-off corners only |
+| comparator_offset | comparator | offset_mv = 3.8611e-05 |  |  | ff_highv_cold | printed; its rows hold at the sign-off corners only |
+| comparator_offset | comparator | offset_mv = -0.24797 |  |  | ss_rc_low | printed; its rows hold at the sign-off corners only |
+| comparator_offset | comparator | offset_mv = 0.00014914 |  |  | ff_rc_high | printed; its rows hold at the sign-off corners only |
+| comparator_offset | comparator | offset_mv = 8.3676e-05 |  |  | tt_rc_low | printed; its rows hold at the sign-off corners only |
+| comparator_offset | comparator | offset_mv = 0.00023808 |  |  | tt_rc_high | printed; its rows hold at the sign-off corners only |
 | comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.40148 mV | ss_lowv_cold | met on the schematic |
 | comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.6895 mV | ff_lowv_hot | met on the schematic |
 | comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.6611 mV | ff_highv_cold | met on the schematic |
@@ -91,3 +98,10 @@ Each block's shortest bench was run once on 2026-12-21 by `make crossings` (`sig
 | trimdac_dnl | DAC | DAC step from code 0 to 31, iout at 0.4 V and dump at 0.6 V, 720 nA reference | at least 40, at most 50 | 44.938 nA | tt_rc_low | met |
 | trimdac_dnl | DAC | Worst differential nonlinearity over the 32 codes, iout at 0.4 V and dump at 0.6 V, 720 nA reference | at most 0.5 | 0.0081712 LSB | tt_rc_high | met |
 | trimdac_dnl | DAC | DAC step from code 0 to 31, iout at 0.4 V and dump at 0.6 V, 720 nA reference | at least 40, at most 50 | 44.938 nA | tt_rc_high | met |
+| trim | DAC, comparator and trim logic | error_low_mv = 5.987, error_high_mv = 0.6464, drift_mv = 46.497..68.441 |  |  | ss_lowv_cold | printed; its rows hold at the sign-off corners only |
+| trim | DAC, comparator and trim logic | error_low_mv = 0.3959, error_high_mv = 1.1337, drift_mv = 17.675..33.834 |  |  | ff_lowv_hot | printed; its rows hold at the sign-off corners only |
+| trim | DAC, comparator and trim logic | error_low_mv = 0.346, error_high_mv = 0.0075, drift_mv = 28.433..51.739 |  |  | ff_highv_cold | printed; its rows hold at the sign-off corners only |
+| trim | DAC, comparator and trim logic | error_low_mv = 13.685, error_high_mv = 2.5045, drift_mv = 47.55..64.119 |  |  | ss_rc_low | printed; its rows hold at the sign-off corners only |
+| trim | DAC, comparator and trim logic | error_low_mv = 0.2767, error_high_mv = 0.1658, drift_mv = 19.908..35.944 |  |  | ff_rc_high | printed; its rows hold at the sign-off corners only |
+| trim | DAC, comparator and trim logic | error_low_mv = 0.9687, error_high_mv = 0.3101, drift_mv = 16.003..27.171 |  |  | tt_rc_low | printed; its rows hold at the sign-off corners only |
+| trim | DAC, comparator and trim logic | error_low_mv = 0.408, error_high_mv = 0.2255, drift_mv = 18.011..28.99 |  |  | tt_rc_high | printed; its rows hold at the sign-off corners only |
