@@ -131,6 +131,6 @@ Three longer runs are make targets outside CI. `make comparator-offset` runs the
 The Verilog-A model, the logic's bench, reset test and flow, the trim procedure and two more planted faults are not built yet. `signoff/pending` lists each with its reason, together with these open points:
 - After an 18 us power-up run `out` still moves by 2.5 to 4.1 mV over its last 2 us (12 to 22 % of full scale), so the baseline's readiness time after power-up is not established. The pulse benches start from the operating point and do not see it.
 - The shaper's own devices are not in the headroom bench yet. Scratch operating points put its tail source only 14 mV above Vdsat at ss_cold.
-- At the crossing of slow devices with low resistors (ss, 1.7 V, res and cap low), `pre` at code 16 sits about 57 mV high, and the low end of the vref range needs a code below 0: the search ends at code 0, 13.7 mV above target, which the trim procedure reports as out of range (`doc/notes/trim-range-crossing.md`).
+- At the crossing of slow devices with low resistors (ss, 1.7 V, res and cap low), `pre` at code 16 sits about 57 mV high, and the low end of the vref range needs a code below 0: the search ends at code 0, 13.7 mV above target, which the trim procedure is to report as out of range (`doc/notes/trim-range-crossing.md`).
 
 The shaper's baseline filter uses about 500 pF of MOS capacitance (about 56,000 um2), far more area than the rest of the channel, and sits at about 53 kHz instead of the plan's 100 kHz, because the overload recovery at ss_cold needed it (`doc/notes/shaper-baseline-recovery.md`).

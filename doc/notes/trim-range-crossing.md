@@ -6,4 +6,4 @@
 
 ## Fix
 
-Not mended in this revision, and listed in `signoff/pending`. The trim procedure reports a search that ends at code 0 or 31 as out of range, so such a part is rejected, not shipped mistrimmed. The mend we would try first is a larger step: the DAC's reference comes from the bias cell's `xdac` device, and a 55 nA step (880 nA reference) would reach about 85 mV either side, with the half-step and the benches' search levels moved to match. The trim error budget holds a 2.75 mV half step.
+Not mended in this revision, and listed in `signoff/pending`. The trim procedure, which is not built yet, is to report a search that ends at code 0 or 31 as out of range, so that such a part is rejected, not shipped mistrimmed. The mend we would try first is a larger step: the DAC's reference comes from the bias cell's `xdac` device, and a 55 nA step (880 nA reference) would reach about 85 mV either side, with the half-step and the benches' search levels moved to match. The trim error budget holds a 2.75 mV half step.
