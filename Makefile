@@ -4,11 +4,17 @@ IVERILOG ?= iverilog
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout plots crossings comparator-offset sim test test-python signoff clean
+.PHONY: all rtl model layout plots crossings comparator-offset sim test test-python signoff clean
 
-all: rtl layout
+all: rtl model layout
 
 rtl: build/trim_sar.vvp
+
+model: build/lagless_channel.osdi
+
+build/lagless_channel.osdi: model/lagless_channel.va
+	mkdir -p build
+	openvaf $< -o $@
 
 build/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p build
