@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lagless import MeasurementError  # noqa: E402
-from lagless.headroom import find_devices, margins, probes  # noqa: E402
+from lagless.headroom import SHAPER_DEVICES, SHAPER_STATES, find_devices, margins, probes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CENTRE = 0.629  # V, pre at code 16, tt, 27 C
@@ -32,11 +32,13 @@ def search(level, supply):
     return lines
 
 
-def deck(found):
+def deck(found, shaper):
     supply, temperature = os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_TEMP"]
     lines = (ROOT / "benches" / "headroom.sp").read_text().split("\n")
     probe = probes(found, "xdut.xpre")
-    control = [".control", "save v(xdut.pre)", "alter isig dc=0", "op", *probe["idle"], "alter isig dc=2u", "op", *probe["full"]]
+    shaper_probe = probes(shaper, "xdut.xshp", SHAPER_STATES, "shaper_")
+    control = [".control", "save v(xdut.pre)", "alter isig dc=0", "op", *probe["idle"], *shaper_probe["idle"]]
+    control += ["alter isig dc=2u", "op", *probe["full"]]
 
     # Full scale at the codes that each end of the vref range gives
     for end, sign in (("low", -1), ("high", 1)):
@@ -53,20 +55,23 @@ def deck(found):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    found = find_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    found = find_devices(netlist)
+    shaper = find_devices(netlist, "shaper", SHAPER_DEVICES)
     path = folder / "headroom_run.sp"
-    path.write_text(deck(found))
+    path.write_text(deck(found, shaper))
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (folder / "headroom_run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
         raise MeasurementError(f"ngspice failed on {path}, see headroom_run.log")
     figures, worst = margins(done.stdout)
-    for name, value in figures.items():
+    shaper_figures, shaper_worst = margins(done.stdout, SHAPER_DEVICES, SHAPER_STATES, "shaper_")
+    for name, value in {**figures, **shaper_figures}.items():
         print(f"{name} = {value:.6g}")
     for line in done.stdout.splitlines():
         if line.startswith("code_"):
             print(line.strip())
-    print(f"smallest margin: {worst}")
+    print(f"smallest margin: {worst}, in the shaper: {shaper_worst}")
 
 
 if __name__ == "__main__":

@@ -16,6 +16,19 @@ DEVICES = {
     "sink_b": ("preb", "vsink", "vss"),
 }
 STATES = ("idle", "full", "low_full", "high_full")  # code 16, then the codes of the vref ends
+
+# Shaper devices whose saturation the signal path needs. The CR blocks a steady input, so the
+# shaper sees only its idle point in these operating points.
+SHAPER_DEVICES = {
+    "tail": ("tail", "pgate", "vdd"),
+    "pair_sense": ("mirror", "sense", "tail"),
+    "pair_plus": ("x", "plus", "tail"),
+    "mirror_out": ("x", "mirror", "vss"),
+    "second_stage": ("drive", "x", "vss"),
+    "stage_load": ("drive", "pgate", "vdd"),
+    "baseline_source": ("bref", "pgate", "vdd"),
+}
+SHAPER_STATES = ("idle",)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -39,7 +52,7 @@ def subcircuit(netlist, name):
     raise MeasurementError(f"the netlist holds no complete subcircuit {name}")
 
 
-def find_devices(netlist, name="preamp"):
+def find_devices(netlist, name="preamp", devices=DEVICES):
     """For each signal-path device, the first instance with its drain, gate and source, and its model."""
     found = {}
     for line in subcircuit(netlist, name):
@@ -47,30 +60,31 @@ def find_devices(netlist, name="preamp"):
         if len(words) < 6 or words[0][0].lower() not in "xm":
             continue
         terminals = tuple(word.lower() for word in words[1:4])
-        for label, nets in DEVICES.items():
+        for label, nets in devices.items():
             if label not in found and terminals == nets:
                 found[label] = (words[0].lower(), words[5].lower())
-    missing = sorted(set(DEVICES) - set(found))
+    missing = sorted(set(devices) - set(found))
     if missing:
         raise MeasurementError(f"no instance found for {', '.join(missing)}")
     return found
 
 
-def probes(found, path):
+def probes(found, path, states=STATES, prefix=""):
     """ngspice lines that print each device's Vds and Vdsat under a state's name."""
     lines = {}
-    for state in STATES:
+    for state in states:
         block = []
         for label, (instance, model) in found.items():
             device = f"@m.{path}.{instance}.m{model}"
-            block.append(f"let {label}_{state}_vds = {device}[vds]")
-            block.append(f"let {label}_{state}_vdsat = {device}[vdsat]")
-            block.append(f"print {label}_{state}_vds {label}_{state}_vdsat")
+            name = f"{prefix}{label}_{state}"
+            block.append(f"let {name}_vds = {device}[vds]")
+            block.append(f"let {name}_vdsat = {device}[vdsat]")
+            block.append(f"print {name}_vds {name}_vdsat")
         lines[state] = block
     return lines
 
 
-def margins(text):
+def margins(text, devices=DEVICES, states=STATES, prefix=""):
     """Vds - Vdsat in mV for every device and state, and the smallest of them."""
     values = {}
     for name, number in VALUE.findall(text):
@@ -79,12 +93,13 @@ def margins(text):
         except ValueError:
             raise MeasurementError(f"{name} = {number} is not a number") from None
     figures = {}
-    for state in STATES:
-        for label in DEVICES:
-            vds, vdsat = values.get(f"{label}_{state}_vds"), values.get(f"{label}_{state}_vdsat")
+    for state in states:
+        for label in devices:
+            name = f"{prefix}{label}_{state}"
+            vds, vdsat = values.get(f"{name}_vds"), values.get(f"{name}_vdsat")
             if vds is None or vdsat is None:
-                raise MeasurementError(f"the simulation printed no Vds or Vdsat for {label} at {state}")
-            figures[f"{label}_{state}_mv"] = 1e3 * (abs(vds) - abs(vdsat))
+                raise MeasurementError(f"the simulation printed no Vds or Vdsat for {prefix}{label} at {state}")
+            figures[f"{name}_mv"] = 1e3 * (abs(vds) - abs(vdsat))
     worst = min(figures, key=figures.get)
-    figures["worst_mv"] = figures[worst]
+    figures[f"{prefix}worst_mv"] = figures[worst]
     return figures, worst

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from lagless import MeasurementError
-from lagless.headroom import DEVICES, STATES, find_devices, margins, probes
+from lagless.headroom import DEVICES, SHAPER_DEVICES, SHAPER_STATES, STATES, find_devices, margins, probes
 
 CASES = Path(__file__).parent / "cases"
 
@@ -73,3 +73,18 @@ def test_missing_value_fails():
 def test_garbled_value_fails():
     with pytest.raises(MeasurementError):
         margins(printed({}).replace("5.000000e-01", "5.0e-0x", 1))
+
+
+def test_shaper_devices_and_prefix():
+    netlist = (CASES / "shaper_devices.spice").read_text()
+    found = find_devices(netlist, "shaper", SHAPER_DEVICES)
+    assert found["tail"] == ("xmt", "sky130_fd_pr__pfet_01v8")
+    lines = probes(found, "xdut.xshp", SHAPER_STATES, "shaper_")["idle"]
+    assert "let shaper_tail_idle_vds = @m.xdut.xshp.xmt.msky130_fd_pr__pfet_01v8[vds]" in lines
+    text = "\n".join(f"shaper_{label}_idle_{part} = {value}" for label in SHAPER_DEVICES
+                     for part, value in (("vds", -0.30), ("vdsat", -0.20)))
+    text = text.replace("shaper_tail_idle_vds = -0.3", "shaper_tail_idle_vds = -0.22")
+    figures, worst = margins(text, SHAPER_DEVICES, SHAPER_STATES, "shaper_")
+    assert figures["shaper_worst_mv"] == pytest.approx(20.0, abs=1e-6)
+    assert worst == "shaper_tail_idle_mv"
+    assert "worst_mv" not in figures
