@@ -2,7 +2,7 @@ channel noise at Cd 20 pF and mid-code
 .include benches/sensor.inc
 .include cells/channel.spice
 * A 10 fC, 1 ns pulse gives the peak per electron at out. lagless.enc integrates the spectrum.
-.param qtest=10f
+.param qtest=10f cdet=20p
 
 * SUPPLY AND PINS
 vdd vdd 0 {vdd}
@@ -16,7 +16,7 @@ vt0 trim0 0 0
 vclk clk_cmp 0 0
 
 * CHANNEL
-xsen pad 0 sensor cd=20p q1={qtest} t1=300n
+xsen pad 0 sensor cd={cdet} q1={qtest} t1=300n
 vq pad in 0
 iac 0 in dc 0 ac 1
 xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd 0 channel
