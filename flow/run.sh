@@ -14,9 +14,11 @@ done
 [ -f "${FLOW_HOME:-}/Makefile" ] || { echo "flow: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 1; }
 [ -d "${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/lib" ] || { echo "flow: missing sky130_fd_sc_hd Liberty under PDK_ROOT" >&2; exit 1; }
 
-# Yosys's abc hangs when TMPDIR is a long path and TERM is unset or dumb, so TMPDIR is kept short.
-# HOME is the run's own, since the tools may write settings there.
-export TMPDIR=/tmp
+# Yosys's abc hangs when TMPDIR is a long path and TERM is unset or dumb, so TMPDIR is a short
+# folder of the run's own under /tmp. HOME is the run's own too, since the tools may write there.
+TMPDIR=$(mktemp -d /tmp/sar_flow.XXXXXX)
+export TMPDIR
+trap 'rm -rf "$TMPDIR"' EXIT
 export HOME="$work/home"
 mkdir -p "$HOME"
 
