@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout plots crossings comparator-offset sim test test-python signoff clean
+.PHONY: all rtl layout flow plots crossings comparator-offset sim test test-python signoff clean
 
 all: rtl layout
 
@@ -20,10 +20,16 @@ build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(LAYOUT_PYTHON) $< $@
 
-# Layout pictures for the documents, committed as doc/plots/*_layout.png
-plots: layout
+# Trim search through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	flow/run.sh build/flow
+
+# Layout pictures for the documents, committed as doc/plots/*_layout.png and, from the
+# flow's final GDS, doc/plots/trim_sar_routed.png
+plots: layout flow
 	$(LAYOUT_PYTHON) layout/render.py build/gds/preamp.gds doc/plots/preamp_layout.png
 	$(LAYOUT_PYTHON) layout/render.py build/gds/trimdac.gds doc/plots/trimdac_layout.png
+	$(LAYOUT_PYTHON) layout/render.py build/flow/results/sky130hd/trim_sar/base/6_final.gds doc/plots/trim_sar_routed.png 800
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: rtl layout
