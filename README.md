@@ -72,7 +72,12 @@ All figures come from one `signoff run signoff/lagless.toml` on 2026-12-21, with
 | Shaper's share of the output noise (project row) | at most 50 % | 42.5 % | 48.9 % (ss_cold) | schematic shaper |
 | `out` 2 us after a tenfold overload (project row) | at most 1 %FS | 0.49 % | 0.74 % (ss_cold) | schematic shaper |
 | Model against transistors | at most 3 % | not built | | model |
-| Trim search logic bench, reset test, slack, routing | | not built | | |
+| Trim search logic bench and reset test | | not built | | |
+| Trim search setup slack, 5 % derate | at least 0 ns | 77.91 ns | slow Liberty corner | routed layout |
+| Trim search hold slack, 5 % derate | at least 0 ns | 0.092 ns | fast Liberty corner | routed layout |
+| Trim search detailed-route violations | at most 0 | 0 | | routed layout |
+
+The three rows of the routed trim search come from `signoff sim signoff/lagless.toml sar_flow` on its own. That bench does not depend on the analog corner, and its script times the slow and fast Liberty corners itself.
 
 The offset sigma over 100 samples, outside CI (`make comparator-offset`), is 1.06 mV with a worst of 3.25 mV.
 
@@ -93,7 +98,11 @@ The DAC's 31 unit sinks and 16 reference units sit in a 7 x 7 common-centroid ar
 
 ![trim DAC](doc/plots/trimdac_layout.png)
 
-The pictures are made by `make plots` (`layout/render.py`) from the built GDS.
+The trim search is not part of the macro. It goes through the kit's stock OpenROAD flow on sky130hd at 10 MHz (`make flow`, `flow/run.sh`) and routes on a 60 x 60 um die in 1002 um2 of cells, 119 with the taps (`doc/notes/sar-flow.md`).
+
+![routed trim search](doc/plots/trim_sar_routed.png)
+
+The pictures are made by `make plots` (`layout/render.py`) from the built GDS and the flow's final GDS.
 
 ## Getting started
 
@@ -109,9 +118,9 @@ The tests run the measurement code's pytest suite and then `signoff run` on ever
 make test
 ```
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen and KLayout with its Python module, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. `signoff` judges every row against the locked limits in `signoff/lagless.limits.toml`, and runs DRC, LVS and extraction on the drawn cells. Its last line is the verdict, and only SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN while every failing item is listed in `signoff/pending`, which `make test` prints.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen and KLayout with its Python module, OpenROAD, Yosys and OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. `signoff` judges every row against the locked limits in `signoff/lagless.limits.toml`, and runs DRC, LVS and extraction on the drawn cells. Its last line is the verdict, and only SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN while every failing item is listed in `signoff/pending`, which `make test` prints.
 
-Three longer runs are make targets outside CI. `make comparator-offset` runs the comparator over 100 mismatch samples (recorded in `doc/notes/comparator-offset.md`). `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges and writes `doc/crossings.md`. `make plots` redraws the layout pictures.
+Three longer runs are make targets outside CI. `make comparator-offset` runs the comparator over 100 mismatch samples (recorded in `doc/notes/comparator-offset.md`). `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges and writes `doc/crossings.md`. `make plots` runs the flow and redraws the layout pictures.
 
 ## Repository
 
@@ -120,15 +129,16 @@ Three longer runs are make targets outside CI. `make comparator-offset` runs the
 | cells/ | one SPICE subcircuit a block: bias, preamp (the drawn core), preamp_bias, trimdac, shaper, comparator, and the top cell channel with estimated wire loads of the schematic cells |
 | layout/ | klayout.db scripts of the preamplifier core and the DAC, and the picture script |
 | rtl/trim_sar.sv | the trim search |
+| flow/ | the trim search's flow script, its OpenROAD-flow-scripts configuration, SDC and timing script |
 | benches/ | ngspice testbenches, the sensor model, the d_cosim harness and the command benches |
-| lagless/ | ENC integration, INL fit, offset statistics and the saturation-margin search, with their tests in tests/ |
+| lagless/ | ENC integration, INL fit, offset statistics, the saturation-margin search and the flow's report reader, with their tests in tests/ |
 | signoff/ | sign-off configurations (the channel, the preamplifier core, the DAC), locked limits and the list of open items |
 | crossings/ | the crossing corners and their runner |
 | doc/ | design review, crossings, notes on design failures and the layout pictures |
 
 ## Open items
 
-The Verilog-A model, the logic's bench, reset test and flow, the trim procedure and two more planted faults are not built yet. `signoff/pending` lists each with its reason, together with these open points:
+The Verilog-A model, the logic's bench and reset test, the trim procedure and two more planted faults are not built yet. `signoff/pending` lists each with its reason, together with these open points:
 - After an 18 us power-up run `out` still moves by 2.5 to 4.1 mV over its last 2 us (12 to 22 % of full scale), so the baseline's readiness time after power-up is not established. The pulse benches start from the operating point and do not see it.
 - The shaper's own devices are not in the headroom bench yet. Scratch operating points put its tail source only 14 mV above Vdsat at ss_cold.
 - At the crossing of slow devices with low resistors (ss, 1.7 V, res and cap low), `pre` at code 16 sits about 57 mV high, and the low end of the vref range needs a code below 0: the search ends at code 0, 13.7 mV above target, which the trim procedure is to report as out of range (`doc/notes/trim-range-crossing.md`).
