@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Usage: flow/run.sh WORK_DIR
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -42,7 +41,7 @@ results="$work/results/$design"
 reports="$work/reports/$design"
 logs="$work/logs/$design"
 
-# SIGN-OFF TIMING
+# TIMING OF THE ROUTED LAYOUT
 # One Liberty corner a session, setup at the slow one and hold at the fast one
 lib="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
 time_corner() {
