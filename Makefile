@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: rtl model layout
 
-rtl: build/trim_sar.vvp
+rtl: build/trim_sar.vvp build/sar_reset_tb.vvp
 
 model: build/lagless_channel.osdi
 
@@ -19,6 +19,10 @@ build/lagless_channel.osdi: model/lagless_channel.va
 build/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
+
+build/sar_reset_tb.vvp: benches/sar_reset_tb.sv rtl/trim_sar.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -o $@ $^
 
 layout: build/gds/preamp.gds build/gds/trimdac.gds
 
@@ -39,12 +43,12 @@ crossings: rtl layout
 sim: rtl layout
 	signoff sim signoff/lagless.toml channel --corner tt
 
-test: rtl test-python signoff
+test: rtl model test-python signoff
 
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl model layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
