@@ -2,9 +2,11 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 IVERILOG ?= iverilog
 JOBS ?= $(shell nproc)
+TARGET ?= 0.629
+CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout plots crossings comparator-offset sim test test-python signoff clean
+.PHONY: all rtl model layout plots crossings comparator-offset sim trim test test-python signoff clean
 
 all: rtl model layout
 
@@ -42,6 +44,15 @@ crossings: rtl layout
 # The whole channel at the typical corner: power-up, trim at 27 C, pulses
 sim: rtl layout
 	signoff sim signoff/lagless.toml channel --corner tt
+
+# The tester's trim procedure on the model, or with TRANSISTORS=1 on the transistors of CORNER
+trim: rtl model $(if $(TRANSISTORS),layout)
+ifdef TRANSISTORS
+	signoff sim signoff/lagless.toml trim_procedure --corner $(CORNER) --at target=$(TARGET) --out build/trim_procedure
+	@grep -h '^target' build/trim_procedure/spec/trim_procedure/*/command.log
+else
+	$(PYTHON) -m lagless.trim --target $(TARGET)
+endif
 
 test: rtl model test-python signoff
 

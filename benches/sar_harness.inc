@@ -34,6 +34,19 @@ xdone drive_done vss vss vdd vdd done sky130_fd_sc_hd__buf_2
 .model trim_sar_model d_cosim simulation="ivlng" sim_args=["./trim_sar.vvp"] delay=10p
 .ends trim_driver
 
+* The same search with the bridges on the pins, for decks on the channel model that load no kit
+.subckt model_trim_driver clk rst_n start cmp trim4 trim3 trim2 trim1 trim0 clk_cmp done vdd vss
+a_control [%vd(clk vss) %vd(rst_n vss) %vd(start vss) %vd(cmp vss)]
++ [clk_d rst_n_d start_d cmp_d] sar_sense
+a_sar [clk_d rst_n_d start_d cmp_d] [code4 code3 code2 code1 code0 clock_d done_d] trim_sar_model
+a_drive [code4 code3 code2 code1 code0 clock_d done_d]
++ [%vd(trim4 vss) %vd(trim3 vss) %vd(trim2 vss) %vd(trim1 vss) %vd(trim0 vss)
++ %vd(clk_cmp vss) %vd(done vss)] sar_drive
+.model sar_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model sar_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+.model trim_sar_model d_cosim simulation="ivlng" sim_args=["./trim_sar.vvp"] delay=10p
+.ends model_trim_driver
+
 * A held code on the same kit buffers, comparator clock low
 .subckt code_driver trim4 trim3 trim2 trim1 trim0 clk_cmp vdd vss code=16
 v4 drive4 vss {vdd*floor(code/16)}

@@ -18,24 +18,26 @@ def built(path):
     return path
 
 
-def compose(deck, corner=False, model=False):
+def compose(deck, corner=False, model=False, lines=(), parts=()):
     """A deck's text with the project's includes made absolute, ready for another folder.
 
     With corner, the corner's models and cells from signoff follow the title. With model, the
-    channel model is loaded ahead of the circuit.
+    channel model is loaded ahead of the circuit. Then come the lines and the project's files in
+    parts, ahead of the deck's own body.
     """
-    lines = Path(deck).read_text().split("\n")
+    title, *rest = Path(deck).read_text().split("\n")
     body = []
-    for line in lines[1:]:
+    for line in rest:
         found = INCLUDE.match(line)
         if found and not Path(found[2]).is_absolute() and (ROOT / found[2]).is_file():
             line = f"{found[1]}{ROOT / found[2]}"
         body.append(line)
-    head = [lines[0]]
+    head = [title]
     if corner:
         head += [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     if model:
         head += [".control", f"pre_osdi {built(MODEL)}", ".endc"]
+    head += list(lines) + [f".include {built(ROOT / part)}" for part in parts]
     return "\n".join(head + body)
 
 
