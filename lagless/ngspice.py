@@ -34,7 +34,10 @@ def compose(deck, corner=False, model=False, lines=(), parts=()):
         body.append(line)
     head = [title]
     if corner:
-        head += [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if name not in os.environ:
+                raise MeasurementError(f"{name} is not set: the corner's run goes through signoff")
+            head.append(f".include {os.environ[name]}")
     if model:
         head += [".control", f"pre_osdi {built(MODEL)}", ".endc"]
     head += list(lines) + [f".include {built(ROOT / part)}" for part in parts]

@@ -19,7 +19,7 @@ def test_compose_without_the_corner_fails(tmp_path, monkeypatch):
     deck = tmp_path / "deck.sp"
     deck.write_text("title line\n.end\n")
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(KeyError):
+    with pytest.raises(MeasurementError, match="SIGNOFF_HEADER"):
         compose(deck, corner=True)
 
 

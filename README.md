@@ -72,9 +72,11 @@ All figures come from one `signoff run signoff/lagless.toml` on 2026-12-21, with
 | Shaper's share of the output noise (project row) | at most 50 % | 42.5 % | 48.9 % (ss_cold) | schematic shaper |
 | `out` 2 us after a tenfold overload (project row) | at most 1 %FS | 0.49 % | 0.74 % (ss_cold) | schematic shaper |
 | Model against transistors | at most 3 % | not built | | model |
-| Trim search logic bench, reset test, slack, routing | | not built | | |
+| Trim search slack, routing | | not built | | |
 
 The offset sigma over 100 samples, outside CI (`make comparator-offset`), is 1.06 mV with a worst of 3.25 mV.
+
+The trim search's logic bench and reset test (rows logic_bench and logic_unknowns) have been run on their own with `signoff sim` at tt: no check failed and no output was unknown after reset (`doc/notes/logic-bench.md`).
 
 ## Layout
 
@@ -103,6 +105,12 @@ The main job runs the whole channel at typical: power-up, trim search at 27 C wi
 make sim
 ```
 
+The tester's trim procedure runs on the channel model at 27 C and prints the code, `pre` and its error for a target (`TARGET=0.629` by default, in volts). With `TRANSISTORS=1` it runs through signoff on the transistors of `CORNER` (tt by default). A search that ends on code 0 or 31 is reported as out of range (`doc/notes/trim-procedure.md`).
+
+```
+make trim TARGET=0.604
+```
+
 The tests run the measurement code's pytest suite and then `signoff run` on every configuration in `signoff/`. CI runs the same through `.ci/run`.
 
 ```
@@ -121,16 +129,16 @@ Three longer runs are make targets outside CI. `make comparator-offset` runs the
 | layout/ | klayout.db scripts of the preamplifier core and the DAC, and the picture script |
 | rtl/trim_sar.sv | the trim search |
 | benches/ | ngspice testbenches, the sensor model, the d_cosim harness and the command benches |
-| lagless/ | ENC integration, INL fit, offset statistics and the saturation-margin search, with their tests in tests/ |
+| lagless/ | ENC integration, INL fit, offset statistics, the saturation-margin search, the logic bench's checks and the trim procedure, with their tests in tests/ |
 | signoff/ | sign-off configurations (the channel, the preamplifier core, the DAC), locked limits and the list of open items |
 | crossings/ | the crossing corners and their runner |
 | doc/ | design review, crossings, notes on design failures and the layout pictures |
 
 ## Open items
 
-The Verilog-A model, the logic's bench, reset test and flow, the trim procedure and two more planted faults are not built yet. `signoff/pending` lists each with its reason, together with these open points:
+The Verilog-A model's fit and bench, the logic's flow and the planted fault of the model are not built yet. `signoff/pending` lists each with its reason, together with these open points:
 - After an 18 us power-up run `out` still moves by 2.5 to 4.1 mV over its last 2 us (12 to 22 % of full scale), so the baseline's readiness time after power-up is not established. The pulse benches start from the operating point and do not see it.
 - The shaper's own devices are not in the headroom bench yet. Scratch operating points put its tail source only 14 mV above Vdsat at ss_cold.
-- At the crossing of slow devices with low resistors (ss, 1.7 V, res and cap low), `pre` at code 16 sits about 57 mV high, and the low end of the vref range needs a code below 0: the search ends at code 0, 13.7 mV above target, which the trim procedure is to report as out of range (`doc/notes/trim-range-crossing.md`).
+- At the crossing of slow devices with low resistors (ss, 1.7 V, res and cap low), the crossings runner searches at the crossing's -40 C, where the low end of the vref range ends on code 0, 13.7 mV above target. At 27 C, where the tester trims, the trim procedure ends on code 3, 1.7 mV below it (`doc/notes/trim-range-crossing.md`).
 
 The shaper's baseline filter uses about 500 pF of MOS capacitance (about 56,000 um2), far more area than the rest of the channel, and sits at about 53 kHz instead of the plan's 100 kHz, because the overload recovery at ss_cold needed it (`doc/notes/shaper-baseline-recovery.md`).

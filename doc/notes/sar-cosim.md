@@ -23,7 +23,7 @@ benches/sar_harness.inc defines `trim_driver`, which runs the compiled RTL (buil
 | trim4 to trim0, clk_cmp, done | buffered outputs to the macro pins |
 | vdd, vss | supply of the buffers and reference of the bridges |
 
-The include reads the deck's `vdd` parameter. The same file defines `code_driver`, which puts a fixed code (parameter `code`) on the same kit buffers and holds clk_cmp low, for decks that hold a code found by an earlier search.
+The include reads the deck's `vdd` parameter. The same file defines `code_driver`, which puts a fixed code (parameter `code`) on the same kit buffers and holds clk_cmp low, for decks that hold a code found by an earlier search. `model_trim_driver` is `trim_driver` with the bridges on the pins and no buffers, for runs on the channel model that load no kit (the trim procedure outside signoff).
 
 ## Checks run
 
@@ -44,6 +44,7 @@ We therefore run the search at 27 C and the held analysis as two ngspice runs of
 
 - Icarus only accepts the SystemVerilog source with `-g2012`.
 - An adc_bridge reads unknown between in_low and in_high. Icarus counts a 0 to x to 1 clock as two rising edges, so both thresholds are placed at vdd/2.
+- Icarus 13 can return 1 from `$isunknown` of a concatenation of known bits. The reset test counts unknowns through the reduction operator instead (`doc/notes/logic-bench.md`).
 - Icarus sees no falling edge of rst_n at time zero. The reset takes effect on the first rising clk, and before that d_cosim drives every output at 0.
 
 The figures above are schematic simulations in scratch decks of this cell, run while it was designed, not in a sign-off run.

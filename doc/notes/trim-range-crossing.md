@@ -2,8 +2,12 @@
 
 ## Cause
 
-`make crossings` ran the trim search at ss, 1.7 V with res and cap low (the search always runs at 27 C). There `pre` at code 16 sits about 57 mV above its tt value: the slow devices raise the input device's Vgs, and the low resistors raise every bias current, which goes as T/R, so the input device carries more current too. The DAC reaches about 70 mV either side of code 16, so the low end of the vref range (0.604 V, 25 mV below the tt centre) needs about 82 mV below code 16. The search ended at code 0 with `pre` 13.7 mV above its target, against the specification's 12 mV; the high end ended at code 9 with a 2.5 mV error (`signoff sim crossings/lagless.toml trim --corner ss_rc_low --samples 0`). At the three sign-off corners every search stays between codes 7 and 26.
+`make crossings` ran the trim search at ss, 1.7 V with res and cap low. With `--samples 0` the trim rows are left out, and their 27 C with them, so the search ran at the crossing's own -40 C (its log reads TEMP = -40). There `pre` at code 16 sits about 57 mV above its tt value: the slow devices raise the input device's Vgs, and the low resistors raise every bias current, which goes as T/R, so the input device carries more current too. The DAC reaches about 70 mV either side of code 16, so the low end of the vref range (0.604 V, 25 mV below the tt centre) needs about 82 mV below code 16. The search ended at code 0 with `pre` 13.7 mV above its target, against the specification's 12 mV; the high end ended at code 9 with a 2.5 mV error (`signoff sim crossings/lagless.toml trim --corner ss_rc_low --samples 0`). At the three sign-off corners every search stays between codes 7 and 26.
+
+## At 27 C
+
+The tester trims at 27 C only. The trim procedure at the same crossing (`signoff sim crossings/lagless.toml trim_procedure --corner ss_rc_low --at target=0.604`) sets 27 C itself, and ends on code 3 with `pre` 1.69 mV below the low end's target. Adding `--at temp=27` gives the same code and `pre`. At 27 C the low end is therefore in range at this crossing.
 
 ## Fix
 
-Not mended in this revision, and listed in `signoff/pending`. The trim procedure, which is not built yet, is to report a search that ends at code 0 or 31 as out of range, so that such a part is rejected, not shipped mistrimmed. The mend we would try first is a larger step: the DAC's reference comes from the bias cell's `xdac` device, and a 55 nA step (880 nA reference) would reach about 85 mV either side, with the half-step and the benches' search levels moved to match. The trim error budget holds a 2.75 mV half step.
+Not mended in this revision, and listed in `signoff/pending`, because the crossings runner still searches at the crossing's temperature. The trim procedure reports a search that ends at code 0 or 31 as out of range, so that a part that needs a code beyond the DAC is rejected, not shipped mistrimmed. Should a crossing at 27 C ever need such a code, the mend we would try first is a larger step: the DAC's reference comes from the bias cell's `xdac` device, and a 55 nA step (880 nA reference) would reach about 85 mV either side, with the half-step and the benches' search levels moved to match. The trim error budget holds a 2.75 mV half step.
