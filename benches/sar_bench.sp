@@ -1,7 +1,7 @@
 trim search logic in Icarus against the channel model, one search a target
 .include benches/sar_harness.inc
-* The tester's vref and start sources come from the bench script, which sets one target a slot:
-* vref steps at the slot's beginning and start rises 200 ns later, between clock edges.
+* The tester's vref and start sources come from the bench script, one target a slot. vref steps at
+* the beginning of each slot, and start rises 200 ns later, between clock edges.
 .include sar_tester.inc
 
 * CHANNEL MODEL
@@ -17,6 +17,7 @@ xsar clk rst_n start cmp trim4 trim3 trim2 trim1 trim0 clk_cmp done vdd 0 trim_d
 .control
 option temp=27
 save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(start) v(vdd)
+* 34 slots of 3.2 us from 0.55 us, as the bench script sets them
 tran 10n 109.4u
 linearize v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(start) v(vdd)
 set wr_singlescale
