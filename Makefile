@@ -2,13 +2,15 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 IVERILOG ?= iverilog
 JOBS ?= $(shell nproc)
+TARGET ?= 0.629
+CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout flow plots crossings comparator-offset sim test test-python signoff clean
+.PHONY: all rtl model layout flow plots crossings comparator-offset sim trim test test-python signoff clean
 
 all: rtl model layout
 
-rtl: build/trim_sar.vvp
+rtl: build/trim_sar.vvp build/sar_reset_tb.vvp
 
 model: build/lagless_channel.osdi
 
@@ -19,6 +21,10 @@ build/lagless_channel.osdi: model/lagless_channel.va
 build/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
+
+build/sar_reset_tb.vvp: benches/sar_reset_tb.sv rtl/trim_sar.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -o $@ $^
 
 layout: build/gds/preamp.gds build/gds/trimdac.gds
 
@@ -45,12 +51,21 @@ crossings: rtl layout
 sim: rtl layout
 	signoff sim signoff/lagless.toml channel --corner tt
 
-test: rtl test-python signoff
+# The tester's trim procedure on the model, or with TRANSISTORS=1 on the transistors of CORNER
+trim: rtl model $(if $(TRANSISTORS),layout)
+ifdef TRANSISTORS
+	signoff sim signoff/lagless.toml trim_procedure --corner $(CORNER) --at target=$(TARGET) --out build/trim_procedure
+	@grep -h '^target' build/trim_procedure/spec/trim_procedure/*/command.log
+else
+	$(PYTHON) -m lagless.trim --target $(TARGET)
+endif
+
+test: rtl model test-python signoff
 
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl model layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
