@@ -1,0 +1,129 @@
+# Every run starts from the block simulations of its own corner: nothing is cached or shared.
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from lagless import MeasurementError  # noqa: E402
+from lagless import fit  # noqa: E402
+
+FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed", re.I | re.M)
+CARD = "lagless_fit"
+
+
+class BenchError(Exception):
+    pass
+
+
+def wrapped(deck, extra=""):
+    """The deck with the corner's models and the cells in front."""
+    lines = (ROOT / deck).read_text().split("\n")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", extra, *lines[1:]])
+
+
+def simulate(deck, folder, name, extra=""):
+    path = folder / f"{name}.sp"
+    path.write_text(wrapped(deck, extra))
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice ended with {done.returncode} on {path}")
+    if failed := FAILED.search(output):
+        raise BenchError(f"ngspice printed '{failed[0].strip()}' in {folder / name}.log")
+    return done.stdout
+
+
+def tagged(text, tag, count):
+    """The numbers of the one line that starts with the tag."""
+    lines = re.findall(rf"^{tag}\s+(.*)$", text, re.M)
+    if len(lines) != 1:
+        raise BenchError(f"the deck printed '{tag}' {len(lines)} times, expected once")
+    words = lines[0].split()
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise BenchError(f"the '{tag}' line is not numeric: {lines[0]!r}") from None
+    if len(values) != count:
+        raise BenchError(f"the '{tag}' line holds {len(values)} values, expected {count}")
+    return values
+
+
+def fitted(folder):
+    """Parameters of the model card from the block runs of this corner."""
+    simulate("benches/model_ac.sp", folder, "model_ac")
+    frequency, record = fit.read_ac(folder / "model_ac.txt")
+    parameters = fit.fit_feedback(frequency, record["in"], record["pre"], record["pin"])
+    parameters |= fit.fit_preamp(frequency, record["pre"], parameters["rf"], parameters["cf"])
+    parameters |= fit.fit_shaper(frequency, record["pre"], record["out"])
+
+    printed = simulate("benches/model_op.sp", folder, "model_op")
+    static = fit.fit_static(fit.read_points(printed))
+    parameters |= {key: static[key] for key in ("vin", "vin_tc1", "vin_tc2", "rf_tc1", "ilsb", "ilsb_tc1")}
+    parameters |= fit.read_sweep(folder / "model_dc.txt")
+    parameters["idd"], parameters["baseline"] = (value for value in tagged(printed, "quiescent", 2))
+    parameters["idd"] *= 1e-3
+
+    # The card's Rf is the one at 27 C, so the band's Rf is moved back by its own coefficient
+    corner_rf = parameters["rf"]
+    parameters["rf"] = corner_rf / (1 + parameters["rf_tc1"] * (float(os.environ["SIGNOFF_TEMP"]) - fit.ROOM))
+    parameters["rf_op"] = static["rf_room"]
+    parameters["cmp_offset"] = 0.0
+    return parameters
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    parameters = fitted(folder)
+    card = fit.card(CARD, parameters)
+    print(card)
+
+    pulse = simulate("benches/model_pulse.sp", folder, "model_pulse", card)
+    peak_mv, model_peak_mv, peak_ns, model_peak_ns = tagged(pulse, "pulse", 4)
+    if peak_mv <= 0:
+        raise BenchError("the transistors gave no peak at out")
+
+    figures = {
+        "rf_kohm": parameters["rf"] * 1e-3,
+        "rf_op_kohm": parameters["rf_op"] * 1e-3,
+        "rf_dc_kohm": parameters["rf_dc"] * 1e-3,
+        "rf_tc1_ppm_per_k": parameters["rf_tc1"] * 1e6,
+        "cf_pf": parameters["cf"] * 1e12,
+        "f_loop_mhz": parameters["f_loop"] * 1e-6,
+        "zeta_loop": parameters["zeta_loop"],
+        "tau_zero_ns": parameters["tau_zero"] * 1e9,
+        "k2_per_v": parameters["k2"],
+        "tau_cr_ns": parameters["tau_cr"] * 1e9,
+        "f_shaper_mhz": parameters["f_shaper"] * 1e-6,
+        "q_shaper": parameters["q_shaper"],
+        "tau_out_ns": parameters["tau_out"] * 1e9,
+        "gain": parameters["gain"],
+        "baseline_v": parameters["baseline"],
+        "vin_v": parameters["vin"],
+        "vin_tc1_mv_per_k": parameters["vin_tc1"] * 1e3,
+        "vin_tc2_uv_per_k2": parameters["vin_tc2"] * 1e6,
+        "ilsb_na": parameters["ilsb"] * 1e9,
+        "ilsb_tc1_ppm_per_k": parameters["ilsb_tc1"] * 1e6,
+        "idd_ma": parameters["idd"] * 1e3,
+        "cmp_offset_mv": parameters["cmp_offset"] * 1e3,
+        "peak_mv": peak_mv,
+        "model_peak_mv": model_peak_mv,
+        "peak_ns": peak_ns,
+        "model_peak_ns": model_peak_ns,
+        "peak_error_pct": 100 * abs(model_peak_mv - peak_mv) / peak_mv,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print("cmp_offset is set to 0, not fitted: the trim rows carry the comparator's offset")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasurementError, KeyError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
