@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout plots crossings comparator-offset sim test test-python signoff clean
+.PHONY: all rtl model layout plots crossings comparator-offset sweeps sweep-temperature sweep-inl sim test test-python signoff clean
 
 all: rtl model layout
 
@@ -44,7 +44,7 @@ test: rtl test-python signoff
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout model
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -56,6 +56,16 @@ signoff: rtl layout
 comparator-offset:
 	signoff sim signoff/lagless.toml comparator_offset --corner tt --samples 100 -j $(JOBS) --out build/comparator_offset
 	$(PYTHON) -m lagless.offset build/comparator_offset/spec/comparator_offset | tee build/comparator_offset.txt
+
+# Sweeps on the model fitted at tt, ss_cold and ff_hot, written to doc/model_sweeps.md, outside CI
+sweeps: layout model
+	$(PYTHON) -m lagless.sweep temperature inl
+
+sweep-temperature: layout model
+	$(PYTHON) -m lagless.sweep temperature
+
+sweep-inl: layout model
+	$(PYTHON) -m lagless.sweep inl
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,3 @@
-# Every run starts from the block simulations of its own corner: nothing is cached or shared.
 import os
 import re
 import subprocess
@@ -38,21 +37,6 @@ def simulate(deck, folder, name, extra=""):
     return done.stdout
 
 
-def tagged(text, tag, count):
-    """The numbers of the one line that starts with the tag."""
-    lines = re.findall(rf"^{tag}\s+(.*)$", text, re.M)
-    if len(lines) != 1:
-        raise BenchError(f"the deck printed '{tag}' {len(lines)} times, expected once")
-    words = lines[0].split()
-    try:
-        values = [float(word) for word in words]
-    except ValueError:
-        raise BenchError(f"the '{tag}' line is not numeric: {lines[0]!r}") from None
-    if len(values) != count:
-        raise BenchError(f"the '{tag}' line holds {len(values)} values, expected {count}")
-    return values
-
-
 def fitted(folder):
     """Parameters of the model card from the block runs of this corner."""
     simulate("benches/model_ac.sp", folder, "model_ac")
@@ -65,13 +49,14 @@ def fitted(folder):
     static = fit.fit_static(fit.read_points(printed))
     parameters |= {key: static[key] for key in ("vin", "vin_tc1", "vin_tc2", "rf_tc1", "ilsb", "ilsb_tc1")}
     parameters |= fit.read_sweep(folder / "model_dc.txt")
-    parameters["idd"], parameters["baseline"] = (value for value in tagged(printed, "quiescent", 2))
-    parameters["idd"] *= 1e-3
+    idd_ma, parameters["baseline"] = fit.read_tagged(printed, "quiescent", 2)
+    parameters["idd"] = idd_ma * 1e-3
 
     # The card's Rf is the one at 27 C, so the band's Rf is moved back by its own coefficient
     corner_rf = parameters["rf"]
     parameters["rf"] = corner_rf / (1 + parameters["rf_tc1"] * (float(os.environ["SIGNOFF_TEMP"]) - fit.ROOM))
     parameters["rf_op"] = static["rf_room"]
+    # A clocked offset search would take longer than the rest of the bench
     parameters["cmp_offset"] = 0.0
     return parameters
 
@@ -83,7 +68,7 @@ def main():
     print(card)
 
     pulse = simulate("benches/model_pulse.sp", folder, "model_pulse", card)
-    peak_mv, model_peak_mv, peak_ns, model_peak_ns = tagged(pulse, "pulse", 4)
+    peak_mv, model_peak_mv, peak_ns, model_peak_ns = fit.read_tagged(pulse, "pulse", 4)
     if peak_mv <= 0:
         raise BenchError("the transistors gave no peak at out")
 
@@ -118,7 +103,7 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print("cmp_offset is set to 0, not fitted: the trim rows carry the comparator's offset")
+    print("cmp_offset: set to 0 for the nominal sample, not fitted; the trim rows carry the comparator's offset")
 
 
 if __name__ == "__main__":

@@ -53,6 +53,21 @@ def read_points(text):
     return table
 
 
+def read_tagged(text, tag, count):
+    """The numbers of the one printed line that starts with the tag."""
+    lines = re.findall(rf"^{re.escape(tag)}\s+(.*)$", text, re.M)
+    if len(lines) != 1:
+        raise FitError(f"'{tag}' was printed {len(lines)} times, expected once")
+    words = lines[0].split()
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise FitError(f"the '{tag}' line is not numeric: {lines[0]!r}") from None
+    if len(values) != count or not np.all(np.isfinite(values)):
+        raise FitError(f"the '{tag}' line holds {len(values)} finite values, expected {count}")
+    return values
+
+
 def in_band(frequency, low, high):
     chosen = (frequency >= low) & (frequency <= high)
     if np.count_nonzero(chosen) < LEAST_POINTS:
@@ -166,7 +181,26 @@ def fit_shaper(frequency, pre, out):
     at_bound(values[1:], lower[1:], upper[1:], names[1:])
     if abs(values[0]) < 1e-3 * peak:
         raise FitError("the shaper's gain fitted to zero")
-    return dict(zip(names, checked(values, names)))
+    return dict(zip(names, checked(ordered_poles(*values), names)))
+
+
+def ordered_poles(gain, tau_cr, f_shaper, q_shaper, tau_out):
+    """The same response with the slowest real pole as the CR and the fastest as the output RC.
+
+    The fit can hand any real pole to the CR, since only gain times tau_cr is seen at low frequency.
+    """
+    w = 2 * np.pi * f_shaper
+    if q_shaper <= 0.5:
+        root = np.sqrt(1 - 4 * q_shaper**2)
+        pair = sorted([(1 + root) / (2 * q_shaper * w), (1 - root) / (2 * q_shaper * w)])
+        taus = sorted([tau_cr, tau_out, *pair])
+        slow, fast = taus[-1], taus[0]
+        middle = taus[1:3]
+        f_shaper = 1 / (2 * np.pi * np.sqrt(middle[0] * middle[1]))
+        q_shaper = np.sqrt(middle[0] * middle[1]) / (middle[0] + middle[1])
+    else:
+        slow, fast = max(tau_cr, tau_out), min(tau_cr, tau_out)
+    return gain * tau_cr / slow, slow, f_shaper, q_shaper, fast
 
 
 def fit_static(points):

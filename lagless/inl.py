@@ -9,10 +9,10 @@ from lagless import MeasurementError, check_time, measure_pulses, read_wrdata, r
 PULSES = 8
 
 
-def linearity(charges, peaks):
+def linearity(charges, peaks, pulses=PULSES):
     """Worst distance from the least-squares line, in percent of the line at the largest charge, and that full scale."""
-    if len(charges) != PULSES:
-        raise MeasurementError(f"found {len(charges)} pulses, expected {PULSES}")
+    if len(charges) != pulses:
+        raise MeasurementError(f"found {len(charges)} pulses, expected {pulses}")
     if len(set(np.sign(charges))) != 1 or len(set(np.sign(peaks))) != 1 or 0 in np.sign(peaks):
         raise MeasurementError("the pulses or their peaks do not share one polarity")
 
