@@ -16,7 +16,7 @@ module lagless_channel(in, out, pre, vref, trim4, trim3, trim2, trim1, trim0, cl
   parameter real cf = 0.2e-12 from (0:inf);
   parameter real f_loop = 14e6 from (0:inf);       // closed-loop pair at Cd 20 pF
   parameter real zeta_loop = 0.9 from (0:inf);
-  parameter real tau_zero = 20e-9 from [0:inf);    // zero of T/(1+T), near Rf Cf
+  parameter real tau_zero = 0 from [0:inf);        // zero of T/(1+T), near Rf Cf when fitted
   parameter real k2 = 0;                           // pre's second-order term, 1/V
 
   // DAC

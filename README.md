@@ -71,10 +71,33 @@ All figures come from one `signoff run signoff/lagless.toml` on 2026-12-21, with
 | Shaper lead at `out` before the peak (project row) | at most 5 % | 0.50 % | 0.66 % (ss_cold) | schematic shaper |
 | Shaper's share of the output noise (project row) | at most 50 % | 42.5 % | 48.9 % (ss_cold) | schematic shaper |
 | `out` 2 us after a tenfold overload (project row) | at most 1 %FS | 0.49 % | 0.74 % (ss_cold) | schematic shaper |
-| Model against transistors | at most 3 % | not built | | model |
+| Shaper CR time constant, fitted (project row) | 50 to 110 ns | 77.4 ns | 96.3 ns (ss_cold), 59.2 ns (ff_hot) | schematic shaper |
+| Model against transistors, shaper peak at half scale | at most 3 % | 1.45 % | 1.63 % (ff_hot) | model fitted from the extracted core and DAC |
 | Trim search logic bench, reset test, slack, routing | | not built | | |
 
-The offset sigma over 100 samples, outside CI (`make comparator-offset`), is 1.06 mV with a worst of 3.25 mV.
+The offset sigma over 100 samples, outside CI (`make comparator-offset`), is 1.06 mV with a worst of 3.25 mV. The two model rows come from `signoff sim signoff/lagless.toml model` at each corner on 2026-12-21, not from the whole run.
+
+## Behavioural model
+
+`model/lagless_channel.va` (`make model`, OpenVAF) holds the channel in continuous time: V(in) as a source with its temperature coefficients, the DAC as code times Ilsb, the preamplifier as Rf over its feedback pole, with the closed loop's zero and pair and a second-order term k2, the shaper as gain times a CR, a Sallen-Key pair and the output RC about its baseline, the comparator as a tanh of `pre - vref` and the idle current as a constant. The model bench fits every parameter from AC, operating-point and transient runs of the extracted channel at its corner, and then runs the model beside the transistors (`doc/notes/model-fit.md`, `doc/notes/model-agreement.md`). The comparator's offset is set to 0.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Rf at 27 C (kohm) | 102.0 | 115.6 | 88.5 |
+| Cf (pF) | 0.216 | 0.243 | 0.193 |
+| Closed-loop pair (MHz), damping | 17.1, 0.99 | 14.0, 0.99 | 20.1, 0.96 |
+| Closed-loop zero (ns) | 17.7 | 21.7 | 14.4 |
+| CR (ns) | 77.4 | 96.3 | 59.2 |
+| Sallen-Key pair (MHz), Q | 6.73, 0.77 | 5.45, 0.77 | 8.28, 0.79 |
+| Output RC (ns) | 9.5 | 11.6 | 8.0 |
+| Shaper gain | 0.315 | 0.312 | 0.339 |
+| Baseline of `out` (V) | 0.797 | 0.787 | 0.830 |
+| V(in) at 27 C (V) | 0.557 | 0.572 | 0.544 |
+| Ilsb at 27 C (nA) | 44.9 | 39.4 | 53.2 |
+| Idle current (mA) | 1.45 | 0.99 | 2.13 |
+| k2 (1/V) | -9e-6 | -8e-5 | 1.3e-4 |
+
+On the model alone, with the code nearest 0.629 V held, `pre` moves at most 21.6 mV from -40 to 105 C (ss_cold), and the INL over 64 triangular charges is below 0.001 %FS, since the model's shaper is linear.
 
 ## Layout
 
@@ -109,9 +132,9 @@ The tests run the measurement code's pytest suite and then `signoff run` on ever
 make test
 ```
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen and KLayout with its Python module, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. `signoff` judges every row against the locked limits in `signoff/lagless.limits.toml`, and runs DRC, LVS and extraction on the drawn cells. Its last line is the verdict, and only SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN while every failing item is listed in `signoff/pending`, which `make test` prints.
+The project needs ngspice 45 with d_cosim, OpenVAF, Icarus Verilog, Magic, netgen and KLayout with its Python module, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. `signoff` judges every row against the locked limits in `signoff/lagless.limits.toml`, and runs DRC, LVS and extraction on the drawn cells. Its last line is the verdict, and only SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN while every failing item is listed in `signoff/pending`, which `make test` prints.
 
-Three longer runs are make targets outside CI. `make comparator-offset` runs the comparator over 100 mismatch samples (recorded in `doc/notes/comparator-offset.md`). `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges and writes `doc/crossings.md`. `make plots` redraws the layout pictures.
+Four longer runs are make targets outside CI. `make comparator-offset` runs the comparator over 100 mismatch samples (recorded in `doc/notes/comparator-offset.md`). `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges and writes `doc/crossings.md`. `make plots` redraws the layout pictures. `make sweeps` fits the model at the three corners and sweeps it over temperature and 64 charges (`doc/model_sweeps.md`).
 
 ## Repository
 
@@ -121,14 +144,15 @@ Three longer runs are make targets outside CI. `make comparator-offset` runs the
 | layout/ | klayout.db scripts of the preamplifier core and the DAC, and the picture script |
 | rtl/trim_sar.sv | the trim search |
 | benches/ | ngspice testbenches, the sensor model, the d_cosim harness and the command benches |
-| lagless/ | ENC integration, INL fit, offset statistics and the saturation-margin search, with their tests in tests/ |
+| model/ | the channel's Verilog-A model for OpenVAF |
+| lagless/ | ENC integration, INL fit, offset statistics, the saturation-margin search, the model fit and the model sweeps, with their tests in tests/ |
 | signoff/ | sign-off configurations (the channel, the preamplifier core, the DAC), locked limits and the list of open items |
 | crossings/ | the crossing corners and their runner |
 | doc/ | design review, crossings, notes on design failures and the layout pictures |
 
 ## Open items
 
-The Verilog-A model, the logic's bench, reset test and flow, the trim procedure and two more planted faults are not built yet. `signoff/pending` lists each with its reason, together with these open points:
+The logic's bench, reset test and flow, the trim procedure and the logic fault are not built yet. `signoff/pending` lists each with its reason, together with these open points:
 - After an 18 us power-up run `out` still moves by 2.5 to 4.1 mV over its last 2 us (12 to 22 % of full scale), so the baseline's readiness time after power-up is not established. The pulse benches start from the operating point and do not see it.
 - The shaper's own devices are not in the headroom bench yet. Scratch operating points put its tail source only 14 mV above Vdsat at ss_cold.
 - At the crossing of slow devices with low resistors (ss, 1.7 V, res and cap low), `pre` at code 16 sits about 57 mV high, and the low end of the vref range needs a code below 0: the search ends at code 0, 13.7 mV above target, which the trim procedure is to report as out of range (`doc/notes/trim-range-crossing.md`).
