@@ -32,11 +32,11 @@ plots: layout
 	$(LAYOUT_PYTHON) layout/render.py build/gds/trimdac.gds doc/plots/trimdac_layout.png
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings: rtl layout
+crossings: rtl layout model
 	$(PYTHON) crossings/run.py
 
 # The whole channel at the typical corner: power-up, trim at 27 C, pulses
-sim: rtl layout
+sim: rtl layout model
 	signoff sim signoff/lagless.toml channel --corner tt
 
 test: rtl test-python signoff
@@ -53,7 +53,7 @@ signoff: rtl layout model
 	done
 
 # Comparator offset over 100 mismatch samples at tt, too long for CI
-comparator-offset:
+comparator-offset: layout model
 	signoff sim signoff/lagless.toml comparator_offset --corner tt --samples 100 -j $(JOBS) --out build/comparator_offset
 	$(PYTHON) -m lagless.offset build/comparator_offset/spec/comparator_offset | tee build/comparator_offset.txt
 
