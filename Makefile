@@ -6,7 +6,7 @@ TARGET ?= 0.629
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout flow plots crossings comparator-offset sim trim test test-python signoff clean
+.PHONY: all rtl model layout flow plots crossings comparator-offset sweeps sweep-temperature sweep-inl sim trim test test-python signoff clean
 
 all: rtl model layout
 
@@ -44,11 +44,11 @@ plots: layout flow
 	$(LAYOUT_PYTHON) layout/render.py build/flow/results/sky130hd/trim_sar/base/6_final.gds doc/plots/trim_sar_routed.png 800
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings: rtl layout
+crossings: rtl layout model
 	$(PYTHON) crossings/run.py
 
 # The whole channel at the typical corner: power-up, trim at 27 C, pulses
-sim: rtl layout
+sim: rtl layout model
 	signoff sim signoff/lagless.toml channel --corner tt
 
 # The tester's trim procedure on the model, or with TRANSISTORS=1 on the transistors of CORNER
@@ -74,9 +74,19 @@ signoff: rtl model layout
 	done
 
 # Comparator offset over 100 mismatch samples at tt, too long for CI
-comparator-offset:
+comparator-offset: layout model
 	signoff sim signoff/lagless.toml comparator_offset --corner tt --samples 100 -j $(JOBS) --out build/comparator_offset
 	$(PYTHON) -m lagless.offset build/comparator_offset/spec/comparator_offset | tee build/comparator_offset.txt
+
+# Sweeps on the model fitted at tt, ss_cold and ff_hot, written to doc/model_sweeps.md, outside CI
+sweeps: layout model
+	$(PYTHON) -m lagless.sweep temperature inl
+
+sweep-temperature: layout model
+	$(PYTHON) -m lagless.sweep temperature
+
+sweep-inl: layout model
+	$(PYTHON) -m lagless.sweep inl
 
 clean:
 	rm -rf build spec

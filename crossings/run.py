@@ -32,13 +32,19 @@ BENCHES = {
     "trim": ("lagless", "DAC, comparator and trim logic"),
 }
 
+# The tester trims at 27 C, as the trim rows' own condition says. --samples 0 leaves those rows
+# out, and their temperature with them, so the crossing runs set it again.
+AT = {"trim": ["--at", "temp=27"]}
+
 # Rows that hold only at the sign-off corners leave no table at a crossing, so these figures are
 # taken from what the bench printed.
 PRINTED = {
     "trim": ("error_low_mv", "error_high_mv", "drift_mv"),
     "comparator_offset": ("offset_mv",),
 }
-MARK = "| Bench | Block | Row | Limit | Worst | Where | Status |"
+MARK = "| Bench | Block | Row | Limit | Worst | Where | Status | Run |"
+EARLIER_MARK = "| Bench | Block | Row | Limit | Worst | Where | Status |"
+RUN_DATE = re.compile(r"run once on (\d{4}-\d{2}-\d{2})")
 
 
 def table_rows(table):
@@ -57,7 +63,7 @@ def run_bench(bench):
     results = []
     for corner in CORNERS:
         config = BENCHES[bench][0]
-        command = ["signoff", "sim", f"crossings/{config}.toml", bench, "--corner", corner, "--samples", "0"]
+        command = ["signoff", "sim", f"crossings/{config}.toml", bench, "--corner", corner, "--samples", "0", *AT.get(bench, [])]
         table = ROOT / "build" / "signoff" / f"crossings-{config}.sim.{bench}" / "spec" / "table.md"
         table.unlink(missing_ok=True)
 
@@ -81,14 +87,23 @@ def run_bench(bench):
 
 
 def earlier_lines(path, benches):
-    """Table lines of a previous run for the benches not run now."""
+    """Table lines of a previous run for the benches not run now, each with the date of its run."""
     if not path.is_file():
         return {}
+    text = path.read_text()
+    mark = MARK if MARK in text else EARLIER_MARK
+    dated = RUN_DATE.search(text)
     kept = {}
-    for line in path.read_text().split(MARK, 1)[-1].splitlines()[2:]:
-        bench = line.strip("|").split("|")[0].strip()
-        if bench in BENCHES and bench not in benches:
-            kept.setdefault(bench, []).append(line)
+    for line in text.split(mark, 1)[-1].splitlines()[2:]:
+        cells = line.strip().strip("|").split("|")
+        bench = cells[0].strip()
+        if bench not in BENCHES or bench in benches:
+            continue
+        if mark == EARLIER_MARK:
+            if not dated:
+                raise ValueError(f"{path}: an undated table")
+            line = f"{line.rstrip()} {dated[1]} |"
+        kept.setdefault(bench, []).append(line)
     return kept
 
 
@@ -102,15 +117,16 @@ def main(arguments):
     kept = earlier_lines(document, benches)
     with ThreadPoolExecutor(max_workers=4) as pool:
         results = [line for lines in pool.map(run_bench, benches) for line in lines]
+    today = datetime.date.today().isoformat()
     fresh = {}
     for bench, about, limit, worst, where, status in results:
-        fresh.setdefault(bench, []).append(f"| {bench} | {BENCHES[bench][1]} | {about} | {limit} | {worst} | {where} | {status} |")
-    today = datetime.date.today().isoformat()
+        fresh.setdefault(bench, []).append(f"| {bench} | {BENCHES[bench][1]} | {about} | {limit} | {worst} | {where} | {status} | {today} |")
     lines = [
         "# Crossings",
         "",
-        f"Each block's shortest bench was run once on {today} by `make crossings` "
-        "(`signoff sim crossings/CONFIG.toml BENCH --corner CORNER --samples 0`, nominal devices), on the "
+        "Each block's shortest bench was run once by `make crossings` "
+        "(`signoff sim crossings/CONFIG.toml BENCH --corner CORNER --samples 0`, nominal devices, and "
+        "`--at temp=27` for the trim search, as the tester trims at 27 C), on the date in its line, on the "
         "netlists that the configurations in signoff/ name (the drawn preamplifier core and DAC extracted, "
         "the rest schematic). This file is written by crossings/run.py; a miss that was mended keeps "
         "its note under doc/notes/. Figures marked printed are judged by no row here; where one "
@@ -121,8 +137,8 @@ def main(arguments):
         *[f"| {name} | {text} |" for name, text in CORNERS.items()],
         "",
         MARK,
-        "|---|---|---|---|---|---|---|",
-        *[line for bench in BENCHES for line in fresh.get(bench, kept.get(bench, [f"| {bench} | {BENCHES[bench][1]} |  |  |  |  | not run |"]))],
+        "|---|---|---|---|---|---|---|---|",
+        *[line for bench in BENCHES for line in fresh.get(bench, kept.get(bench, [f"| {bench} | {BENCHES[bench][1]} |  |  |  |  | not run |  |"]))],
         "",
     ]
     document.write_text("\n".join(lines))
