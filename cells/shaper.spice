@@ -2,18 +2,19 @@
 
 * BIAS
 * Long NMOS mirrors keep their 1/f noise off pgate, which also feeds the baseline leg. The PMOS
-* mirror runs at 1.25 uA/um so that the tail keeps its saturation at ss, 1.7 V, -40 C.
+* mirror runs at 0.625 uA/um so that the tail keeps its saturation at ss, 1.7 V, -40 C with low
+* resistors, where the bias currents run high.
 xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; 10 uA
 xmb1 pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt tail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=2 nf=24 ad=13.92 as=13.92 pd=102.96 ps=102.96  ; 120 uA
-xml drive pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=40 ad=23.2 as=23.2 pd=171.6 ps=171.6     ; 200 uA
+xmb2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmt tail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 nf=48 ad=27.84 as=27.84 pd=205.92 ps=205.92 ; 120 uA
+xml drive pgate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=80 ad=46.4 as=46.4 pd=343.2 ps=343.2     ; 200 uA
 
 * BASELINE
 * The CR returns its signal current to base, so base must be stiff in band. An overload leaves a
 * dipole of charge on base, and at 500 pF what is left of it 2 us later is half of that at 250 pF.
 * The diode's large area keeps its 1/f noise low.
-xmbl bref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=3.48 pd=25.74 ps=25.74      ; 30 uA
+xmbl bref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.96 as=6.96 pd=51.48 ps=51.48     ; 30 uA
 xmbd bref bref vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16      ; about 0.8 V, 5 kohm
 xrb bref base vss sky130_fd_pr__res_high_po w=1 l=2                                                 ; 1 kohm
 xcb vss base vss vss sky130_fd_pr__nfet_01v8 w=2800 l=20 nf=280 ad=406 as=406 pd=2881 ps=2881      ; about 500 pF

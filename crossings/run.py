@@ -82,7 +82,8 @@ def run_bench(bench):
         if not wanted:
             results.append((bench, "", "", "", corner, "no row at this corner and no figure printed"))
             continue
-        results.append((bench, ", ".join(wanted), "", "", corner, "printed; its rows hold at the sign-off corners only"))
+        where = " ".join([corner, *AT.get(bench, [])[1::2]])
+        results.append((bench, ", ".join(wanted), "", "", where, "printed; its rows hold at the sign-off corners only"))
     return results
 
 
