@@ -10,4 +10,4 @@ The tester trims at 27 C only. The trim procedure at the same crossing (`signoff
 
 ## Fix
 
-Not mended in this revision, and listed in `signoff/pending`, because the crossings runner still searches at the crossing's temperature. The trim procedure reports a search that ends at code 0 or 31 as out of range, so that a part that needs a code beyond the DAC is rejected, not shipped mistrimmed. Should a crossing at 27 C ever need such a code, the mend we would try first is a larger step: the DAC's reference comes from the bias cell's `xdac` device, and a 55 nA step (880 nA reference) would reach about 85 mV either side, with the half-step and the benches' search levels moved to match. The trim error budget holds a 2.75 mV half step.
+The crossings runner now gives the trim bench `--at temp=27`, the trim rows' own condition, and each line of `doc/crossings.md` carries the date of its run. Rerun at every crossing (`python3 crossings/run.py trim`), every search at 27 C ends within 2.5 mV of its target at both ends of the vref range (worst 2.44 mV at ff, 1.95 V with res and cap high), and the held code moves `pre` by at most 33 mV at -40 and 105 C. The trim procedure still reports a search that ends at code 0 or 31 as out of range, so that a part that would need a code beyond the DAC is rejected, not shipped mistrimmed.
