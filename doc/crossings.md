@@ -29,19 +29,19 @@ Each block's shortest bench was run once by `make crossings` (`signoff sim cross
 | loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 73.867 deg | tt_rc_low cd=30p | met on the schematic | 2026-12-21 |
 | loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.531 deg | tt_rc_high cd=30p | met on the schematic | 2026-12-21 |
 | headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 38.468 mV | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 49.984 mV | ss_lowv_cold | missed on the schematic | 2026-12-21 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 100.09 mV | ss_lowv_cold | met on the schematic | 2026-12-21 |
 | headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 81.804 mV | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 76.66 mV | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 75.473 mV | ff_lowv_hot | met on the schematic | 2026-12-21 |
 | headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 54.446 mV | ff_highv_cold | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 426.99 mV | ff_highv_cold | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 426.93 mV | ff_highv_cold | met on the schematic | 2026-12-21 |
 | headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 32.22 mV | ss_rc_low | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 12.476 mV | ss_rc_low | missed on the schematic | 2026-12-21 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 65.994 mV | ss_rc_low | met on the schematic | 2026-12-21 |
 | headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 37.216 mV | ff_rc_high | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 120.16 mV | ff_rc_high | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 119.88 mV | ff_rc_high | met on the schematic | 2026-12-21 |
 | headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 51.648 mV | tt_rc_low | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 212.47 mV | tt_rc_low | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 281.54 mV | tt_rc_low | met on the schematic | 2026-12-21 |
 | headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 65.449 mV | tt_rc_high | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 298.24 mV | tt_rc_high | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 340.77 mV | tt_rc_high | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.2403 ns | ss_lowv_cold | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.03467 % | ss_lowv_cold | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.954 ns | ff_lowv_hot | met on the schematic | 2026-12-21 |
@@ -56,27 +56,27 @@ Each block's shortest bench was run once by `make crossings` (`signoff sim cross
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.031156 % | tt_rc_low | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.4075 ns | tt_rc_high | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.036477 % | tt_rc_high | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 111.59 deg | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 110.14 deg | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 110.81 deg | ff_highv_cold | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 117.24 deg | ss_rc_low | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 115.82 deg | ff_rc_high | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 117.46 deg | tt_rc_low | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 114.35 deg | tt_rc_high | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.55639 % | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.43438 % | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.52875 % | ff_highv_cold | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.46293 % | ss_rc_low | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.48089 % | ff_rc_high | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.40278 % | tt_rc_low | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.56316 % | tt_rc_high | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.5128 %FS | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.48887 %FS | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.51489 %FS | ff_highv_cold | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.33937 %FS | ss_rc_low | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.67661 %FS | ff_rc_high | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.32708 %FS | tt_rc_low | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.69209 %FS | tt_rc_high | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 112.38 deg | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 111.3 deg | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 111.34 deg | ff_highv_cold | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 117.8 deg | ss_rc_low | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 116.49 deg | ff_rc_high | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 118.23 deg | tt_rc_low | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 115.03 deg | tt_rc_high | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.54799 % | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.4221 % | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.52581 % | ff_highv_cold | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.44752 % | ss_rc_low | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.47827 % | ff_rc_high | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.39651 % | tt_rc_low | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.55895 % | tt_rc_high | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.51314 %FS | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.48946 %FS | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.51468 %FS | ff_highv_cold | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.34101 %FS | ss_rc_low | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.67654 %FS | ff_rc_high | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.32692 %FS | tt_rc_low | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.69235 %FS | tt_rc_high | met on the schematic | 2026-12-21 |
 | comparator_offset | comparator | offset_mv = -0.12248 |  |  | ss_lowv_cold | printed; its rows hold at the sign-off corners only | 2026-12-21 |
 | comparator_offset | comparator | offset_mv = 0.00029496 |  |  | ff_lowv_hot | printed; its rows hold at the sign-off corners only | 2026-12-21 |
 | comparator_offset | comparator | offset_mv = 3.8611e-05 |  |  | ff_highv_cold | printed; its rows hold at the sign-off corners only | 2026-12-21 |
