@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout flow plots crossings comparator-offset sim test test-python signoff clean
+.PHONY: all rtl model layout flow plots datasheet-plots crossings comparator-offset sim test test-python signoff clean
 
 all: rtl model layout
 
@@ -36,6 +36,11 @@ plots: layout flow
 	$(LAYOUT_PYTHON) layout/render.py build/gds/preamp.gds doc/plots/preamp_layout.png
 	$(LAYOUT_PYTHON) layout/render.py build/gds/trimdac.gds doc/plots/trimdac_layout.png
 	$(LAYOUT_PYTHON) layout/render.py build/flow/results/sky130hd/trim_sar/base/6_final.gds doc/plots/trim_sar_routed.png 800
+
+# Datasheet plots from the channel's benches at the three corners, outside CI (needs matplotlib)
+DATASHEET_CORES ?= 6
+datasheet-plots: rtl layout model
+	$(PYTHON) doc/plots/datasheet.py --cores $(DATASHEET_CORES)
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: rtl layout

@@ -9,8 +9,9 @@ from lagless import MeasurementError, check_time, measure_pulses, read_wrdata, r
 PULSES = 8
 
 
-def linearity(charges, peaks):
-    """Worst distance from the least-squares line, in percent of the line at the largest charge, and that full scale."""
+def deviations(charges, peaks):
+    """Each peak's distance from the least-squares line, in percent of the line at the largest charge,
+    positive where the peak is larger in the pulses' own sense, and that full scale (V)."""
     if len(charges) != PULSES:
         raise MeasurementError(f"found {len(charges)} pulses, expected {PULSES}")
     if len(set(np.sign(charges))) != 1 or len(set(np.sign(peaks))) != 1 or 0 in np.sign(peaks):
@@ -21,7 +22,13 @@ def linearity(charges, peaks):
     fullscale = fitted[np.argmax(np.abs(charges))]
     if fullscale == 0:
         raise MeasurementError("the full-scale peak is zero")
-    return 100 * np.max(np.abs(peaks - fitted)) / abs(fullscale), abs(fullscale)
+    return 100 * (peaks - fitted) / fullscale, abs(fullscale)
+
+
+def linearity(charges, peaks):
+    """Worst distance from the least-squares line, in percent of the line at the largest charge, and that full scale."""
+    spread, fullscale = deviations(charges, peaks)
+    return np.max(np.abs(spread)), fullscale
 
 
 def measure_record(path):
