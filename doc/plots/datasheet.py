@@ -55,15 +55,17 @@ class Run:
         return OUT / self.name / "spec" / self.bench / (corner + suffix)
 
 
-# The Cd sweep holds the extracted 20 pF point, so the response and the spectrum come from it too
+# The Cd sweep holds the extracted 20 pF point, so the response and the spectrum come from it too.
+# The trim transfer deck sets 27 C itself, which signoff accepts only in a run held at 27 C.
 RUNS = {
     "linearity": Run("linearity", "linearity"),
     "linearity_schematic": Run("linearity_schematic", "linearity", ["--schematic"]),
     "noise_cd": Run("noise_cd", "noise", ["--at", "cdet=" + ",".join(CAPACITANCES)], len(CORNERS) * len(CAPACITANCES), True),
     "noise_schematic": Run("noise_schematic", "noise", ["--schematic"]),
-    "trim_transfer": Run("trim_transfer", "trim_transfer"),
+    "trim_transfer": Run("trim_transfer", "trim_transfer", ["--at", "temp=27"]),
 }
 SWEEP_SUFFIX = f"_cdet_{NOMINAL_CD}"
+TRIM_SUFFIX = "_temp_27.0"
 
 
 def limit(row, bound="max"):
@@ -151,7 +153,7 @@ def read_all():
             data["inl"][corner, end] = datasheet.read_inl(ROOT / path)
             files.setdefault("inl.png", []).append(str(path))
 
-        path = RUNS["trim_transfer"].folder(corner) / "transfer.txt"
+        path = RUNS["trim_transfer"].folder(corner, TRIM_SUFFIX) / "transfer.txt"
         data["transfer"][corner] = datasheet.read_transfer(ROOT / path)
         files.setdefault("trim_transfer.png", []).append(str(path))
     files["enc_cd.png"] = [str(OUT / "noise_cd/spec/values.csv")]
@@ -289,16 +291,18 @@ def draw_pre_temperature(csv_path):
     band = limit("trim_drift") * 1e-3
     stamp = datetime.fromtimestamp((ROOT / csv_path).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
     fig, axis = figure()
-    for index, (corner, (temps, pre, reference)) in enumerate(sorted(curves.items())):
+    order = [corner for corner in CORNERS if corner in curves] + sorted(set(curves) - set(CORNERS))
+    for index, corner in enumerate(order):
+        temps, pre, reference = curves[corner]
         colour = COLOURS.get(corner, f"C{index}")
-        axis.fill_between([temps[0], temps[-1]], reference - band, reference + band, color=colour, alpha=0.08)
+        axis.hlines([reference - band, reference + band], temps[0], temps[-1], colors=colour, linestyles=":", linewidth=1)
         axis.plot(temps, pre, "o-", color=colour, markersize=3, linewidth=1, label=corner)
     axis.set_xlabel("temperature (C)", fontsize=8)
     axis.set_ylabel("pre (V)", fontsize=8)
     axis.tick_params(labelsize=7)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
-    return finish(fig, f"pre against temperature, 27 C code held, shaded {band * 1e3:g} mV either side of 27 C",
+    return finish(fig, f"pre against temperature, 27 C code held, dotted {band * 1e3:g} mV either side of 27 C",
                   f"Behavioural model, {csv_path}, written {stamp} UTC.", "pre_temperature.png")
 
 

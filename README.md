@@ -118,9 +118,9 @@ The tests run the measurement code's pytest suite and then `signoff run` on ever
 make test
 ```
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen and KLayout with its Python module, OpenROAD, Yosys and OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. `signoff` judges every row against the locked limits in `signoff/lagless.limits.toml`, and runs DRC, LVS and extraction on the drawn cells. Its last line is the verdict, and only SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN while every failing item is listed in `signoff/pending`, which `make test` prints.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen and KLayout with its Python module, OpenROAD, Yosys and OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The datasheet plots also need matplotlib (`pip install .[plot]`), which CI does not install. `signoff` judges every row against the locked limits in `signoff/lagless.limits.toml`, and runs DRC, LVS and extraction on the drawn cells. Its last line is the verdict, and only SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN while every failing item is listed in `signoff/pending`, which `make test` prints.
 
-Three longer runs are make targets outside CI. `make comparator-offset` runs the comparator over 100 mismatch samples (recorded in `doc/notes/comparator-offset.md`). `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges and writes `doc/crossings.md`. `make plots` runs the flow and redraws the layout pictures.
+Four longer runs are make targets outside CI. `make comparator-offset` runs the comparator over 100 mismatch samples (recorded in `doc/notes/comparator-offset.md`). `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges and writes `doc/crossings.md`. `make plots` runs the flow and redraws the layout pictures. `make datasheet-plots` runs the noise, linearity and trim transfer benches at the three corners (at most 6 cores, `DATASHEET_CORES` to change) and redraws the plots below with `doc/plots/datasheet.py`, which lists its commands and the figures it read in `doc/plots/datasheet_runs.md`.
 
 ## Repository
 
