@@ -48,6 +48,30 @@ def finite(text, path, what):
     return value
 
 
+# SIGNOFF SIM RUNS
+
+
+def run_failures(records, tolerant, names):
+    """The runs among names that failed, from records holding each run's exit code. A tolerant run may exit 1,
+    which signoff sim does when a row misses, and must have its figures checked by the caller."""
+    failed = []
+    for name in names:
+        code = records.get(name, {}).get("exit")
+        if code is None:
+            failed.append(f"{name} has no exit code")
+        elif code != 0 and not (name in tolerant and code == 1):
+            failed.append(f"{name} exited {code} (see {records[name].get('log')})")
+    return failed
+
+
+def missed_rows(path):
+    """Lines of a signoff sim log that report a row as missed."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    return [line.strip() for line in path.read_text(errors="replace").splitlines() if line.startswith("row ") and ", missed" in line]
+
+
 # FIGURES FROM SIGNOFF'S VALUES.CSV
 
 

@@ -237,3 +237,40 @@ def test_pre_temperature_known():
 def test_pre_temperature_bad_file_fails(case, message):
     with pytest.raises(MeasurementError, match=message):
         datasheet.read_pre_temperature(CASES / case)
+
+
+# RUNS
+
+
+RECORDS = {
+    "linearity": {"exit": 0, "log": "linearity.log"},
+    "noise_cd": {"exit": 1, "log": "noise_cd.log"},
+    "trim_transfer": {"exit": 0, "log": "trim_transfer.log"},
+}
+
+
+def test_runs_all_passed():
+    assert datasheet.run_failures(RECORDS, {"noise_cd"}, RECORDS) == []
+
+
+@pytest.mark.parametrize("name, code", [("linearity", 1), ("trim_transfer", 2), ("noise_cd", 2), ("noise_cd", -9), ("linearity", None)])
+def test_run_failure_found(name, code):
+    records = {run: dict(record) for run, record in RECORDS.items()}
+    records[name]["exit"] = code
+    failed = datasheet.run_failures(records, {"noise_cd"}, records)
+    assert len(failed) == 1 and failed[0].startswith(name)
+
+
+def test_run_never_started_fails():
+    failed = datasheet.run_failures(RECORDS, {"noise_cd"}, [*RECORDS, "noise_schematic"])
+    assert failed == ["noise_schematic has no exit code"]
+
+
+def test_missed_rows():
+    missed = datasheet.missed_rows(CASES / "datasheet_sweep.log")
+    assert [line.split(",")[0] for line in missed] == ["row enc_typical", "row shaper_noise_share"]
+
+
+def test_missed_rows_missing_log_fails():
+    with pytest.raises(MeasurementError):
+        datasheet.missed_rows(CASES / "missing.log")

@@ -30,7 +30,7 @@ RECORD = OUT / "runs.json"
 PRE_TEMPERATURE_CSV = OUT / "pre_temperature.csv"
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ff_hot": "tab:red"}
+COLOURS = {"tt": "0.15", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 CAPACITANCES = ["10p", "15p", "20p", "25p", "30p"]
 NOMINAL_CD = "20p"
 HALF_SCALE = 28.5e-15  # C, 1 ns pulse
@@ -80,7 +80,7 @@ def limit(row, bound="max"):
 
 
 def run_all(cores):
-    """Runs every bench, several at once within the cores, longest first. Returns each run's record."""
+    """Runs every bench in the order of RUNS, several at once within the cores. Returns each run's record."""
     waiting = list(RUNS.values())
     running = {}
     records = {}
@@ -90,9 +90,9 @@ def run_all(cores):
             run = waiting.pop(0)
             command = run.command(cores)
             jobs = int(command[-1])
-            log = (ROOT / OUT / f"{run.name}.log").open("w")
             print(f"start {run.name}: {shlex.join(command)}", flush=True)
-            running[run.name] = (subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), jobs, time.time())
+            with (ROOT / OUT / f"{run.name}.log").open("w") as log:
+                running[run.name] = (subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), jobs, time.time())
             records[run.name] = {"command": shlex.join(command), "log": str(OUT / f"{run.name}.log")}
             free -= jobs
 
@@ -105,25 +105,6 @@ def run_all(cores):
             print(f"done {name}: exit {process.returncode} after {records[name]['minutes']} min", flush=True)
             del running[name]
     return records
-
-
-def check_runs(records):
-    """Lists the runs that failed. The Cd sweep exits 1 when a row misses off its own Cd, which is expected,
-    so it is judged later by every point having printed its ENC."""
-    failed = []
-    for name, run in RUNS.items():
-        code = records.get(name, {}).get("exit")
-        accepted = (0, 1) if run.misses_allowed else (0,)
-        if code not in accepted:
-            failed.append(f"{name} exited {code} (see {records.get(name, {}).get('log')})")
-    return failed
-
-
-def missed_rows(record):
-    log = ROOT / record["log"]
-    if not log.is_file():
-        raise MeasurementError(f"{log} is missing")
-    return [line.strip() for line in log.read_text(errors="replace").splitlines() if line.startswith("row ") and ", missed" in line]
 
 
 # DATA
@@ -170,8 +151,8 @@ def figure(columns=1):
 
 def finish(fig, title, caption, name):
     fig.suptitle(title, fontsize=10)
-    fig.text(0.01, 0.01, caption, fontsize=7, color="0.3")
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.text(0.01, 0.01, caption, fontsize=7, color="0.3", va="bottom")
+    fig.tight_layout(rect=(0, 0.035 * (caption.count("\n") + 1) + 0.01, 1, 1))
     path = ROOT / PLOTS / name
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
@@ -206,8 +187,8 @@ def draw_response(data, date):
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
     corner_legend(triangle, loc="lower right")
-    return finish(fig, "Response at out, Cd 20 pF, code 16",
-                  f"Noise bench (1 ns) and linearity bench (largest charge, low vref end), run {date} UTC. "
+    return finish(fig, "Response at out, Cd 20 pF",
+                  f"Noise bench (1 ns) and linearity bench (largest charge, low vref end), run {date} UTC.\n"
                   "Solid: extracted core and DAC. Dashed: schematic.", "response.png")
 
 
@@ -322,9 +303,9 @@ def write_record(records, data, drawn, started, commit):
         "|---|---|---|---|",
     ]
     lines += [f"| {name} | `{record['command']}` | {record['exit']} | {record['minutes']} |" for name, record in records.items()]
-    missed = [line for record in records.values() for line in missed_rows(record)]
+    missed = [line for record in records.values() for line in datasheet.missed_rows(ROOT / record["log"])]
     if missed:
-        lines += ["", "Rows missed in these runs, all in the Cd sweep away from the rows' own 20 pF:", ""]
+        lines += ["", "Rows missed in these runs, as signoff printed them:", ""]
         lines += [f"- {line}" for line in missed]
 
     lines += ["", "## ENC (e), noise bench, extracted core and DAC", "",
@@ -371,7 +352,7 @@ def main(arguments=None):
     if options.cores < 1:
         parser.error("--cores must be at least 1")
 
-    # Asked for, the temperature plot must have its CSV before hours of runs
+    # Asked for, the temperature plot must have its CSV before the runs start
     if options.pre_temperature and not (ROOT / options.pre_temperature).is_file():
         print(f"datasheet: no CSV at {options.pre_temperature}, so pre_temperature.png cannot be drawn", file=sys.stderr)
         return 1
@@ -390,7 +371,9 @@ def main(arguments=None):
         started, commit = now.strftime("%a %b %d %H:%M:%S UTC %Y"), commit_name()
         records = run_all(options.cores)
         (ROOT / RECORD).write_text(json.dumps({"started": started, "commit": commit, "runs": records}, indent=1))
-    failed = check_runs(records)
+    # The Cd sweep exits 1 when a row misses away from its own Cd or corner, which is expected, so it
+    # is judged by every point having printed its ENC
+    failed = datasheet.run_failures(records, {name for name, run in RUNS.items() if run.misses_allowed}, RUNS)
     if failed:
         print("datasheet: runs failed, nothing drawn:\n  " + "\n  ".join(failed), file=sys.stderr)
         return 1

@@ -81,6 +81,26 @@ The three rows of the routed trim search come from `signoff sim signoff/lagless.
 
 The offset sigma over 100 samples, outside CI (`make comparator-offset`), is 1.06 mV with a worst of 3.25 mV.
 
+### Plots
+
+The plots come from one `make datasheet-plots` run, whose commands, date and figures are listed in `doc/plots/datasheet_runs.md`. Solid lines are on the extracted core and DAC and dashed lines on the schematic. Every plot is at Cd 20 pF unless it sweeps Cd. The noise bench holds code 16, and the linearity bench holds the code found for each end of the vref range.
+
+The response at `out` is bipolar and negative first, with the 1 ns pulse scaled to half scale and the triangle at full scale.
+
+![response at out](doc/plots/response.png)
+
+![output noise density](doc/plots/noise_spectrum.png)
+
+![ENC against Cd](doc/plots/enc_cd.png)
+
+The INL points are each shaper peak's distance from the least-squares line over the eight charges, at both ends of the vref range.
+
+![shaper-peak INL](doc/plots/inl.png)
+
+The shaded band is the vref range, which every corner reaches with codes to spare at 27 C.
+
+![pre against the held code](doc/plots/trim_transfer.png)
+
 ## Layout
 
 Two cells are drawn, each by one klayout.db script under `layout/`, which `make layout` turns into GDS under `build/gds/` (no GDS is committed). Each is signed off as a configuration of kind analog of its own (`signoff/preamp.toml`, `signoff/trimdac.toml`, both SIGNOFF PASS on 2026-12-20): zero errors in Magic's and KLayout's DRC decks, an LVS match in netgen, capacitance extraction, and one row on that cell alone at the three corners. The channel's benches simulate both extracted netlists.
@@ -120,7 +140,7 @@ make test
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen and KLayout with its Python module, OpenROAD, Yosys and OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The datasheet plots also need matplotlib (`pip install .[plot]`), which CI does not install. `signoff` judges every row against the locked limits in `signoff/lagless.limits.toml`, and runs DRC, LVS and extraction on the drawn cells. Its last line is the verdict, and only SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN while every failing item is listed in `signoff/pending`, which `make test` prints.
 
-Four longer runs are make targets outside CI. `make comparator-offset` runs the comparator over 100 mismatch samples (recorded in `doc/notes/comparator-offset.md`). `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges and writes `doc/crossings.md`. `make plots` runs the flow and redraws the layout pictures. `make datasheet-plots` runs the noise, linearity and trim transfer benches at the three corners (at most 6 cores, `DATASHEET_CORES` to change) and redraws the plots below with `doc/plots/datasheet.py`, which lists its commands and the figures it read in `doc/plots/datasheet_runs.md`.
+Four longer runs are make targets outside CI. `make comparator-offset` runs the comparator over 100 mismatch samples (recorded in `doc/notes/comparator-offset.md`). `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges and writes `doc/crossings.md`. `make plots` runs the flow and redraws the layout pictures. `make datasheet-plots` runs the noise, linearity and trim transfer benches at the three corners (at most 6 cores, `DATASHEET_CORES` to change) and redraws the datasheet plots with `doc/plots/datasheet.py`, which lists its commands and the figures it read in `doc/plots/datasheet_runs.md`. It also draws `pre` against temperature when the model's sweep has left `build/datasheet/pre_temperature.csv` (columns corner, temp_c, pre_v).
 
 ## Repository
 
@@ -131,10 +151,10 @@ Four longer runs are make targets outside CI. `make comparator-offset` runs the 
 | rtl/trim_sar.sv | the trim search |
 | flow/ | the trim search's flow script, its OpenROAD-flow-scripts configuration, SDC and timing script |
 | benches/ | ngspice testbenches, the sensor model, the d_cosim harness and the command benches |
-| lagless/ | ENC integration, INL fit, offset statistics, the saturation-margin search and the flow's report reader, with their tests in tests/ |
+| lagless/ | ENC integration, INL fit, offset statistics, the saturation-margin search, the flow's report reader and the readers of the datasheet plots' data, with their tests in tests/ |
 | signoff/ | sign-off configurations (the channel, the preamplifier core, the DAC), locked limits and the list of open items |
 | crossings/ | the crossing corners and their runner |
-| doc/ | design review, crossings, notes on design failures and the layout pictures |
+| doc/ | design review, crossings, notes on design failures, the layout pictures, and the datasheet plots with their script |
 
 ## Open items
 
