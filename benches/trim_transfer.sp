@@ -1,4 +1,4 @@
-trim transfer, pre against the held code at 27 C
+trim transfer, pre against the held code
 .include cells/channel.spice
 .csparam supply={vdd}
 
@@ -21,7 +21,6 @@ cload out 0 2p
 
 .control
 save v(xdut.pre)
-option temp=27
 dc vcode 0 31 1
 wrdata transfer.txt v(xdut.pre)
 let pre = v(xdut.pre)

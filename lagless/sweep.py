@@ -32,6 +32,9 @@ class SweepError(Exception):
 
 
 # MEASUREMENTS
+CURVES = ROOT / "build" / "datasheet" / "pre_temperature.csv"
+
+
 def best_code(pre_by_code, target):
     """The code whose pre lies nearest the target; the lower code on a tie."""
     pre_by_code = np.asarray(pre_by_code, dtype=float)
@@ -124,7 +127,7 @@ def temperature_sweep(folder, card, supply, code, room_pre):
     temperatures, (pre,) = read_wrdata(folder / "temperature.txt", (1,))
     if len(temperatures) != len(TEMPERATURES) or not np.allclose(temperatures, TEMPERATURES):
         raise SweepError(f"the sweep ran over {len(temperatures)} temperatures, expected {len(TEMPERATURES)}")
-    return largest_drift(temperatures, pre, room_pre)
+    return (*largest_drift(temperatures, pre, room_pre), temperatures, pre)
 
 
 def inl_sweep(folder, card, supply, temperature, code):
@@ -248,7 +251,7 @@ def main(arguments=None):
         command += f" --output {options.output}"
     date = subprocess.run(["date", "-u"], capture_output=True, text=True, check=True).stdout.strip()
 
-    runs, failures = {}, 0
+    runs, failures, curves = {}, 0, []
     for corner in CORNERS:
         run = runs.setdefault(corner, {})
         folder = ROOT / "build" / "sweeps" / corner / "model_alone"
@@ -258,8 +261,9 @@ def main(arguments=None):
             code, room_pre = search_code(folder, run["card"], supply)
             room = room_pre[code]
             if "temperature" in options.sweeps:
-                move, at = temperature_sweep(folder, run["card"], supply, code, room)
+                move, at, temperatures, pre = temperature_sweep(folder, run["card"], supply, code, room)
                 run["temperature"] = (code, move, at, room)
+                curves += [f"{corner},{temperature_c:g},{value:.6f}" for temperature_c, value in zip(temperatures, pre)]
                 failures += abs(move) * 1e3 > DRIFT_LIMIT
             if "inl" in options.sweeps:
                 inl, fullscale = inl_sweep(folder, run["card"], supply, temperature, code)
@@ -271,6 +275,11 @@ def main(arguments=None):
         print(f"{corner}: {run.get('error', 'swept')}", file=sys.stderr)
 
     (ROOT / options.output).write_text(report(command, date, runs, options.sweeps))
+
+    # pre against temperature for the datasheet's plot, every corner or none
+    if "temperature" in options.sweeps and all("temperature" in run for run in runs.values()):
+        CURVES.parent.mkdir(parents=True, exist_ok=True)
+        CURVES.write_text("\n".join(["corner,temp_c,pre_v", *curves]) + "\n")
     print(f"wrote {options.output}, {failures} failed")
     return 1 if failures else 0
 
