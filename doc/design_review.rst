@@ -204,7 +204,9 @@ Review of the changed architecture
 Three changes departed from the plan: the shaper's amplifier went from one stage to two, the
 comparator's input pair from low-threshold to standard-threshold devices, and the preamplifier
 was split into a drawn core and a schematic bias cell, with both drawn cells' extracted netlists
-under the rows. They were reviewed by reading and hand arithmetic, without simulation.
+under the rows. They were reviewed by reading and hand arithmetic, without simulation (C1 to C6).
+Findings C3 and C4 were closed later with the benches they name. The model's form departed from
+the plan once it was fitted (C7).
 
 .. list-table::
    :header-rows: 1
@@ -241,18 +243,21 @@ under the rows. They were reviewed by reading and hand arithmetic, without simul
        3 to 9 us of slewing and about seven time constants of 1.5 us, so ``out`` could still
        be moving at the end of the power-up run.
      - minor
-     - The channel bench prints how far ``out`` moves over the last 2 us of its 18 us
-       power-up run (``out_drift_mv``). ``out`` still moves by 2.5 mV (tt), 4.1 mV (ss_cold) and 2.6 mV
-       (ff_hot) over the last 2 us, 12 to 22 % of its full scale, so the baseline has not
-       settled 17 us after the supply. Its readiness time is listed as open.
-     - ``channel`` bench.
+     - The channel bench's 18 us power-up run left ``out`` moving by 2.5 to 4.1 mV over its
+       last 2 us. A power-up bench now runs the channel for 120 us from a 2 us supply ramp
+       and gives the time after which ``out`` stays within 1 % of full scale of its final
+       value: about 24 to 26 us over the three corners, held to 50 us.
+     - ``powerup`` bench, row ``baseline_ready``.
    * - C4
      - No row holds the shaper's own devices in saturation; the input pair's margin at
        ff_hot is about 89 mV and the tail's at ss_cold about 31 mV.
      - minor
-     - Not built in this revision; listed in ``signoff/pending`` as ``shaper-headroom``.
-       The overload row covers the large-signal case.
-     - ``shaper_overload`` bench.
+     - The headroom bench probes the shaper's amplifier and baseline devices at idle, held to
+       50 mV so that 20 mV are left at full scale. The tail had 14 mV at ss_cold and, at the
+       crossing of slow devices and low resistors, 12.5 mV with a mirror twice as wide. The
+       PMOS mirror now runs at 0.625 uA/um, four times its first width
+       (``doc/notes/shaper-tail-headroom.md``).
+     - ``headroom`` bench, row ``shaper_saturation_margin``; ``make crossings``.
    * - C5
      - The core's own loop bench fed its bias cell an ideal 10 uA at every corner, while the
        beta multiplier gives 0.7 and 1.4 times that at ss_cold and ff_hot.
@@ -267,6 +272,18 @@ under the rows. They were reviewed by reading and hand arithmetic, without simul
      - The README states the 0.604 to 0.654 V range and that the comparator is clocked for
        the trim at 27 C only, where the trim bench covers both ends at every corner.
      - ``trim`` bench, ``comparator_kickback`` bench.
+
+   * - C7
+     - The plan's model, a two-pole transimpedance (feedback pole, then the closed-loop
+       pair) feeding three shaper poles, missed the transistors' shaper peak by 19.5 % at
+       tt. The loop's feedback factor has a zero at Rf Cf, which the plan's form leaves out,
+       and the shaper's network fits to a CR near 77 ns and a pair near 6.7 MHz, not three
+       equal 46 ns poles.
+     - serious
+     - The model carries the closed loop's zero and the output RC, and the fit names the
+       slowest real pole the CR. The model bench's peak error is 1.45 to 1.63 % over the
+       three corners (``doc/notes/model-fit.md``).
+     - ``model`` bench, rows ``model_agreement`` and ``cr_time_constant``.
 
 What was checked and found sound: the second stage's swing and slew under a tenfold charge, the
 zero resistor's placement at every corner, the supply current, the comparator at 27 C over the

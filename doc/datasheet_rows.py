@@ -1,0 +1,195 @@
+# Writes the table of electrical characteristics in doc/datasheet.md, between its two markers,
+# from the spec/values.csv and spec/table.md that signoff run leaves for each configuration.
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from lagless import MeasurementError  # noqa: E402
+
+BEGIN = "<!-- rows: written by doc/datasheet_rows.py -->"
+END = "<!-- end of rows -->"
+MODEL_BEGIN = "<!-- model card: written by doc/datasheet_rows.py -->"
+MODEL_END = "<!-- end of model card -->"
+MODEL_FIGURES = {
+    "rf_kohm": "Rf at 27 C (kohm)",
+    "rf_tc1_ppm_per_k": "Rf temperature coefficient (ppm/K)",
+    "cf_pf": "Cf (pF)",
+    "f_loop_mhz": "closed-loop pair (MHz)",
+    "zeta_loop": "closed-loop damping",
+    "tau_zero_ns": "closed-loop zero (ns)",
+    "k2_per_v": "second-order term of pre (1/V)",
+    "vin_v": "V(in) at 27 C (V)",
+    "vin_tc1_mv_per_k": "V(in) temperature coefficient (mV/K)",
+    "ilsb_na": "DAC step at 27 C (nA)",
+    "ilsb_tc1_ppm_per_k": "DAC step temperature coefficient (ppm/K)",
+    "tau_cr_ns": "CR time constant (ns)",
+    "f_shaper_mhz": "Sallen-Key pair (MHz)",
+    "q_shaper": "Sallen-Key Q",
+    "tau_out_ns": "output RC (ns)",
+    "gain": "shaper gain",
+    "baseline_v": "baseline of out (V)",
+    "idd_ma": "idle supply current (mA)",
+    "peak_mv": "shaper peak, transistors, half scale (mV)",
+    "model_peak_mv": "shaper peak, model, half scale (mV)",
+    "peak_error_pct": "model against transistors (%)",
+}
+CONFIGS = ("lagless", "preamp", "trimdac")
+CORNER_ORDER = ("tt", "ss_cold", "ff_hot")
+SOURCES = {
+    "sar_bench": "Icarus and the model",
+    "sar_flow": "routed layout",
+    "model": "model fitted from the extracted channel",
+}
+
+
+def rows_of(config):
+    """The [[spec]] rows of a configuration and of the files it includes, in order."""
+    path = ROOT / "signoff" / f"{config}.toml"
+    data = tomllib.loads(path.read_text())
+    rows = []
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    return rows + data.get("spec", [])
+
+
+def read_values(folder):
+    path = folder / "values.csv"
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing: run signoff run first")
+    with path.open(newline="") as handle:
+        values = list(csv.DictReader(handle))
+    if not values or set(values[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise MeasurementError(f"{path} is empty or has other columns")
+    by_row = {}
+    for line in values:
+        try:
+            number = float(line["value"])
+        except ValueError:
+            raise MeasurementError(f"{path}: {line['row']} holds {line['value']!r}") from None
+        by_row.setdefault(line["row"], []).append((line["where"], number, line["netlist"]))
+    return by_row
+
+
+def read_worst(folder):
+    """Worst value of each row as signoff's own table gives it, by the row's description."""
+    path = folder / "table.md"
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    worst = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 8:
+            worst[cells[0]] = cells[2]
+    return worst
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    text = f"{number(low)} to {number(high)}" if low is not None and high is not None else (
+        f"at least {number(low)}" if low is not None else f"at most {number(high)}")
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def source_text(bench, netlists, config):
+    if bench in SOURCES:
+        return SOURCES[bench]
+    if config != "lagless":
+        return f"{config} alone, extracted"
+    return "extracted core and DAC, rest schematic" if "extracted" in netlists else "schematic"
+
+
+def span(values):
+    low, high = min(values), max(values)
+    return number(low) if low == high else f"{number(low)} to {number(high)}"
+
+
+def table_lines(config, folder):
+    values, worst = read_values(folder), read_worst(folder)
+    lines = []
+    for row in rows_of(config):
+        bench = row["figure"].split(".")[0]
+        about = row.get("about", row["name"])
+        found = values.get(row["name"])
+        if not found:
+            raise MeasurementError(f"{folder}: no value for the row {row['name']}")
+        netlists = {netlist for _, _, netlist in found}
+        typical = [value for where, value, _ in found if where.split()[0] == "tt"]
+        corners = sorted({where.split()[0] for where, _, _ in found},
+                         key=lambda name: CORNER_ORDER.index(name) if name in CORNER_ORDER else len(CORNER_ORDER))
+        if row.get("statistic"):
+            if about not in worst:
+                raise MeasurementError(f"{folder}: table.md has no line for {row['name']}")
+            cells = ["", worst[about], ""]
+            about += f" ({row['statistic']} of {row.get('samples', 1)} samples)"
+        else:
+            every = [value for _, value, _ in found]
+            cells = [number(min(every)), span(typical) if typical else "", number(max(every))]
+        lines.append(f"| {about} | {' | '.join(cells)} | {row.get('unit', '')} | {limit_text(row)} | "
+                     f"{', '.join(corners)} | {source_text(bench, netlists, config)} |")
+    return lines
+
+
+def model_lines(folder):
+    """The model bench's fitted figures at each corner, from what the bench printed."""
+    printed = {}
+    for corner in CORNER_ORDER:
+        path = folder / "model" / corner / "command.log"
+        if not path.is_file():
+            raise MeasurementError(f"{path} is missing")
+        figures = {}
+        for line in path.read_text().splitlines():
+            name, equals, value = line.partition(" = ")
+            if equals and name.strip() in MODEL_FIGURES:
+                figures[name.strip()] = float(value)
+        missing = [name for name in MODEL_FIGURES if name not in figures]
+        if missing:
+            raise MeasurementError(f"{path} printed no {', '.join(missing)}")
+        printed[corner] = figures
+    lines = [f"| Parameter | {' | '.join(CORNER_ORDER)} |", "|---|" + "---|" * len(CORNER_ORDER)]
+    for name, label in MODEL_FIGURES.items():
+        lines.append(f"| {label} | {' | '.join(number(printed[corner][name]) for corner in CORNER_ORDER)} |")
+    return lines
+
+
+def replace_between(text, begin, end, lines, document):
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise MeasurementError(f"{document} must hold each marker once")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return head + begin + "\n" + "\n".join(lines) + "\n" + end + tail
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 doc/datasheet_rows.py")
+    parser.add_argument("--runs", default="build/signoff", help="folder of the signoff run's reports")
+    parser.add_argument("--run", required=True, help="words that name the run, for the line under the table")
+    options = parser.parse_args(arguments)
+    lines = ["| Parameter | Min | Typ (tt) | Max | Unit | Limit | Corners | Source |",
+             "|---|---|---|---|---|---|---|---|"]
+    for config in CONFIGS:
+        lines += table_lines(config, ROOT / options.runs / config / "spec")
+    lines += ["", f"Every value above comes from {options.run}."]
+
+    document = ROOT / "doc" / "datasheet.md"
+    text = replace_between(document.read_text(), BEGIN, END, lines, document)
+    card = model_lines(ROOT / options.runs / "lagless" / "spec")
+    card += ["", f"Fitted by the model bench in {options.run}."]
+    document.write_text(replace_between(text, MODEL_BEGIN, MODEL_END, card, document))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasurementError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"datasheet_rows: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,139 @@
+# lagless-preamp
+
+lagless-preamp is one channel of a current-sensitive preamplifier and CR-RC^2 shaper for photodiodes and scintillator pads of 10 to 30 pF, as a hard macro on SKY130. A positive charge at `in` moves the preamplifier's output `pre` down by Rf (100 kohm) times the current, and the shaper turns it into a bipolar pulse at `out` that peaks about 53 ns after a short charge. A 5-bit current DAC at the input shifts `pre` by about 4.5 mV a code, and a comparator of `pre` against the tester's `vref` lets the successive-approximation search `trim_sar`, which sits outside the macro, set the code at 27 C.
+
+- PDK: sky130A, 1.8 V devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, res_high_po, cap_mim_m3_1)
+- Supply: 1.7 to 1.95 V, junction temperature -40 to 105 C
+- Drawn and extracted: the preamplifier core (4980 um2) and the trim DAC (13291 um2). The bias cells, the shaper and the comparator are schematic.
+- Views: SPICE subcircuits under `cells/`, klayout.db layout scripts under `layout/`, the Verilog-A model `model/lagless_channel.va`, the trim search `rtl/trim_sar.sv`
+
+## Block diagram
+
+```
+              Cf 0.2 pF (mim)
+          +------||-------+
+          +----/\/\/\-----+ Rf 100 kohm (res_high_po)
+          |               |
+ in o-----+--[input device, cascodes, cascode load]--hg--[follower A]--+-- pre --> comparator + <-- vref
+ (Cd)     |                                           [follower B]-- preb --> CR + Sallen-Key + RC --> out
+          +-- trimdac (sinks code x 45 nA) <-- trim[4:0]                       clk_cmp --> comparator --> cmp
+ bias (beta multiplier, start-up) --> preamp_bias, shaper, DAC reference
+```
+
+## Pins
+
+| Pin | Direction | Range | Description |
+|---|---|---|---|
+| in | analog in | about 0.54 to 0.57 V at 27 C, set by the macro | sensor input; current into the pin is positive charge |
+| out | analog out | baseline 0.79 to 0.83 V, full scale about 21 mV (1 ns pulse, tt) | shaper output, drives 2 pF |
+| vref | analog in | 0.604 to 0.654 V | trim target from the tester, set half a step above the target |
+| trim4 to trim0 | digital in | 0 or vdd | DAC code, trim4 is the MSB |
+| clk_cmp | digital in | 0 or vdd | comparator clock, the rising edge decides; clocked only for the trim at 27 C |
+| cmp | digital out | 0 or vdd | high when `pre` is above `vref` after the last rising edge |
+| vdd | supply | 1.7 to 1.95 V | |
+| vss | ground | 0 V | |
+
+## Default conditions
+
+| Condition | Typical | Range |
+|---|---|---|
+| Supply vdd | 1.8 V | 1.7 to 1.95 V |
+| Process | tt | ss (slow, res and cap high) to ff (fast, res and cap low) |
+| Temperature | 27 C | -40 to 105 C |
+| Sensor capacitance Cd | 20 pF | 10 to 30 pF |
+| DAC code | 16 | 0 to 31 |
+| Load on out | 2 pF | |
+| Trim search clock | 10 MHz | |
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.95 V, 105 C, res and cap low). Full scale is the charge that moves `pre` by 0.2 V at tt and Cd 20 pF: 57 fC for a 1 ns pulse and 83 fC for a triangle of 2 ns rise and 40 ns fall.
+
+## Electrical characteristics
+
+Each row holds at every listed corner. A row with a range in the Typ column has several values at tt (Cd 10 to 30 pF, supply ramps, both ends of the vref range or mismatch samples). The trim rows hold 16 mismatch samples at each corner, searched at 27 C at both ends of the vref range. The noise figures are estimates from `.noise`, since ngspice has no periodic noise analysis.
+
+<!-- rows: written by doc/datasheet_rows.py -->
+<!-- end of rows -->
+
+## Typical curves
+
+The curves come from one `make datasheet-plots` run, whose commands, commit, date and figures are listed in `plots/datasheet_runs.md`. Solid lines are on the extracted core and DAC, dashed lines on the schematic. Every curve is at Cd 20 pF unless it sweeps Cd.
+
+The response at `out` is bipolar and negative first. The 1 ns pulse is scaled to half scale and the triangle is at full scale.
+
+![response at out](plots/response.png)
+
+The output noise density at `out`, at code 16:
+
+![output noise density](plots/noise_spectrum.png)
+
+ENC against Cd on the extracted core and DAC. The specification's rows hold at 20 pF, and the curve shows how the series noise grows with the sensor's capacitance.
+
+![ENC against Cd](plots/enc_cd.png)
+
+Each shaper peak's distance from the least-squares line over the eight charges of the linearity bench, at both ends of the vref range:
+
+![shaper-peak INL](plots/inl.png)
+
+`pre` against temperature with the code held, on the model with the card fitted at each corner (`make sweeps`, `model_sweeps.md`). The dotted lines are the specification's 150 mV either side of the 27 C value.
+
+![pre against temperature](plots/pre_temperature.png)
+
+`pre` against the held code at 27 C. The shaded band is the vref range.
+
+![trim transfer](plots/trim_transfer.png)
+
+## Trim
+
+The DAC sinks code times Ilsb from `in`, so `pre` = V(in) + Rf Ilsb code. Ilsb is n Ut ln K of the bias cell over a res_high_po resistor and a mirror ratio, so the step Rf Ilsb is a ratio of two res_high_po resistors times absolute temperature, and stays near 4.5 mV at every corner while V(in) moves with process.
+
+The tester trims each part once at 27 C:
+1. Power up and wait at least 10 us, until the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (about 10.4 us from the start of a 2 us supply ramp at ss_cold).
+2. Set `vref` half a step (2.25 mV) above the target, so that the search ends on the code nearest the target.
+3. Raise `start` of `trim_sar`. For each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. The search takes 25 clocks, 2.5 us at 10 MHz.
+4. Read the code when `done` rises, and hold it on the trim pins.
+
+A search that ends on code 0 or 31 is reported as out of range, since the part may need a code beyond the DAC. `make trim` runs this procedure (`lagless.trim`) on the model and prints one line a tester can log:
+
+```
+target 0.6290 V  code 16  pre 0.6290 V  error +0.00 mV  ok
+```
+
+`make trim TRANSISTORS=1` runs the same procedure on the extracted channel at a corner (`CORNER=tt` by default) through the `trim_procedure` bench.
+
+## Power-up
+
+The bias starts on any supply ramp from 20 ns to 1 ms. From the start of a 2 us ramp, `out` stays within 0.2 mV (1 % of full scale) of its final baseline after about 24 to 26 us over the three corners (row baseline_ready). The baseline's filter, about 500 pF of MOS capacitance behind 1 kohm and the diode, sets this time.
+
+## Layout
+
+The preamplifier core and the DAC are drawn by `layout/preamp.py` and `layout/trimdac.py` with klayout.db, and `make layout` writes their GDS under `build/gds/`. Each is signed off on its own (`signoff/preamp.toml`, `signoff/trimdac.toml`): Magic and KLayout DRC clean, an LVS match in netgen, capacitance extraction, and one row on the cell alone at the three corners. The channel's benches simulate both extracted netlists.
+
+The input device is one row of 30 fingers with a grounded dummy at each end inside a guard ring. Rf is four res_high_po segments in series, and Cf and the compensation capacitor are MIM.
+
+![preamplifier core](plots/preamp_layout.png)
+
+The DAC's 31 unit sinks and 16 reference units sit in a 7 x 7 common-centroid array inside a ring of dummies, with grounded shields between the drain tracks.
+
+![trim DAC](plots/trimdac_layout.png)
+
+## Model
+
+`model/lagless_channel.va` is a continuous-time Verilog-A model for OpenVAF with the macro's ports:
+- V(in) is held at vin + vin_tc1 dT + vin_tc2 dT^2, with dT from 27 C.
+- The preamplifier's signal is Rf (code Ilsb - I(in)) through the closed loop's zero, the feedback pole Rf Cf and the loop's pair (f_loop, zeta_loop), with a second-order term k2 at `pre`.
+- The shaper is gain times a CR (tau_cr), a Sallen-Key pair (f_shaper, q_shaper) and the output RC (tau_out), about its baseline.
+- The comparator is vdd/2 (1 + tanh((pre - vref - cmp_offset)/cmp_width)), continuous and not clocked.
+- The supply draws the idle current idd.
+
+The model bench fits every parameter at each corner from AC, operating-point and transient runs of the extracted channel, then runs the model beside the transistors with the same half-scale 1 ns pulse and compares the shaper peak (row model_agreement). The comparator's offset is set to 0, not fitted. The closed-loop pair is fitted at Cd 20 pF, so the model does not follow a change of Cd. Its shaper is linear, so the model's INL over 64 charges (below 0.001 %FS in `model_sweeps.md`) holds only the preamplifier's curvature, and the specification's INL row is taken on transistors.
+
+<!-- model card: written by doc/datasheet_rows.py -->
+<!-- end of model card -->
+
+## Trim search logic
+
+`trim_sar` is synthesisable SystemVerilog with an asynchronous active-low reset that sets every output. Its testbench starts it from unknown state in Icarus, resets it, and runs 34 searches against a comparator in the testbench, counting any unknown output on every clock after reset. The `sar_bench` bench then runs it through d_cosim against the model in ngspice over 32 targets across the vref range and one beyond each end, and checks each code against the model's own nearest code, that `done` rises once a search and that the code then holds.
+
+It goes through the kit's stock OpenROAD flow on sky130hd at 10 MHz (`flow/run.sh`, `make flow`), with setup timed at the slow Liberty corner and hold at the fast one, each with a 5 % derate.
+
+![routed trim search](plots/trim_sar_routed.png)
