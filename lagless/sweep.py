@@ -263,7 +263,9 @@ def main(arguments=None):
             if "temperature" in options.sweeps:
                 move, at, temperatures, pre = temperature_sweep(folder, run["card"], supply, code, room)
                 run["temperature"] = (code, move, at, room)
-                curves += [f"{corner},{temperature_c:g},{value:.6f}" for temperature_c, value in zip(temperatures, pre)]
+                # The 5 C grid misses 27 C, where the code was found and the drift is taken from
+                points = sorted([*zip(temperatures, pre), (ROOM, room)])
+                curves += [f"{corner},{temperature_c:g},{value:.6f}" for temperature_c, value in points]
                 failures += abs(move) * 1e3 > DRIFT_LIMIT
             if "inl" in options.sweeps:
                 inl, fullscale = inl_sweep(folder, run["card"], supply, temperature, code)
