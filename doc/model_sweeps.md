@@ -3,7 +3,7 @@
 Every figure on this page comes from the Verilog-A model (`model/lagless_channel.va`) with the card that the model bench fitted at each corner, not from the transistors. The model bench ran first at each corner (`signoff sim signoff/lagless.toml model --corner C --out build/sweeps/C`), and its card was read from that run's log.
 
 - Command: `python3 -m lagless.sweep temperature inl` (`make sweeps`, `make sweep-temperature` or `make sweep-inl`)
-- Date: Mon Dec 21 03:30:11 UTC 2026
+- Date: Mon Dec 21 03:46:09 UTC 2026
 - Corners: tt, ss_cold, ff_hot
 
 ## Temperature drift with the code held
