@@ -88,6 +88,10 @@ def read_worst(folder):
     return worst
 
 
+def corner_of(where):
+    return where.split()[0].rstrip(",")
+
+
 def number(value):
     return f"{value:.4g}"
 
@@ -99,17 +103,31 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def source_text(bench, netlists, config):
+def extracted_cells(folder, bench):
+    """Cells whose extracted netlist a bench simulated, from the header of its cells file."""
+    found = sorted(folder.glob(f"{bench}/*/cells.spice"))
+    if not found:
+        raise MeasurementError(f"{folder}/{bench} holds no run with a cells.spice")
+    return {line.split()[1].rstrip(",") for line in found[0].read_text().splitlines()
+            if line.startswith("* ") and line.endswith("extracted by Magic")}
+
+
+def source_text(bench, folder, config):
     if bench in SOURCES:
         return SOURCES[bench]
     if config != "lagless":
         return f"{config} alone, extracted"
-    return "extracted core and DAC, rest schematic" if "extracted" in netlists else "schematic"
+    drawn = extracted_cells(folder, bench)
+    if drawn == {"preamp", "trimdac"}:
+        return "extracted core and DAC, rest schematic"
+    if drawn:
+        return f"extracted {', '.join(sorted(drawn))}, rest schematic"
+    return "schematic"
 
 
 def span(values):
-    low, high = min(values), max(values)
-    return number(low) if low == high else f"{number(low)} to {number(high)}"
+    low, high = number(min(values)), number(max(values))
+    return low if low == high else f"{low} to {high}"
 
 
 def table_lines(config, folder):
@@ -121,9 +139,8 @@ def table_lines(config, folder):
         found = values.get(row["name"])
         if not found:
             raise MeasurementError(f"{folder}: no value for the row {row['name']}")
-        netlists = {netlist for _, _, netlist in found}
-        typical = [value for where, value, _ in found if where.split()[0] == "tt"]
-        corners = sorted({where.split()[0] for where, _, _ in found},
+        typical = [value for where, value, _ in found if corner_of(where) == "tt"]
+        corners = sorted({corner_of(where) for where, _, _ in found},
                          key=lambda name: CORNER_ORDER.index(name) if name in CORNER_ORDER else len(CORNER_ORDER))
         if row.get("statistic"):
             if about not in worst:
@@ -134,7 +151,7 @@ def table_lines(config, folder):
             every = [value for _, value, _ in found]
             cells = [number(min(every)), span(typical) if typical else "", number(max(every))]
         lines.append(f"| {about} | {' | '.join(cells)} | {row.get('unit', '')} | {limit_text(row)} | "
-                     f"{', '.join(corners)} | {source_text(bench, netlists, config)} |")
+                     f"{', '.join(corners)} | {source_text(bench, folder, config)} |")
     return lines
 
 

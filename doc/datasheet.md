@@ -52,6 +52,43 @@ The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and ca
 Each row holds at every listed corner. A row with a range in the Typ column has several values at tt (Cd 10 to 30 pF, supply ramps, both ends of the vref range or mismatch samples). The trim rows hold 16 mismatch samples at each corner, searched at 27 C at both ends of the vref range. The noise figures are estimates from `.noise`, since ngspice has no periodic noise analysis.
 
 <!-- rows: written by doc/datasheet_rows.py -->
+| Parameter | Min | Typ (tt) | Max | Unit | Limit | Corners | Source |
+|---|---|---|---|---|---|---|---|
+| ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | 1876 | 2025 | 2223 | e | at most 4000 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Stretch: ENC at the typical corner | 2025 | 2025 | 2025 | e | at most 2500 (stretch) | tt | extracted core and DAC, rest schematic |
+| Preamplifier loop phase margin, Cd 10 to 30 pF | 75.8 | 76.42 to 81.43 | 82.35 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Bias current after a supply ramp from zero, over its operating-point value | 1 | 1 | 1 |  | 0.95 to 1.05 | tt, ss_cold, ff_hot | extracted trimdac, rest schematic |
+| Shaper amplifier loop phase margin | 109.7 | 115.9 | 115.9 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | 5.044 | 5.791 | 6.916 | ns | at most 25 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | 0.03385 | 0.0345 | 0.03679 | % | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Shaper-peak INL over eight charges, full scale moving the preamplifier output 0.2 V | 0.08414 | 0.08414 to 0.09383 | 0.1894 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier output after trim at 27 C, from target, comparator offset included | 0.0498 | 0.1318 to 3.988 | 4.131 | mV | at most 12 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier output at -40 and 105 C with the 27 C code held, from its 27 C value | 10.47 | 15.25 to 28.44 | 34.52 | mV | at most 150 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Idle supply current | 1.46 | 1.46 | 1.46 | mA | at most 1.5 | tt | extracted core and DAC, rest schematic |
+| Stretch: supply rejection at 1 MHz at the preamplifier output | 34.28 | 37.79 | 41.8 | dB | at least 30 (stretch) | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Whole channel from power-up, trimmed: shaper peaking time at typical | 52.6 | 52.6 | 52.6 | ns | 45 to 55 | tt | extracted core and DAC, rest schematic |
+| Whole channel from power-up, trimmed: shaper peaking time | 43.6 | 52.6 | 64.1 | ns | 30 to 70 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Verilog-A model against the transistors, shaper peak | 1.449 | 1.449 | 1.648 | % | at most 3 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
+| Trim search self-checking bench and reset test, failed checks | 0 | 0 | 0 |  | at most 0 | tt | Icarus and the model |
+| Trim search outputs unknown after reset in Icarus | 0 | 0 | 0 |  | at most 0 | tt | Icarus and the model |
+| Trim search worst setup slack, slow corner | 77.91 | 77.91 | 77.91 | ns | at least 0 | tt | routed layout |
+| Trim search worst hold slack, fast corner | 0.092 | 0.092 | 0.092 | ns | at least 0 | tt | routed layout |
+| Trim search detailed-route violations | 0 | 0 | 0 |  | at most 0 | tt | routed layout |
+| Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | 43.01 | 59.55 | 79.5 | mV | at least 20 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | 98.49 | 324.8 | 324.8 | mV | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | 23.74 | 24.45 | 25.88 | us | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Comparator input offset sigma, from ramps both ways over clocked decisions (sigma of 16 samples) |  | 1.203 |  | mV | at most 1.5 | tt | schematic |
+| Largest excursion of pre over one comparator decision, channel at code 16 | 0.3543 | 0.5979 | 0.8294 | mV | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | 0.3323 | 0.487 | 0.6331 | % | at most 5 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Shaper's own share of the output noise power at Cd 20 pF and mid-code | 35.91 | 41.96 | 48.04 | % | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | 0.3303 | 0.4865 | 0.7398 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Shaper's CR time constant, fitted from the AC run of pre to out: 77 ns at tt, res and MIM spread with a margin for the baseline filter | 59.17 | 77.46 | 96.48 | ns | 50 to 110 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
+| Core loop phase margin at Cd 30 pF, the lowest over the sensor range | 77.38 | 77.77 | 78.58 | deg | at least 50 | tt, ss_cold, ff_hot | preamp alone, extracted |
+| Worst differential nonlinearity over the 32 codes, iout at 0.4 V and dump at 0.6 V, 720 nA reference | 0.006653 | 0.008171 | 0.01007 | LSB | at most 0.5 | tt, ss_cold, ff_hot | trimdac alone, extracted |
+| Worst differential nonlinearity with unit mismatch, 16 samples | 0.03238 | 0.03238 to 0.1354 | 0.1354 | LSB | at most 0.5 | tt | trimdac alone, extracted |
+| DAC step from code 0 to 31, iout at 0.4 V and dump at 0.6 V, 720 nA reference | 44.6 | 44.94 | 45.26 | nA | 40 to 50 | tt, ss_cold, ff_hot | trimdac alone, extracted |
+
+Every value above comes from the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 246d02e on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
 <!-- end of rows -->
 
 ## Typical curves
@@ -87,7 +124,7 @@ Each shaper peak's distance from the least-squares line over the eight charges o
 The DAC sinks code times Ilsb from `in`, so `pre` = V(in) + Rf Ilsb code. Ilsb is n Ut ln K of the bias cell over a res_high_po resistor and a mirror ratio, so the step Rf Ilsb is a ratio of two res_high_po resistors times absolute temperature, and stays near 4.5 mV at every corner while V(in) moves with process.
 
 The tester trims each part once at 27 C:
-1. Power up and wait at least 10 us, until the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (about 10.4 us from the start of a 2 us supply ramp at ss_cold).
+1. Power up and wait at least 10 us, until the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (8.3, 10.4 and 6.6 us from the start of a 2 us supply ramp at tt, ss_cold and ff_hot, power-up bench in the sign-off run at 246d02e).
 2. Set `vref` half a step (2.25 mV) above the target, so that the search ends on the code nearest the target.
 3. Raise `start` of `trim_sar`. For each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. The search takes 25 clocks, 2.5 us at 10 MHz.
 4. Read the code when `done` rises, and hold it on the trim pins.
@@ -102,7 +139,7 @@ target 0.6290 V  code 16  pre 0.6290 V  error +0.00 mV  ok
 
 ## Power-up
 
-The bias starts on any supply ramp from 20 ns to 1 ms. From the start of a 2 us ramp, `out` stays within 0.2 mV (1 % of full scale) of its final baseline after about 24 to 26 us over the three corners (row baseline_ready). The baseline's filter, about 500 pF of MOS capacitance behind 1 kohm and the diode, sets this time.
+The bias starts on any supply ramp from 20 ns to 1 ms. From the start of a 2 us ramp, `out` stays within 0.2 mV (1 % of full scale) of its final baseline after 23.7 to 25.9 us over the three corners (row baseline_ready). The baseline's filter, about 500 pF of MOS capacitance behind 1 kohm and the diode, sets this time.
 
 ## Layout
 
@@ -128,12 +165,37 @@ The DAC's 31 unit sinks and 16 reference units sit in a 7 x 7 common-centroid ar
 The model bench fits every parameter at each corner from AC, operating-point and transient runs of the extracted channel, then runs the model beside the transistors with the same half-scale 1 ns pulse and compares the shaper peak (row model_agreement). The comparator's offset is set to 0, not fitted. The closed-loop pair is fitted at Cd 20 pF, so the model does not follow a change of Cd. Its shaper is linear, so the model's INL over 64 charges (below 0.001 %FS in `model_sweeps.md`) holds only the preamplifier's curvature, and the specification's INL row is taken on transistors.
 
 <!-- model card: written by doc/datasheet_rows.py -->
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Rf at 27 C (kohm) | 102 | 115.6 | 88.46 |
+| Rf temperature coefficient (ppm/K) | 514.8 | 514.8 | 514.7 |
+| Cf (pF) | 0.2162 | 0.2428 | 0.1929 |
+| closed-loop pair (MHz) | 17.07 | 13.98 | 20.08 |
+| closed-loop damping | 0.9885 | 0.9905 | 0.9643 |
+| closed-loop zero (ns) | 17.73 | 21.7 | 14.4 |
+| second-order term of pre (1/V) | -8.864e-06 | -7.884e-05 | 0.0001308 |
+| V(in) at 27 C (V) | 0.5572 | 0.5724 | 0.5443 |
+| V(in) temperature coefficient (mV/K) | -0.4192 | -0.4323 | -0.4021 |
+| DAC step at 27 C (nA) | 44.94 | 39.36 | 53.22 |
+| DAC step temperature coefficient (ppm/K) | 2203 | 2252 | 2141 |
+| CR time constant (ns) | 77.46 | 96.48 | 59.17 |
+| Sallen-Key pair (MHz) | 6.736 | 5.457 | 8.269 |
+| Sallen-Key Q | 0.7647 | 0.7709 | 0.7866 |
+| output RC (ns) | 9.42 | 11.43 | 7.935 |
+| shaper gain | 0.3153 | 0.3103 | 0.3398 |
+| baseline of out (V) | 0.7988 | 0.7884 | 0.8333 |
+| idle supply current (mA) | 1.46 | 0.9967 | 2.136 |
+| shaper peak, transistors, half scale (mV) | 10.14 | 8.942 | 12.07 |
+| shaper peak, model, half scale (mV) | 9.991 | 8.807 | 11.87 |
+| model against transistors (%) | 1.449 | 1.499 | 1.648 |
+
+Fitted by the model bench in the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 246d02e on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
 <!-- end of model card -->
 
 ## Trim search logic
 
 `trim_sar` is synthesisable SystemVerilog with an asynchronous active-low reset that sets every output. Its testbench starts it from unknown state in Icarus, resets it, and runs 34 searches against a comparator in the testbench, counting any unknown output on every clock after reset. The `sar_bench` bench then runs it through d_cosim against the model in ngspice over 32 targets across the vref range and one beyond each end, and checks each code against the model's own nearest code, that `done` rises once a search and that the code then holds.
 
-It goes through the kit's stock OpenROAD flow on sky130hd at 10 MHz (`flow/run.sh`, `make flow`), with setup timed at the slow Liberty corner and hold at the fast one, each with a 5 % derate.
+It goes through the kit's stock OpenROAD flow on sky130hd at 10 MHz (`flow/run.sh`, `make flow`), with setup timed at the slow Liberty corner and hold at the fast one, each with a 5 % derate. In the sign-off run at 246d02e it routed with no violation on a 60 x 60 um die, in 1002 um2 of cells (119 with the taps), with 77.9 ns of setup slack and 0.092 ns of hold slack.
 
 ![routed trim search](plots/trim_sar_routed.png)
