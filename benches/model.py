@@ -52,6 +52,9 @@ def fitted(folder):
     idd_ma, parameters["baseline"] = fit.read_tagged(printed, "quiescent", 2)
     parameters["idd"] = idd_ma * 1e-3
 
+    simulate("benches/model_train.sp", folder, "model_train")
+    parameters |= fit.read_train(folder / "model_train.txt")
+
     # The card's Rf is the one at 27 C, so the band's Rf is moved back by its own coefficient
     corner_rf = parameters["rf"]
     parameters["rf"] = corner_rf / (1 + parameters["rf_tc1"] * (float(os.environ["SIGNOFF_TEMP"]) - fit.ROOM))
@@ -88,6 +91,9 @@ def main():
         "tau_out_ns": parameters["tau_out"] * 1e9,
         "gain": parameters["gain"],
         "baseline_v": parameters["baseline"],
+        "k2_out_per_v": parameters["k2_out"],
+        "k3_out_per_v2": parameters["k3_out"],
+        "train_inl_pct": parameters["train_inl"],
         "vin_v": parameters["vin"],
         "vin_tc1_mv_per_k": parameters["vin_tc1"] * 1e3,
         "vin_tc2_uv_per_k2": parameters["vin_tc2"] * 1e6,

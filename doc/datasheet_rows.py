@@ -32,6 +32,8 @@ MODEL_FIGURES = {
     "tau_out_ns": "output RC (ns)",
     "gain": "shaper gain",
     "baseline_v": "baseline of out (V)",
+    "k2_out_per_v": "second-order term of out (1/V)",
+    "k3_out_per_v2": "third-order term of out (1/V^2)",
     "idd_ma": "idle supply current (mA)",
     "peak_mv": "shaper peak, transistors, half scale (mV)",
     "model_peak_mv": "shaper peak, model, half scale (mV)",

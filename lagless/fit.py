@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from lagless import MeasurementError, read_wrdata
+from lagless import MeasurementError, check_time, measure_pulses, read_wrdata
+from lagless.inl import linearity
 
 BAND = (100e3, 200e6)  # Hz, where the shaped pulse carries its energy
 # The pin current also charges the input device's gate, which takes a share of it above a few
@@ -17,6 +18,9 @@ FEEDBACK_TOLERANCE = 0.03  # of Rf
 ROOM = 27.0  # C, reference of the temperature coefficients
 TEMPERATURES = (-40.0, 27.0, 105.0)  # C
 TOP_CODE = 31
+TRAIN_PULSES = 4
+CURVE_TOLERANCE = 2e-4  # of the full-scale peak, worst distance of a peak from the cubic
+CURVE_LIMIT = 0.1  # of the full-scale peak, largest share of the second- and third-order terms
 POINT = re.compile(r"^point\s+(.*)$", re.M)
 
 
@@ -267,10 +271,54 @@ def read_sweep(path):
     return fit_k2(current, pre)
 
 
+def fit_curvature(charges, peaks, pulses=TRAIN_PULSES):
+    """Second- and third-order terms of out about its baseline, from shaper peaks against charge.
+
+    The peaks are fitted as a cubic through zero, p = b1 x + b2 x^2 + b3 x^3 with x the charge over the
+    largest. With the linear peak y = b1 x this reads p = y + k2_out y^2 + k3_out y^3, in the peak's own sign.
+    """
+    charges, peaks = np.asarray(charges, dtype=float), np.asarray(peaks, dtype=float)
+    if charges.shape != (pulses,) or peaks.shape != (pulses,):
+        raise FitError(f"the train holds {charges.size} charges and {peaks.size} peaks, expected {pulses}")
+    checked(np.concatenate([charges, peaks]), ("the train's charges and peaks",))
+    if not (np.all(charges * charges[0] > 0) and np.all(peaks * peaks[0] > 0)):
+        raise FitError("the train's charges or peaks do not share one polarity")
+    if len(np.unique(charges)) != pulses:
+        raise FitError("the train holds the same charge twice")
+
+    largest = int(np.argmax(np.abs(charges)))
+    x = charges / charges[largest]
+    basis = np.column_stack([x, x**2, x**3])
+    coefficients = np.linalg.lstsq(basis, peaks, rcond=None)[0]
+    linear, square, cube = coefficients
+    fullscale = abs(peaks[largest])
+    if np.sign(linear) != np.sign(peaks[largest]):
+        raise FitError("the cubic's linear term has the opposite sign of the peaks")
+    miss = np.max(np.abs(basis @ coefficients - peaks)) / fullscale
+    if miss > CURVE_TOLERANCE:
+        raise FitError(f"the peaks miss a cubic through zero by {100 * miss:.4f} % of full scale")
+    bend = (abs(square) + abs(cube)) / abs(linear)
+    if bend > CURVE_LIMIT:
+        raise FitError(f"the second- and third-order terms reach {100 * bend:.2f} % of the peak at full scale")
+    values = checked([square / linear**2, cube / linear**3], ("k2_out", "k3_out"))
+    return {"k2_out": float(values[0]), "k3_out": float(values[1])}
+
+
+def read_train(path, pulses=TRAIN_PULSES):
+    """k2_out and k3_out from the train's record of out and the pin current, with the train's INL (%FS)."""
+    time, (vout, current) = read_wrdata(Path(path), (2,))
+    check_time(time, path)
+    charges, peaks = measure_pulses(time, vout, current)
+    if len(charges) != pulses:
+        raise FitError(f"{path}: found {len(charges)} pulses, expected {pulses}")
+    inl, _ = linearity(charges, peaks, pulses)
+    return fit_curvature(charges, peaks, pulses) | {"train_inl": float(inl)}
+
+
 # MODEL CARD
 CARD_ORDER = ("vin", "vin_tc1", "vin_tc2", "rf", "rf_tc1", "cf", "f_loop", "zeta_loop", "tau_zero", "k2",
               "ilsb", "ilsb_tc1", "tau_cr", "f_shaper", "q_shaper", "tau_out", "gain", "baseline",
-              "cmp_offset", "idd")
+              "k2_out", "k3_out", "cmp_offset", "idd")
 
 
 def card(name, parameters):

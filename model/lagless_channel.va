@@ -30,13 +30,15 @@ module lagless_channel(in, out, pre, vref, trim4, trim3, trim2, trim1, trim0, cl
   parameter real tau_out = 0 from [0:inf);         // RC low-pass behind the loop
   parameter real gain = 1.0;                       // out over pre, in the band
   parameter real baseline = 0.8;
+  parameter real k2_out = 0;                       // out's second-order term about the baseline, 1/V
+  parameter real k3_out = 0;                       // out's third-order term about the baseline, 1/V^2
 
   // COMPARATOR AND SUPPLY
   parameter real cmp_offset = 0;
   parameter real cmp_width = 0.5e-3 from (0:inf);  // tanh scale of pre - vref
   parameter real idd = 1.4535e-3;
 
-  real dt, code, rf_t, ilsb_t, w_loop, w_shaper, target, signal, preamp;
+  real dt, code, rf_t, ilsb_t, w_loop, w_shaper, target, signal, preamp, shaped;
 
   analog begin
     dt = $temperature - 300.15;
@@ -66,13 +68,14 @@ module lagless_channel(in, out, pre, vref, trim4, trim3, trim2, trim1, trim0, cl
     preamp = V(pair) + k2 * signal * signal;
     V(pre, vss) <+ V(in, vss) + preamp;
 
-    // Shaper: CR on the preamplifier's output, Sallen-Key pair, output RC, gain about the baseline
+    // Shaper: CR on the preamplifier's output, Sallen-Key pair, output RC, gain and curvature about the baseline
     I(blocked) <+ V(blocked) - preamp + ddt(tau_cr * V(blocked));
     I(filter) <+ ddt(V(filter)) / w_shaper - V(filter_rate);
     I(filter_rate) <+ ddt(V(filter_rate)) / w_shaper + V(filter_rate) / q_shaper + V(filter)
                       - (preamp - V(blocked));
     I(smooth) <+ V(smooth) - V(filter) + ddt(tau_out * V(smooth));
-    V(out, vss) <+ baseline + gain * V(smooth);
+    shaped = gain * V(smooth);
+    V(out, vss) <+ baseline + shaped + k2_out * shaped * shaped + k3_out * shaped * shaped * shaped;
 
     // Comparator, continuous
     V(cmp, vss) <+ V(vdd, vss) / 2 * (1 + tanh((V(pre, vss) - V(vref, vss) - cmp_offset) / cmp_width));

@@ -232,6 +232,107 @@ def test_sweep_record_is_read(tmp_path):
     assert fit.read_sweep(tmp_path / "dc.txt")["rf_dc"] == close(1e5, rel=1e-6)
 
 
+# SHAPER CURVATURE
+TRAIN_CHARGES = 83e-15 * np.array([0.25, 0.5, 0.75, 1.0])  # C
+TRAIN_GAIN = -0.34e12  # V/C, out's linear peak, negative first
+STEP = 0.5e-9  # s
+TAU = 30e-9  # s
+
+
+def bent(linear, k2_out, k3_out):
+    return linear + k2_out * linear**2 + k3_out * linear**3
+
+
+def train_record(path, k2_out, k3_out, charges=TRAIN_CHARGES, gain=TRAIN_GAIN):
+    """Triangles 1 us apart, and an out whose peak is the bent linear peak, as the train deck writes them."""
+    time = np.arange(0, (len(charges) + 0.6) * 1e-6, STEP)
+    current = np.zeros_like(time)
+    vout = np.full_like(time, 0.8)
+    offset = np.arange(0, 20 * TAU, STEP)
+    shape = (offset / TAU) * np.exp(1 - offset / TAU)
+    for index, charge in enumerate(charges):
+        start = (index + 0.3) * 1e-6
+        current += np.interp(time, [start, start + 2e-9, start + 42e-9], [0, charge / 21e-9, 0], left=0, right=0)
+        first = int(round(start / STEP))
+        vout[first:first + len(shape)] += bent(gain * charge, k2_out, k3_out) * shape
+    write_wrdata(path, time, vout, current)
+    return path
+
+
+@pytest.mark.parametrize("k2_out, k3_out", [(-0.2, 2.5), (0.2, 2.5), (-0.2, -2.5), (-0.4, 5.0)])
+@pytest.mark.parametrize("gain", [TRAIN_GAIN, -TRAIN_GAIN])
+def test_curvature_comes_back(tmp_path, k2_out, k3_out, gain):
+    found = fit.read_train(train_record(tmp_path / "train.txt", k2_out, k3_out, gain=gain))
+    assert found["k2_out"] == close(k2_out, rel=1e-3)
+    assert found["k3_out"] == close(k3_out, rel=1e-3)
+
+
+def test_straight_train_has_no_curvature(tmp_path):
+    found = fit.read_train(train_record(tmp_path / "train.txt", 0, 0))
+    assert abs(found["k2_out"]) < 1e-3
+    assert abs(found["k3_out"]) < 1e-2
+    assert found["train_inl"] < 1e-4
+
+
+def test_curvature_reads_as_the_trains_inl(tmp_path):
+    # A parabola's least-squares line over four even steps misses every point by the curvature
+    # times the squared step
+    found = fit.read_train(train_record(tmp_path / "train.txt", -0.2, 0))
+    fullscale = abs(TRAIN_GAIN) * TRAIN_CHARGES[-1]
+    step = fullscale / 4
+    assert found["train_inl"] == close(100 * 0.2 * step**2 / fullscale, rel=0.01)
+
+
+def test_curvature_is_kept_in_the_charges_order():
+    linear = TRAIN_GAIN * TRAIN_CHARGES
+    order = [3, 0, 2, 1]
+    found = fit.fit_curvature(TRAIN_CHARGES[order], bent(linear, -0.2, 2.5)[order])
+    assert found["k2_out"] == close(-0.2, rel=1e-6)
+    assert found["k3_out"] == close(2.5, rel=1e-6)
+
+
+def test_kinked_peak_fails():
+    peaks = bent(TRAIN_GAIN * TRAIN_CHARGES, -0.2, 2.5)
+    peaks[1] *= 1.01
+    with pytest.raises(fit.FitError, match="miss a cubic"):
+        fit.fit_curvature(TRAIN_CHARGES, peaks)
+
+
+def test_curvature_beyond_small_signal_fails():
+    with pytest.raises(fit.FitError, match="reach"):
+        fit.fit_curvature(TRAIN_CHARGES, bent(TRAIN_GAIN * TRAIN_CHARGES, -20, 0))
+
+
+@pytest.mark.parametrize("charges, peaks", [
+    (TRAIN_CHARGES[:3], TRAIN_GAIN * TRAIN_CHARGES[:3]),
+    (TRAIN_CHARGES, np.append(TRAIN_GAIN * TRAIN_CHARGES[:3], np.nan)),
+    (TRAIN_CHARGES, TRAIN_GAIN * TRAIN_CHARGES * [1, 1, -1, 1]),
+    (TRAIN_CHARGES[[0, 1, 1, 3]], TRAIN_GAIN * TRAIN_CHARGES[[0, 1, 1, 3]]),
+])
+def test_bad_train_fails(charges, peaks):
+    with pytest.raises(fit.FitError):
+        fit.fit_curvature(charges, peaks)
+
+
+def test_train_with_a_missing_pulse_fails(tmp_path):
+    path = train_record(tmp_path / "train.txt", -0.2, 2.5, charges=TRAIN_CHARGES[[0, 1, 3]])
+    with pytest.raises(fit.FitError, match="found 3 pulses"):
+        fit.read_train(path)
+
+
+def test_missing_train_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        fit.read_train(tmp_path / "train.txt")
+
+
+@pytest.mark.parametrize("case, message", [("model_train_garbled.txt", "not a finite number"), ("model_train_columns.txt", "vectors"),
+                                           ("empty.txt", "fewer than two")])
+def test_garbled_train_record_fails(tmp_path, case, message):
+    shutil.copy(CASES / case, tmp_path / "train.txt")
+    with pytest.raises(MeasurementError, match=message):
+        fit.read_train(tmp_path / "train.txt")
+
+
 # PRINTED LINES AND THE CARD
 
 
