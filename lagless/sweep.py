@@ -21,6 +21,7 @@ TEMPERATURES = np.arange(-40, 106, 5)  # C
 DRIFT_LIMIT = 150  # mV, the specification's trim drift
 INL_LIMIT = 1  # %FS, the specification's INL
 CHARGES = 64
+BENCH_CHARGES = 8  # the linearity testbench's, 1/8 to 1 of full scale
 FULL_SCALE = 83e-15  # C, triangle of 2 ns rise and 40 ns fall that moves pre 0.2 V at tt
 SPACING = 1e-6  # s
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed", re.I | re.M)
@@ -144,7 +145,17 @@ def inl_sweep(folder, card, supply, temperature, code):
     check_time(time, folder / "inl.txt")
     measured, peaks = pulses_by_window(time, vout, current, CHARGES)
     inl, fullscale = linearity(measured, peaks, CHARGES)
-    return inl, fullscale
+    return inl, fullscale, coarse_inl(measured, peaks)
+
+
+def coarse_inl(charges, peaks, count=BENCH_CHARGES):
+    """INL over every (n/count)th charge of an even sweep, from 1/count of full scale up."""
+    charges, peaks = np.asarray(charges, dtype=float), np.asarray(peaks, dtype=float)
+    if charges.shape != peaks.shape or len(charges) < count or len(charges) % count:
+        raise MeasurementError(f"{len(charges)} charges and {len(peaks)} peaks do not fall into {count} even steps")
+    step = len(charges) // count
+    inl, _ = linearity(charges[step - 1::step], peaks[step - 1::step], count)
+    return inl
 
 
 def pulses_by_window(time, vout, current, count, spacing=SPACING):
@@ -214,17 +225,23 @@ def report(command, date, runs, sweeps):
                   f"{CHARGES} triangular charges (2 ns rise, 40 ns fall) from 1/{CHARGES} of full scale ({FULL_SCALE * 1e15:.0f} fC) "
                   "up to full scale, at Cd 20 pF, the corner's temperature and the same code. INL is the largest distance "
                   "of the shaper peaks from their least-squares line, over the line at full scale (`lagless.inl`), held "
-                  f"against the specification's {INL_LIMIT} %FS. The model's only curvature is k2 at pre, and its shaper is "
-                  "linear, so this INL is the preamplifier's alone.", "",
-                  "| Corner | Code | Full-scale peak (mV) | INL (%FS) | Result |", "|---|---|---|---|---|"]
+                  f"against the specification's {INL_LIMIT} %FS. The model bends at `out` by k2_out and k3_out, which the "
+                  "model bench fits from the transistors' shaper peaks of four triangular charges at code 16, so this INL "
+                  "carries the channel's large-signal curvature as well as k2 at `pre`.", "",
+                  f"The last INL is taken over every {CHARGES // BENCH_CHARGES}th charge alone, 1/{BENCH_CHARGES} to 1 of "
+                  "full scale, which are the charges of the linearity testbench. It compares directly with the "
+                  "specification's INL row on transistors. The same curve reads higher over all 64 charges, because "
+                  "the least-squares line then reaches down to 1/64 of full scale and the curve's ends lie further from it.", "",
+                  f"| Corner | Code | Full-scale peak (mV) | INL, {CHARGES} charges (%FS) | INL, {BENCH_CHARGES} charges (%FS) | Result |",
+                  "|---|---|---|---|---|---|"]
         for corner in CORNERS:
             run = runs[corner]
             if "inl" in run:
-                code, inl, fullscale = run["inl"]
+                code, inl, fullscale, coarse = run["inl"]
                 verdict = "met" if inl <= INL_LIMIT else "failed"
-                lines.append(f"| {corner} | {code} | {fullscale * 1e3:.3f} | {inl:.4f} | {verdict} |")
+                lines.append(f"| {corner} | {code} | {fullscale * 1e3:.3f} | {inl:.4f} | {coarse:.4f} | {verdict} |")
             else:
-                lines.append(f"| {corner} | | | | failed: {run['error']} |")
+                lines.append(f"| {corner} | | | | | failed: {run['error']} |")
         lines.append("")
 
     lines += ["## Fitted cards", ""]
@@ -268,8 +285,8 @@ def main(arguments=None):
                 curves += [f"{corner},{temperature_c:g},{value:.6f}" for temperature_c, value in points]
                 failures += abs(move) * 1e3 > DRIFT_LIMIT
             if "inl" in options.sweeps:
-                inl, fullscale = inl_sweep(folder, run["card"], supply, temperature, code)
-                run["inl"] = (code, inl, fullscale)
+                inl, fullscale, coarse = inl_sweep(folder, run["card"], supply, temperature, code)
+                run["inl"] = (code, inl, fullscale, coarse)
                 failures += inl > INL_LIMIT
         except (SweepError, MeasurementError, OSError) as error:
             run["error"] = str(error).replace("|", "/")

@@ -112,6 +112,22 @@ def test_compression_reads_as_inl():
     assert inl == pytest.approx(100 * compression * span**2 / 6 / fullscale, rel=0.03)
 
 
+def test_coarse_inl_takes_the_linearity_benchs_charges():
+    charges = sweep.FULL_SCALE * np.arange(1, 65) / 64
+    peaks = -GAIN * charges * 1e12 * (1 + 3 * charges * 1e12)
+    bench = sweep.FULL_SCALE * np.arange(1, 9) / 8
+    expected, _ = linearity(bench, -GAIN * bench * 1e12 * (1 + 3 * bench * 1e12), 8)
+    assert sweep.coarse_inl(charges, peaks) == close(expected, rel=1e-9)
+    assert sweep.coarse_inl(charges, peaks) < 0.8 * linearity(charges, peaks, 64)[0]
+
+
+@pytest.mark.parametrize("count", [63, 4])
+def test_coarse_inl_of_an_uneven_sweep_fails(count):
+    charges = sweep.FULL_SCALE * np.arange(1, count + 1) / count
+    with pytest.raises(MeasurementError):
+        sweep.coarse_inl(charges, GAIN * charges)
+
+
 def test_missing_pulse_fails():
     charges = sweep.FULL_SCALE * np.arange(1, 65) / 64
     charges[10] = 0
