@@ -3,7 +3,7 @@
 Every figure on this page comes from the Verilog-A model (`model/lagless_channel.va`) with the card that the model bench fitted at each corner, not from the transistors. The model bench ran first at each corner (`signoff sim signoff/lagless.toml model --corner C --out build/sweeps/C`), and its card was read from that run's log.
 
 - Command: `python3 -m lagless.sweep temperature inl` (`make sweeps`, `make sweep-temperature` or `make sweep-inl`)
-- Date: Mon Dec 21 03:46:09 UTC 2026
+- Date: Mon Dec 21 04:12:17 UTC 2026
 - Corners: tt, ss_cold, ff_hot
 
 ## Temperature drift with the code held
@@ -18,19 +18,21 @@ The code is the model's own nearest to vref 0.629 V at 27 C. pre is swept from -
 
 ## INL over 64 charges
 
-64 triangular charges (2 ns rise, 40 ns fall) from 1/64 of full scale (83 fC) up to full scale, at Cd 20 pF, the corner's temperature and the same code. INL is the largest distance of the shaper peaks from their least-squares line, over the line at full scale (`lagless.inl`), held against the specification's 1 %FS. The model's only curvature is k2 at pre, and its shaper is linear, so this INL is the preamplifier's alone.
+64 triangular charges (2 ns rise, 40 ns fall) from 1/64 of full scale (83 fC) up to full scale, at Cd 20 pF, the corner's temperature and the same code. INL is the largest distance of the shaper peaks from their least-squares line, over the line at full scale (`lagless.inl`), held against the specification's 1 %FS. The model bends at `out` by k2_out and k3_out, which the model bench fits from the transistors' shaper peaks of four triangular charges at code 16, so this INL carries the channel's large-signal curvature as well as k2 at `pre`.
 
-| Corner | Code | Full-scale peak (mV) | INL (%FS) | Result |
-|---|---|---|---|---|
-| tt | 16 | 27.681 | 0.0001 | met |
-| ss_cold | 12 | 25.123 | 0.0002 | met |
-| ff_hot | 18 | 31.482 | 0.0004 | met |
+The last INL is taken over every 8th charge alone, 1/8 to 1 of full scale, which are the charges of the linearity testbench. It compares directly with the specification's INL row on transistors. The same curve reads higher over all 64 charges, because the least-squares line then reaches down to 1/64 of full scale and the curve's ends lie further from it.
+
+| Corner | Code | Full-scale peak (mV) | INL, 64 charges (%FS) | INL, 8 charges (%FS) | Result |
+|---|---|---|---|---|---|
+| tt | 16 | 27.831 | 0.1292 | 0.0902 | met |
+| ss_cold | 12 | 25.305 | 0.1898 | 0.1331 | met |
+| ff_hot | 18 | 31.881 | 0.2727 | 0.1893 | met |
 
 ## Fitted cards
 
 ### tt
 
-Model bench: row model_agreement, met on the schematic: 1.44889 % (at most 3) at tt
+Model bench: row model_agreement, met on the schematic: 1.2527 % (at most 3) at tt
 
 ```
 .model lagless_fit lagless_channel
@@ -52,13 +54,15 @@ Model bench: row model_agreement, met on the schematic: 1.44889 % (at most 3) at
 + tau_out=9.4200973e-09
 + gain=0.3153233
 + baseline=0.798772
++ k2_out=-0.17531901
++ k3_out=2.3894231
 + cmp_offset=0
 + idd=0.00145953
 ```
 
 ### ss_cold
 
-Model bench: row model_agreement, met on the schematic: 1.49941 % (at most 3) at ss_cold
+Model bench: row model_agreement, met on the schematic: 1.26153 % (at most 3) at ss_cold
 
 ```
 .model lagless_fit lagless_channel
@@ -80,13 +84,15 @@ Model bench: row model_agreement, met on the schematic: 1.49941 % (at most 3) at
 + tau_out=1.1426975e-08
 + gain=0.3103107
 + baseline=0.788417
++ k2_out=-0.22503003
++ k3_out=5.5737235
 + cmp_offset=0
 + idd=0.000996713
 ```
 
 ### ff_hot
 
-Model bench: row model_agreement, met on the schematic: 1.64771 % (at most 3) at ff_hot
+Model bench: row model_agreement, met on the schematic: 1.13327 % (at most 3) at ff_hot
 
 ```
 .model lagless_fit lagless_channel
@@ -108,6 +114,8 @@ Model bench: row model_agreement, met on the schematic: 1.64771 % (at most 3) at
 + tau_out=7.9348924e-09
 + gain=0.33976328
 + baseline=0.833281
++ k2_out=-0.41128996
++ k3_out=2.48312
 + cmp_offset=0
 + idd=0.00213575
 ```
