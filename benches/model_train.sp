@@ -25,8 +25,8 @@ cload out 0 2p
 ccmp cmp 0 5f
 
 .control
-* The peaks come from the samples. At 0.5 ns they lie within 4e-5 of the 0.2 ns run's, and the run
-* ends 0.55 us after the last pulse, so that its charge is integrated as fully as the others.
+* At a 0.5 ns step the sampled peaks lie within 4e-5 of those at 0.2 ns. The run ends 0.55 us after
+* the last pulse, so that its charge is integrated over as long a window as the others'.
 save v(out) i(vq)
 tran 0.5n 3.85u
 wrdata model_train.txt v(out) i(vq)

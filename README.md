@@ -73,7 +73,7 @@ The response at `out` is bipolar and negative first (solid extracted, dashed sch
 
 ## Behavioural model
 
-`model/lagless_channel.va` (`make model`, OpenVAF) holds the channel in continuous time: V(in) with its temperature coefficients, the DAC as code times Ilsb, the preamplifier as Rf over its feedback pole with the closed loop's zero and pair and a second-order term, the shaper as gain times a CR, a Sallen-Key pair and the output RC about its baseline, the comparator as a tanh of `pre - vref`, and the idle current. The model bench fits every parameter at each corner from AC, operating-point and transient runs of the extracted channel, then runs the model beside the transistors with the same half-scale 1 ns pulse (`doc/notes/model-fit.md`). `make sweeps` fits the model at the three corners and runs the long sweeps on it (`doc/model_sweeps.md`): with the code held, `pre` moves at most 21.6 mV from -40 to 105 C. The model's shaper is linear, so its INL over 64 charges holds only the preamplifier's curvature, and the specification's INL row is taken on transistors.
+`model/lagless_channel.va` (`make model`, OpenVAF) holds the channel in continuous time: V(in) with its temperature coefficients, the DAC as code times Ilsb, the preamplifier as Rf over its feedback pole with the closed loop's zero and pair and a second-order term, the shaper as gain times a CR, a Sallen-Key pair and the output RC with a second- and third-order term about its baseline, the comparator as a tanh of `pre - vref`, and the idle current. The model bench fits every parameter at each corner from AC, operating-point and transient runs of the extracted channel, including the curvature at `out` from the shaper peaks of four triangular charges, and then runs the model beside the transistors with the same half-scale 1 ns pulse (`doc/notes/model-fit.md`). `make sweeps` fits the model at the three corners and runs the long sweeps on it (`doc/model_sweeps.md`): with the code held, `pre` moves at most 21.6 mV from -40 to 105 C. The curvature at `out` carries the channel's large-signal bend, so the model's INL follows the transistors'. Over the eight charges of the linearity testbench it reads 0.090, 0.133 and 0.189 %FS at tt, ss_cold and ff_hot, where the transistors read 0.084 to 0.094, 0.129 to 0.148 and 0.185 to 0.189 %FS at the two ends of the vref range. The specification's INL row is still taken on transistors.
 
 ## Layout
 
@@ -148,5 +148,5 @@ Longer runs are make targets outside CI:
 - The specification asks for a single-stage OTA around the Sallen-Key. At the network's impedance a single stage would need about 17 mS to hold `out` against the edge current through the Sallen-Key's feedback capacitor, which does not fit in 1.5 mA, so the amplifier has two stages (`doc/design_review.rst`, C1).
 - The shaper's baseline filter uses about 500 pF of MOS capacitance (about 56,000 um2), far more area than the rest of the channel, and sits near 53 kHz instead of the plan's 100 kHz, because the overload recovery at ss_cold needed it (`doc/notes/shaper-baseline-recovery.md`).
 - The comparator is clocked only for the trim at 27 C. At ss, -40 C it stops deciding above about 0.66 V.
-- The model's comparator offset is set to 0, its closed-loop pair is fitted at Cd 20 pF only, and its shaper is linear.
+- The model's comparator offset is set to 0, and its closed-loop pair and its curvature at `out` are fitted at Cd 20 pF and code 16 only. At tt about half of the curvature already shows at `pre` in the transistors' transient, but the model lumps it all at `out`, so the model's `pre` is linear apart from its small DC term.
 - The trim search's hold slack at the fast corner is 0.092 ns, met with little to spare.

@@ -159,10 +159,13 @@ The DAC's 31 unit sinks and 16 reference units sit in a 7 x 7 common-centroid ar
 - V(in) is held at vin + vin_tc1 dT + vin_tc2 dT^2, with dT from 27 C.
 - The preamplifier's signal is Rf (code Ilsb - I(in)) through the closed loop's zero, the feedback pole Rf Cf and the loop's pair (f_loop, zeta_loop), with a second-order term k2 at `pre`.
 - The shaper is gain times a CR (tau_cr), a Sallen-Key pair (f_shaper, q_shaper) and the output RC (tau_out), about its baseline.
+- `out` bends about its baseline as y + k2_out y^2 + k3_out y^3, with y the shaper's linear excursion.
 - The comparator is vdd/2 (1 + tanh((pre - vref - cmp_offset)/cmp_width)), continuous and not clocked.
 - The supply draws the idle current idd.
 
-The model bench fits every parameter at each corner from AC, operating-point and transient runs of the extracted channel, then runs the model beside the transistors with the same half-scale 1 ns pulse and compares the shaper peak (row model_agreement). The comparator's offset is set to 0, not fitted. The closed-loop pair is fitted at Cd 20 pF, so the model does not follow a change of Cd. Its shaper is linear, so the model's INL over 64 charges (below 0.001 %FS in `model_sweeps.md`) holds only the preamplifier's curvature, and the specification's INL row is taken on transistors.
+The model bench fits every parameter at each corner from AC, operating-point and transient runs of the extracted channel, then runs the model beside the transistors with the same half-scale 1 ns pulse and compares the shaper peak (row model_agreement). k2_out and k3_out come from the shaper peaks of four triangular charges (1/4 to 1 of full scale) at code 16. The comparator's offset is set to 0, not fitted. The closed-loop pair and the curvature are fitted at Cd 20 pF, so the model does not follow a change of Cd.
+
+The model's INL follows the transistors'. Over the eight charges of the linearity bench (every eighth of the 64 in `model_sweeps.md`) it reads 0.090, 0.133 and 0.189 %FS at tt, ss_cold and ff_hot, against 0.084 to 0.094, 0.129 to 0.148 and 0.185 to 0.189 %FS on transistors at the two ends of the vref range. Over all 64 charges the same curve reads 0.129 to 0.273 %FS, because the least-squares line reaches down to 1/64 of full scale. The model's `pre` carries only the small DC term k2, although at tt about half of the curvature already shows at `pre` in the transistors' transient. The specification's INL row is taken on transistors.
 
 <!-- model card: written by doc/datasheet_rows.py -->
 | Parameter | tt | ss_cold | ff_hot |

@@ -1,14 +1,17 @@
-# Model fit: the loop's zero, the output RC and the order of the shaper's poles
+# Model fit: the loop's zero, the output RC, the order of the shaper's poles and the curvature at out
 
 ## Design
 
-The model bench (`benches/model.py`) fits the card of `model/lagless_channel.va` from three short runs of the extracted channel at each corner, and `lagless/fit.py` holds the fits:
+The model bench (`benches/model.py`) fits the card of `model/lagless_channel.va` from four short runs of the extracted channel at each corner, and `lagless/fit.py` holds the fits:
 
 - `model_ac.sp`: AC from the sensor current (Cd 20 pF, code 16) to `pre`, `out`, `in` and the pin current, 10 kHz to 1 GHz.
 - `model_op.sp`: operating points at -40, 27 and 105 C (code 0, code 0 with 1 uA into `in`, code 31), a DC sweep of the input current from 0 to 2 uA at code 16, and a 2 us transient for the idle current and the baseline of `out`.
+- `model_train.sp`: four triangular charges (2 ns rise, 40 ns fall) of 1/4, 1/2, 3/4 and all of the 83 fC full scale, 1 us apart, at code 16 and Cd 20 pF.
 - `model_pulse.sp`: the fitted model beside the transistors, with the same 1 ns pulse at half scale.
 
 The feedback network Rf || Cf is fitted from (V(in) - V(pre)) over the pin current, the closed loop from `pre` over the sensor current with Rf and Cf held, and the shaper from `out` over `pre`. Every fit runs between 100 kHz and 200 MHz (the feedback network up to 20 MHz), weighs each point against the largest magnitude of its record, and fails when its worst distance exceeds 5 % (3 % for the feedback network), when a parameter ends at a bound, or when a value is not finite.
+
+The curvature at `out` is fitted from the train's four shaper peaks as a cubic through zero in the charge (`lagless.fit.fit_curvature`). With y the linear peak, the cubic reads y + k2_out y^2 + k3_out y^3, and the model applies it to the shaper's excursion about the baseline. The fit fails when the record does not hold four pulses, when a peak lies more than 0.02 % of full scale from the cubic, or when the bent terms reach 10 % of the full-scale peak.
 
 ## Cause
 
@@ -28,6 +31,32 @@ The feedback network Rf || Cf is fitted from (V(in) - V(pre)) over the pin curre
 - The operating points are echoed in microvolts.
 - The INL sweep finds each pulse in a window of its own (`lagless.sweep.pulses_by_window`) and hands all 64 to `lagless.inl.linearity`, which now takes the pulse count.
 
+## Large-signal curvature
+
+The linearity testbench finds 0.08 to 0.19 %FS of shaper-peak INL on transistors over eight triangular charges. The model's only curvature used to be k2 at `pre`, which the DC sweep puts at 1e-5 to 1e-4 /V, so its INL over 64 charges stayed below 0.001 %FS.
+
+We looked for the curvature in the train at tt. The peak of `pre` already bends by 0.029 %FS over the four charges, against 0.052 %FS at `out`, so about half of it comes from the preamplifier's transient response, which the DC sweep does not see, and the rest from the shaper. The comparator reads `pre` only at DC, so the model lumps both at `out`. The polynomial is monotonic over the peaks, so the model's peak is the bent linear peak, and the small-signal fit is untouched.
+
+- **Order.** Over the linearity testbench's eight charges a parabola through zero leaves up to 0.017 %FS, and a cubic 0.004 %FS (both at ss_cold). The cubic's INL over those charges is within 0.002 %FS of the bench's at every corner and at both ends of the vref range, so the fit is a cubic.
+- **Time step.** The peaks come from the samples. At a 0.5 ns step they lie within 4e-5 of a 0.2 ns run's and the fitted terms within 1 %, and the train takes about 25 s instead of about 70 s.
+- **End of the record.** The last pulse's charge is integrated up to the end of the record. A record that ended 0.15 us after the last pulse read that charge 0.05 % high, which turned k3_out from +2.43 to -0.96 /V^2 at tt. The train now ends 0.55 us after the last pulse, about where the other pulses' windows end.
+
+| Corner | k2_out (1/V) | k3_out (1/V^2) | INL of the train (%FS) | Error at half scale (%) |
+|---|---|---|---|---|
+| tt | -0.175 | 2.39 | 0.055 | 1.25 |
+| ss_cold | -0.225 | 5.57 | 0.083 | 1.26 |
+| ff_hot | -0.411 | 2.48 | 0.112 | 1.13 |
+
+The model's INL now follows the transistors'. The model's figures come from `make sweeps` at the model's own code nearest vref 0.629 V (16, 12 and 18), and the transistors' from `signoff sim signoff/lagless.toml linearity --corner CORNER` at the codes of the two ends of the vref range (10 and 21, 7 and 18, 13 and 24). The last column is a scratch run of the 64 charges of the sweep on the extracted channel at code 16, with a 0.5 ns step.
+
+| Corner | Model, 64 charges (%FS) | Model, 8 charges (%FS) | Transistors, 8 charges, low / high end (%FS) | Transistors, 64 charges, code 16 (%FS) |
+|---|---|---|---|---|
+| tt | 0.129 | 0.090 | 0.094 / 0.084 | 0.128 (0.090 over 8) |
+| ss_cold | 0.190 | 0.133 | 0.148 / 0.129 | not run |
+| ff_hot | 0.273 | 0.189 | 0.185 / 0.189 | 0.273 (0.190 over 8) |
+
+Over the same eight charges the model lies between the transistors' two ends at every corner. Over all 64 charges it reads 1.4 times its eight-charge figure, which is 28 to 44 % above the transistors' eight-charge INL at its worse end. The transistors read the same over 64 charges, so the gap lies in the choice of charges and not in the model. The least-squares line over 64 charges reaches down to 1/64 of full scale, and the curve's ends lie further from it. The eight-charge column is therefore the one to compare with the specification's INL row.
+
 ## CR time-constant row
 
 The project row `cr_time_constant` holds the fitted tau_cr between 50 and 110 ns. At tt it is 77 ns, 10 % above the 70 ns of the ideal network, because the baseline filter's MOS capacitor and the amplifier are folded into it. The passive corners (res +-14 %, MIM +-11.5 %) move it by x0.76 to x1.27, from 59 to 98 ns, and the limits leave about 15 % more for the baseline filter and the fit. The xc0 fault misses the row at every corner.
@@ -38,4 +67,4 @@ The project row `cr_time_constant` holds the fitted tau_cr between 50 and 110 ns
 | ss_cold | 96.3 | 31.2 |
 | ff_hot | 59.2 | 15.1 |
 
-The figures come from `signoff sim signoff/lagless.toml model --corner CORNER`, the fault's in a scratch copy with the patch applied. The errors of the first forms come from the fits run on the tt bench's AC record.
+The figures come from `signoff sim signoff/lagless.toml model --corner CORNER`, the fault's in a scratch copy with the patch applied. With the train in the bench, the patch still applies and the fault still misses the row at tt (22.1 ns). The errors of the first forms come from the fits run on the tt bench's AC record.
