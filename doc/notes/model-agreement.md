@@ -10,7 +10,7 @@ The model bench runs the fitted model and the extracted channel side by side wit
 | ss_cold | 8.942 | 8.829 | 1.26 | 64.4 / 64.8 |
 | ff_hot | 12.071 | 11.934 | 1.13 | 43.5 / 43.6 |
 
-The model bench at each corner takes 85 to 95 s on one core, extraction included, of which the train of four triangular charges takes about 25 s.
+The model bench at each corner takes 85 to 125 s on one core, extraction included, of which the train of four triangular charges takes 25 to 40 s.
 
 ## Attempts
 

@@ -38,7 +38,7 @@ The linearity testbench finds 0.08 to 0.19 %FS of shaper-peak INL on transistors
 We looked for the curvature in the train at tt. The peak of `pre` already bends by 0.029 %FS over the four charges, against 0.052 %FS at `out`, so about half of it comes from the preamplifier's transient response, which the DC sweep does not see, and the rest from the shaper. The comparator reads `pre` only at DC, so the model lumps both at `out`. The polynomial is monotonic over the peaks, so the model's peak is the bent linear peak, and the small-signal fit is untouched.
 
 - **Order.** Over the linearity testbench's eight charges a parabola through zero leaves up to 0.017 %FS, and a cubic 0.004 %FS (both at ss_cold). The cubic's INL over those charges is within 0.002 %FS of the bench's at every corner and at both ends of the vref range, so the fit is a cubic.
-- **Time step.** The peaks come from the samples. At a 0.5 ns step they lie within 4e-5 of a 0.2 ns run's and the fitted terms within 1 %, and the train takes about 25 s instead of about 70 s.
+- **Time step.** The peaks come from the samples. At a 0.5 ns step they lie within 4e-5 of a 0.2 ns run's and the fitted terms within 1 %, and the train takes 25 to 40 s instead of about 70 to 100 s.
 - **End of the record.** The last pulse's charge is integrated up to the end of the record. A record that ended 0.15 us after the last pulse read that charge 0.05 % high, which turned k3_out from +2.43 to -0.96 /V^2 at tt. The train now ends 0.55 us after the last pulse, about where the other pulses' windows end.
 
 | Corner | k2_out (1/V) | k3_out (1/V^2) | INL of the train (%FS) | Error at half scale (%) |
