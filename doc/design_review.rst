@@ -281,8 +281,10 @@ the plan once it was fitted (C7).
        equal 46 ns poles.
      - serious
      - The model carries the closed loop's zero and the output RC, and the fit names the
-       slowest real pole the CR. The model bench's peak error is 1.45 to 1.63 % over the
-       three corners (``doc/notes/model-fit.md``).
+       slowest real pole the CR. A second- and third-order term at ``out``, fitted from four
+       triangular charges on the transistors, carries the large-signal curvature into the
+       model's INL. The model bench's peak error is 1.13 to 1.26 % over the three corners
+       (``doc/notes/model-fit.md``).
      - ``model`` bench, rows ``model_agreement`` and ``cr_time_constant``.
 
 What was checked and found sound: the second stage's swing and slew under a tenfold charge, the

@@ -47,7 +47,7 @@ Full scale moves `pre` by 0.2 V at tt and Cd 20 pF: 57 fC for a 1 ns pulse and 8
 
 ## Key parameters
 
-All figures come from the `signoff run` of each configuration in `signoff/` that `.ci/run` made on a clean clone at commit 246d02e on 2026-12-21, with the preamplifier core and the DAC extracted from their layouts and the bias cells, shaper and comparator schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.95 V, 105 C, res and cap low). The trim rows hold 16 mismatch samples at each corner, each searched at 27 C at both ends of the vref range. Every row was met, and all three configurations ended SIGNOFF PASS. `doc/datasheet.md` has every row with its minimum, typical and maximum, and `doc/crossings.md` the crossings of these ranges.
+All figures come from the `signoff run` of each configuration in `signoff/` that `.ci/run` made on a clean clone at commit a66448a on 2026-12-21, with the preamplifier core and the DAC extracted from their layouts and the bias cells, shaper and comparator schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.95 V, 105 C, res and cap low). The trim rows hold 16 mismatch samples at each corner, each searched at 27 C at both ends of the vref range. Every row was met, and all three configurations ended SIGNOFF PASS. `doc/datasheet.md` has every row with its minimum, typical and maximum, and `doc/crossings.md` the crossings of these ranges.
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ All figures come from the `signoff run` of each configuration in `signoff/` that
 | Supply rejection at `out`, 1 MHz (stretch) | at least 30 dB | 37.8 dB | 34.3 dB (ss_cold) | extracted core and DAC |
 | Peaking time, whole channel trimmed | 45 to 55 ns at tt, 30 to 70 ns | 52.6 ns | 64.1 ns (ss_cold), 43.6 ns (ff_hot) | extracted core and DAC |
 | Shaper amplifier phase margin | at least 50 deg | 115.9 deg | 109.7 deg (ss_cold) | extracted core and DAC, schematic shaper |
-| Model against transistors, shaper peak | at most 3 % | 1.45 % | 1.65 % (ff_hot) | model fitted from the extracted channel |
+| Model against transistors, shaper peak | at most 3 % | 1.25 % | 1.26 % (ss_cold) | model fitted from the extracted channel |
 | Trim search bench, reset test | no failure, no unknown | 0, 0 | | Icarus and the model |
 | Trim search slack at 10 MHz, 5 % derate | at least 0 ns | setup 77.9 ns (slow), hold 0.092 ns (fast) | | routed layout |
 
