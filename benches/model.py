@@ -1,15 +1,15 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from lagless import MeasurementError  # noqa: E402
-from lagless import fit  # noqa: E402
+from lagless import fit, ngspice  # noqa: E402
 
-FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed", re.I | re.M)
+# Every measure of these decks feeds the fit, so a failed one voids the run
+STRICT = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed", re.I | re.M)
 CARD = "lagless_fit"
 
 
@@ -17,24 +17,9 @@ class BenchError(Exception):
     pass
 
 
-def wrapped(deck, extra=""):
-    """The deck with the corner's models and the cells in front."""
-    lines = (ROOT / deck).read_text().split("\n")
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", extra, *lines[1:]])
-
-
 def simulate(deck, folder, name, extra=""):
-    path = folder / f"{name}.sp"
-    path.write_text(wrapped(deck, extra))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice ended with {done.returncode} on {path}")
-    if failed := FAILED.search(output):
-        raise BenchError(f"ngspice printed '{failed[0].strip()}' in {folder / name}.log")
-    return done.stdout
+    """One of the bench's decks with the corner's models and cells in front, run in the folder."""
+    return ngspice.simulate(ngspice.compose(ROOT / deck, corner=True, lines=[extra]), folder, name, STRICT)
 
 
 def fitted(folder):

@@ -44,19 +44,23 @@ def compose(deck, corner=False, model=False, lines=(), parts=()):
     return "\n".join(head + body)
 
 
-def simulate(text, folder, name):
-    """Runs a deck in batch in the folder and returns what ngspice printed, which is also logged."""
+def simulate(text, folder, name, failed=FAILED, environment=None):
+    """Runs a deck in batch in the folder and returns what ngspice printed, which is also logged.
+
+    A bench whose measures must all succeed passes a stricter failed pattern.
+    """
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(text)
     try:
-        finished = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+        finished = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                                  env=environment)
     except FileNotFoundError:
         raise MeasurementError("ngspice is not on the path") from None
     printed = finished.stdout + finished.stderr
     (folder / f"{name}.log").write_text(printed)
     if finished.returncode != 0:
         raise MeasurementError(f"ngspice ended with {finished.returncode} on {path}, see {name}.log")
-    if failed := FAILED.search(printed):
-        raise MeasurementError(f"ngspice printed '{failed[0].strip()}' in {folder / name}.log")
+    if found := failed.search(printed):
+        raise MeasurementError(f"ngspice printed '{found[0].strip()}' in {folder / name}.log")
     return finished.stdout

@@ -1,5 +1,4 @@
 import argparse
-import datetime
 import os
 import re
 import subprocess
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lagless import MeasurementError, check_time, measure_pulses, read_wrdata
+from lagless import MeasurementError, check_time, measure_pulses, ngspice, read_wrdata
 from lagless.fit import read_card
 from lagless.inl import linearity
 
@@ -91,17 +90,7 @@ def simulate(folder, name, deck):
     if not osdi.is_file():
         raise SweepError("build/lagless_channel.osdi is missing: run make model")
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi '{osdi}'\n")
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment)
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    if done.returncode != 0:
-        raise SweepError(f"ngspice ended with {done.returncode} on {path}")
-    if failed := FAILED.search(output):
-        raise SweepError(f"ngspice printed '{failed[0].strip()}' in {folder / name}.log")
-    return done.stdout
+    return ngspice.simulate(deck, folder, name, FAILED, dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
 
 
 def search_code(folder, card, supply):
