@@ -68,3 +68,7 @@ The project row `cr_time_constant` holds the fitted tau_cr between 50 and 110 ns
 | ff_hot | 59.2 | 15.1 |
 
 The figures come from `signoff sim signoff/lagless.toml model --corner CORNER`, the fault's in a scratch copy with the patch applied. With the train in the bench, the patch still applies and the fault still misses the row at tt (22.1 ns). The errors of the first forms come from the fits run on the tt bench's AC record.
+
+## Stale model build
+
+ngspice takes an OSDI card's unknown parameter with no error, so a `build/lagless_channel.osdi` built before k2_out and k3_out existed ran the model bench without them: `signoff sim signoff/lagless.toml model --corner tt`, started by hand without `make model`, printed 1.45 % against 1.25 % with the current build. Every make target that runs signoff builds the model first, and a bench run by hand needs `make model` after any change to `model/lagless_channel.va`.
