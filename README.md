@@ -47,7 +47,7 @@ Full scale moves `pre` by 0.2 V at tt and Cd 20 pF: 57 fC for a 1 ns pulse and 8
 
 ## Key parameters
 
-All figures come from the `signoff run` of each configuration in `signoff/` that `.ci/run` made on a clean clone at commit a66448a on 2026-12-21, with the preamplifier core and the DAC extracted from their layouts and the bias cells, shaper and comparator schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.95 V, 105 C, res and cap low). The trim rows hold 16 mismatch samples at each corner, each searched at 27 C at both ends of the vref range. Every row was met, and all three configurations ended SIGNOFF PASS. `doc/datasheet.md` has every row with its minimum, typical and maximum, and `doc/crossings.md` the crossings of these ranges.
+All figures come from the `signoff run` of each configuration in `signoff/` that `.ci/run` made on a clean clone at commit 2ffadd3 on 2026-12-21, with the preamplifier core and the DAC extracted from their layouts and the bias cells, shaper and comparator schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.95 V, 105 C, res and cap low). The trim rows hold 16 mismatch samples at each corner, each searched at 27 C at both ends of the vref range. Every row was met, and all three configurations ended SIGNOFF PASS. `doc/datasheet.md` has every row with its minimum, typical and maximum, and `doc/crossings.md` the crossings of these ranges.
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|

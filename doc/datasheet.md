@@ -88,7 +88,7 @@ Each row holds at every listed corner. A row with a range in the Typ column has 
 | Worst differential nonlinearity with unit mismatch, 16 samples | 0.03238 | 0.03238 to 0.1354 | 0.1354 | LSB | at most 0.5 | tt | trimdac alone, extracted |
 | DAC step from code 0 to 31, iout at 0.4 V and dump at 0.6 V, 720 nA reference | 44.6 | 44.94 | 45.26 | nA | 40 to 50 | tt, ss_cold, ff_hot | trimdac alone, extracted |
 
-Every value above comes from the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit a66448a on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
+Every value above comes from the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 2ffadd3 on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
 <!-- end of rows -->
 
 ## Typical curves
@@ -124,7 +124,7 @@ Each shaper peak's distance from the least-squares line over the eight charges o
 The DAC sinks code times Ilsb from `in`, so `pre` = V(in) + Rf Ilsb code. Ilsb is n Ut ln K of the bias cell over a res_high_po resistor and a mirror ratio, so the step Rf Ilsb is a ratio of two res_high_po resistors times absolute temperature, and stays near 4.5 mV at every corner while V(in) moves with process.
 
 The tester trims each part once at 27 C:
-1. Power up and wait at least 10 us, until the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (8.3, 10.4 and 6.6 us from the start of a 2 us supply ramp at tt, ss_cold and ff_hot, power-up bench in the sign-off run at a66448a).
+1. Power up and wait at least 10 us, until the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (8.3, 10.4 and 6.6 us from the start of a 2 us supply ramp at tt, ss_cold and ff_hot, power-up bench in the sign-off run at 2ffadd3).
 2. Set `vref` half a step (2.25 mV) above the target, so that the search ends on the code nearest the target.
 3. Raise `start` of `trim_sar`. For each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. The search takes 25 clocks, 2.5 us at 10 MHz.
 4. Read the code when `done` rises, and hold it on the trim pins.
@@ -194,13 +194,13 @@ The model's INL follows the transistors'. Over the eight charges of the linearit
 | shaper peak, model, half scale (mV) | 10.01 | 8.829 | 11.93 |
 | model against transistors (%) | 1.253 | 1.262 | 1.133 |
 
-Fitted by the model bench in the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit a66448a on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
+Fitted by the model bench in the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 2ffadd3 on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
 <!-- end of model card -->
 
 ## Trim search logic
 
 `trim_sar` is synthesisable SystemVerilog with an asynchronous active-low reset that sets every output. Its testbench starts it from unknown state in Icarus, resets it, and runs 34 searches against a comparator in the testbench, counting any unknown output on every clock after reset. The `sar_bench` bench then runs it through d_cosim against the model in ngspice over 32 targets across the vref range and one beyond each end, and checks each code against the model's own nearest code, that `done` rises once a search and that the code then holds.
 
-It goes through the kit's stock OpenROAD flow on sky130hd at 10 MHz (`flow/run.sh`, `make flow`), with setup timed at the slow Liberty corner and hold at the fast one, each with a 5 % derate. In the sign-off run at a66448a it routed with no violation on a 60 x 60 um die, in 1002 um2 of cells (119 with the taps), with 77.9 ns of setup slack and 0.092 ns of hold slack.
+It goes through the kit's stock OpenROAD flow on sky130hd at 10 MHz (`flow/run.sh`, `make flow`), with setup timed at the slow Liberty corner and hold at the fast one, each with a 5 % derate. In the sign-off run at 2ffadd3 it routed with no violation on a 60 x 60 um die, in 1002 um2 of cells (119 with the taps), with 77.9 ns of setup slack and 0.092 ns of hold slack.
 
 ![routed trim search](plots/trim_sar_routed.png)
