@@ -3,12 +3,14 @@
 # mismatch sample's draws the same in all runs.
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
+sys.path.insert(0, str(ROOT))
+from lagless import MeasurementError  # noqa: E402
+from lagless import ngspice  # noqa: E402
+
 ENDS = ("_low", "_high")
 DRIFT = re.compile(r"^(?:\w+\.)?drift_mv\s*=\s*(\S+)\s*$", re.M)
 
@@ -17,26 +19,11 @@ class BenchError(Exception):
     pass
 
 
-def wrapped(deck, folder, extra=""):
-    """The deck with the corner's models and the cells in front."""
-    lines = Path(deck).read_text().split("\n")
-    body = "\n".join(lines[1:])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{extra}{body}"
-
-
 def simulate(deck, folder, name, extra=""):
-    path = folder / f"{name}.sp"
-    path.write_text(wrapped(deck, folder, extra))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    print(done.stdout)
-    print(done.stderr, file=sys.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice ended with {done.returncode} on {path}")
-    if failed := FAILED.search(done.stdout + done.stderr):
-        raise BenchError(f"ngspice printed '{failed[0].strip()}' in {folder / name}.log")
-    return done.stdout
+    """The deck with the corner's models and cells in front, run in the folder; its output is echoed."""
+    output = ngspice.simulate(ngspice.compose(ROOT / deck, corner=True, lines=[extra]), folder, name)
+    print(output)
+    return output
 
 
 def printed(name, text):
@@ -80,6 +67,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (BenchError, KeyError) as error:
+    except (BenchError, MeasurementError, KeyError) as error:
         print(f"held_code: {error}", file=sys.stderr)
         sys.exit(1)

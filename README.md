@@ -21,15 +21,15 @@ The preamplifier follows the GaAs current-sensitive preamplifier of Camin, Fedya
 
 ## How it works
 
-A positive charge arriving as current into `in` moves `pre` down by Rf times the current, and the feedback pole Rf Cf = 20 ns turns a short pulse into a 20 ns exponential. Most of the 0.8 mA of the input device is injected at its drain by a degenerated PMOS source, so the cascodes and the load carry 0.2 mA and the gain node keeps a high impedance under 1.7 V. The loop crosses over at 19 to 60 MHz with 75.8 to 82.4 degrees of phase margin over Cd 10 to 30 pF and the corners.
+A positive charge arriving as current into `in` moves `pre` down by Rf times the current, and the feedback pole Rf Cf = 20 ns turns a short pulse into a 20 ns exponential. Most of the 0.8 mA of the input device is injected at its drain by a degenerated PMOS source, so the cascodes and the load carry 0.2 mA and the gain node keeps a high impedance under 1.7 V. The loop crosses over at 19 to 60 MHz with 75.8 to 82.4 degrees of phase margin over Cd 10 to 30 pF and the corners (loop bench on the extracted core and DAC, in the sign-off run named under Key parameters).
 
-The load is a low-voltage PMOS cascode, not the bootstrapped current source of the GaAs design. That source needs a follower whose output sits above the gain node, which depletion devices allow and enhancement devices under 1.7 V do not. The cascode holds the load's own Vds constant in the same way and gives 74.7 dB of DC loop gain at tt (69.7 dB at ff_hot).
+The load is a low-voltage PMOS cascode, not the bootstrapped current source of the GaAs design. That source needs a follower whose output sits above the gain node, which depletion devices allow and enhancement devices under 1.7 V do not. The cascode holds the load's own Vds constant in the same way and gives 74.7 dB of DC loop gain at tt (69.7 dB at ff_hot), from the same loop bench runs.
 
 The preamplifier is split in two cells. The core (`preamp`) holds every device on the signal path and is drawn. Its bias (`preamp_bias`) holds the mirrors, the cascode-gate resistors and the large MOS filter capacitors that keep the reference noise below the shaper's band, and stays schematic.
 
 Follower B drives the shaper, whose CR and two-pole Sallen-Key form one network around a two-stage Miller amplifier, so the CR is not loaded. The specification asks for a single-stage OTA there. At the network's impedance a single stage would need about 17 mS to hold `out` against the current that the preamplifier's edge drives through the Sallen-Key's feedback capacitor, which does not fit in the channel's 1.5 mA, so the second stage was added and reviewed (`doc/design_review.rst`). An RC low-pass behind the loop (1 kohm, 4 pF) takes the amplifier's own edge and its noise above the band off `out`. The 1 ns response peaks 52.6 ns after the pulse at tt. The response at `out` is bipolar, because the CR blocks the area of the current pulse.
 
-The DAC sinks code times 45 nA from `in`, which moves `pre` by 4.5 mV a step, and steers unused units into `pre`. The tester sets `vref` half a step above its target and runs `trim_sar` at 27 C: for each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. A search takes 2.5 us at 10 MHz and must start at least 10 us after the supply comes up, when the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (8.3, 10.4 and 6.6 us from the start of a 2 us ramp at tt, ss_cold and ff_hot). The code is then held on the pins.
+The DAC sinks code times 45 nA from `in`, which moves `pre` by 4.5 mV a step, and steers unused units into `pre`. The tester sets `vref` half a step above its target and runs `trim_sar` at 27 C: for each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. A search takes 2.5 us at 10 MHz and must start at least 10 us after the supply comes up, when the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (8.3, 10.4 and 6.6 us from the start of a 2 us ramp at tt, ss_cold and ff_hot, in the power-up bench of that sign-off run). The code is then held on the pins.
 
 ## Pins
 
