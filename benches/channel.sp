@@ -6,7 +6,9 @@ whole channel from power-up, trim search at 27 C
 .param target=0.62 halfstep=2.25m
 
 * CHANNEL
-xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd 0 channel
+xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp range pd vdd 0 channel
+vrange range 0 0
+vpd pd 0 0
 xsen pad 0 sensor cd=20p
 vq pad in 0
 cload out 0 2p

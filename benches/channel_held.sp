@@ -6,7 +6,9 @@ whole channel at the corner temperature with the 27 C code held, half-scale puls
 .param qfast=28.5f qtriangle=41.5f
 
 * CHANNEL
-xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd 0 channel
+xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp range pd vdd 0 channel
+vrange range 0 0
+vpd pd 0 0
 xsen pad 0 sensor cd=20p q1={qfast} t1=1u q2={qtriangle} t2=2u
 vq pad in 0
 cload out 0 2p

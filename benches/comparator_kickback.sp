@@ -19,7 +19,9 @@ vclk clk_src 0 pulse(0 {vdd} {period - 150n} 1n 1n 100n {period})
 xclk clk_src 0 0 vdd vdd clk_cmp sky130_fd_sc_hd__buf_2
 
 * CHANNEL
-xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd 0 channel
+xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp range pd vdd 0 channel
+vrange range 0 0
+vpd pd 0 0
 xsen in 0 sensor cd=20p
 cload out 0 2p
 ccmp cmp 0 5f

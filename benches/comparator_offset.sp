@@ -9,6 +9,7 @@ comparator input offset from slow ramps over clocked decisions
 
 * SUPPLY
 vdd vdd 0 {vdd}
+vpd pd 0 0
 
 * INPUTS
 * inp sees follower A (about 500 ohm with its wire), inn the tester's 1 kohm.
@@ -25,7 +26,7 @@ vclk clk_src 0 pulse(0 {vdd} {period/2} 1n 1n 100n {period})
 xclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * COMPARATOR
-xdut inp inn clk outp vdd 0 comparator
+xdut inp inn clk outp vdd 0 pd comparator
 cout outp 0 10f
 
 * DECISION READOUT

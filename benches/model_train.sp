@@ -14,13 +14,15 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 vclk clk_cmp 0 0
+vrange range 0 0
+vpd pd 0 0
 
 * CHANNEL
 * A quarter, a half, three quarters and all of full scale, 1 us apart, so that each baseline has settled
 xsen pad 0 sensor cd=20p
 itrain 0 pad pwl(0 0 0.3u 0 {0.3u+2n} {0.25*qfull/21n} {0.3u+42n} 0 1.3u 0 {1.3u+2n} {0.5*qfull/21n} {1.3u+42n} 0 2.3u 0 {2.3u+2n} {0.75*qfull/21n} {2.3u+42n} 0 3.3u 0 {3.3u+2n} {qfull/21n} {3.3u+42n} 0)
 vq pad in 0
-xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd 0 channel
+xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp range pd vdd 0 channel
 cload out 0 2p
 ccmp cmp 0 5f
 

@@ -2,7 +2,7 @@ channel noise at Cd 20 pF and mid-code
 .include benches/sensor.inc
 .include cells/channel.spice
 * A 10 fC, 1 ns pulse gives the peak per electron at out. lagless.enc integrates the spectrum.
-.param qtest=10f cdet=20p
+.param qtest=10f cdet=20p lowgain=0
 
 * SUPPLY AND PINS
 vdd vdd 0 {vdd}
@@ -14,16 +14,18 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 vclk clk_cmp 0 0
+vrange range 0 {lowgain*vdd}
+vpd pd 0 0
 
 * CHANNEL
 xsen pad 0 sensor cd={cdet} q1={qtest} t1=300n
 vq pad in 0
 iac 0 in dc 0 ac 1
-xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd 0 channel
+xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp range pd vdd 0 channel
 cload out 0 2p
 
 .control
-noise v(out) iac dec 20 1k 1g 1
+noise v(out) iac dec 20 1 1g 1
 setplot noise1
 wrdata noise.txt onoise_spectrum
 set filetype=ascii

@@ -11,15 +11,17 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 vclk clk_cmp 0 0
+vrange range 0 0
+vpd pd 0 0
 
 * CHANNEL, WITH THE SHAPER'S LOOP OPENED AT ITS OUTPUT
 xsen in 0 sensor cd={cd}
-xbias vdd 0 ipre ishp idac bias
-xpreb ipre vbif vbpf vbpc rc1 rc2 vsink vdd 0 preamp_bias
-xpre in pre pre preb vbif vbpf vbpc rc1 rc2 vsink vdd 0 preamp
+xbias vdd 0 ipre ishp idac range pd bias
+xpreb ipre vbif vbpf vbpc rc1 rc2 vsink vdd 0 pd preamp_bias
+xpre in pre pre preb vbif vbpf vbpc rc1 rc2 vsink vdd 0 range preamp
 xdac trim4 trim3 trim2 trim1 trim0 in pre vdd 0 idac trimdac
-xshp preb out drive sense vdd 0 ishp shaper
-xcmp pre vref clk_cmp cmp vdd 0 comparator
+xshp preb out drive sense vdd 0 ishp pd shaper
+xcmp pre vref clk_cmp cmp vdd 0 pd comparator
 cload out 0 2p
 
 * Middlebrook's double injection: a series voltage and a shunt current at the break

@@ -12,11 +12,13 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 vclk clk_cmp 0 0
+vrange range 0 0
+vpd pd 0 0
 
 * CHANNEL
 xsen pad 0 sensor cd=20p
 vq pad in 0
-xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd 0 channel
+xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp range pd vdd 0 channel
 cload out 0 2p
 ccmp cmp 0 5f
 

@@ -4,7 +4,9 @@ trim code held at -40 and 105 C
 .include cells/channel.spice
 
 * CHANNEL
-xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd 0 channel
+xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp range pd vdd 0 channel
+vrange range 0 0
+vpd pd 0 0
 xsen in 0 sensor cd=20p
 cload out 0 2p
 

@@ -8,7 +8,9 @@ trim search at 27 C from the operating point, at both ends of the vref range
 .param low_target={centre - reach} high_target={centre + reach}
 
 * CHANNEL
-xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd 0 channel
+xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp range pd vdd 0 channel
+vrange range 0 0
+vpd pd 0 0
 xsen in 0 sensor cd=20p
 cload out 0 2p
 

@@ -13,10 +13,12 @@ bt2 trim2 0 v = {vdd}*(floor((v(count) + 0.5)/4) - 2*floor((v(count) + 0.5)/8))
 bt1 trim1 0 v = {vdd}*(floor((v(count) + 0.5)/2) - 2*floor((v(count) + 0.5)/4))
 bt0 trim0 0 v = {vdd}*(floor(v(count) + 0.5) - 2*floor((v(count) + 0.5)/2))
 vclk clk_cmp 0 0
+vrange range 0 0
+vpd pd 0 0
 
 * CHANNEL
 cdet in 0 20p
-xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd 0 channel
+xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp range pd vdd 0 channel
 cload out 0 2p
 
 .control

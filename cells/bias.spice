@@ -1,4 +1,4 @@
-.subckt bias vdd vss ipre ishp idac
+.subckt bias vdd vss ipre ishp idac range pd
 
 * CORE
 * The branch current settles where I R is about 1.3 Ut ln 8, so it goes as T/R

@@ -1,12 +1,12 @@
-.subckt channel in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd vss
+.subckt channel in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp range pd vdd vss
 
 * BLOCKS
-xbias vdd vss ipre ishp idac bias
-xpreb ipre vbif vbpf vbpc rc1 rc2 vsink vdd vss preamp_bias
-xpre in pre pre preb vbif vbpf vbpc rc1 rc2 vsink vdd vss preamp
+xbias vdd vss ipre ishp idac range pd bias
+xpreb ipre vbif vbpf vbpc rc1 rc2 vsink vdd vss pd preamp_bias
+xpre in pre pre preb vbif vbpf vbpc rc1 rc2 vsink vdd vss range preamp
 xdac trim4 trim3 trim2 trim1 trim0 in pre vdd vss idac trimdac
-xshp preb out drive drive vdd vss ishp shaper
-xcmp pre vref clk_cmp cmp vdd vss comparator
+xshp preb out drive drive vdd vss ishp pd shaper
+xcmp pre vref clk_cmp cmp vdd vss pd comparator
 
 * WIRE LOADS
 * Estimated from a floorplan with the preamplifier core beside the pad, the DAC under it

@@ -1,4 +1,4 @@
-.subckt comparator inp inn clk outp vdd vss
+.subckt comparator inp inn clk outp vdd vss pd
 
 * CLOCK
 xci0 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

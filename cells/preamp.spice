@@ -1,4 +1,4 @@
-.subckt preamp in fb pre preb vbif vbpf vbpc rc1 rc2 vsink vdd vss
+.subckt preamp in fb pre preb vbif vbpf vbpc rc1 rc2 vsink vdd vss range
 
 * INPUT STAGE
 xm1 d1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=600 l=0.5 nf=30 ad=87 as=87 pd=1217.4 ps=1217.4     ; 0.8 mA, gm 15 mS, WL 300 um2 for 1/f

@@ -1,4 +1,4 @@
-.subckt preamp_bias ibias vbif vbpf vbpc rc1 rc2 vsink vdd vss
+.subckt preamp_bias ibias vbif vbpf vbpc rc1 rc2 vsink vdd vss pd
 
 * MIRRORS
 xmnb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16       ; 10 uA reference

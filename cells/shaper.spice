@@ -1,4 +1,4 @@
-.subckt shaper inp out drive sense vdd vss ibias
+.subckt shaper inp out drive sense vdd vss ibias pd
 
 * BIAS
 * Long NMOS mirrors keep their 1/f noise off pgate, which also feeds the baseline leg. The PMOS
