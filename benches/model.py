@@ -17,36 +17,63 @@ class BenchError(Exception):
     pass
 
 
-def simulate(deck, folder, name, extra=""):
-    """One of the bench's decks with the corner's models and cells in front, run in the folder."""
-    return ngspice.simulate(ngspice.compose(ROOT / deck, corner=True, lines=[extra]), folder, name, STRICT)
+def simulate(deck, folder, name, lowgain, extra=""):
+    """One of the bench's decks in one range, with the corner's models and cells in front, run in the folder."""
+    lines = [f".param lowgain={lowgain}", extra]
+    return ngspice.simulate(ngspice.compose(ROOT / deck, corner=True, lines=lines), folder, name, STRICT)
 
 
-def fitted(folder):
-    """Parameters of the model card from the block runs of this corner."""
-    simulate("benches/model_ac.sp", folder, "model_ac")
+def block_runs(folder, lowgain):
+    """Preamplifier, DAC and supply parameters of one range, and the shaper's from its AC run."""
+    suffix = "_low" if lowgain else ""
+    simulate("benches/model_ac.sp", folder, f"model_ac{suffix}", lowgain)
     frequency, record = fit.read_ac(folder / "model_ac.txt")
     parameters = fit.fit_feedback(frequency, record["in"], record["pre"], record["pin"])
     parameters |= fit.fit_preamp(frequency, record["pre"], parameters["rf"], parameters["cf"])
-    parameters |= fit.fit_shaper(frequency, record["pre"], record["out"])
+    shaper = fit.fit_shaper(frequency, record["pre"], record["out"])
 
-    printed = simulate("benches/model_op.sp", folder, "model_op")
+    printed = simulate("benches/model_op.sp", folder, f"model_op{suffix}", lowgain)
     static = fit.fit_static(fit.read_points(printed))
     parameters |= {key: static[key] for key in ("vin", "vin_tc1", "vin_tc2", "rf_tc1", "ilsb", "ilsb_tc1")}
     parameters |= fit.read_sweep(folder / "model_dc.txt")
     idd_ma, parameters["baseline"] = fit.read_tagged(printed, "quiescent", 2)
     parameters["idd"] = idd_ma * 1e-3
 
-    simulate("benches/model_train.sp", folder, "model_train")
-    parameters |= fit.read_train(folder / "model_train.txt")
-
     # The card's Rf is the one at 27 C, so the band's Rf is moved back by its own coefficient
     corner_rf = parameters["rf"]
     parameters["rf"] = corner_rf / (1 + parameters["rf_tc1"] * (float(os.environ["SIGNOFF_TEMP"]) - fit.ROOM))
     parameters["rf_op"] = static["rf_room"]
+    return parameters, shaper
+
+
+def fitted(folder):
+    """Parameters of the model card from the block runs of this corner, in both ranges."""
+    parameters, shaper = block_runs(folder, 0)
+    parameters |= shaper
+    simulate("benches/model_train.sp", folder, "model_train", 0)
+    parameters |= fit.read_train(folder / "model_train.txt")
+
+    # The shaper and the temperature coefficients are shared, the low range's loop, Rf, Cf and DAC are its own
+    low, _ = block_runs(folder, 1)
+    parameters |= {f"{key}_low": low[key] for key in fit.LOW_RANGE}
+    parameters["idd_low"] = low["idd"]
+    parameters["rf_op_low"] = low["rf_op"]
+
     # A clocked offset search would take longer than the rest of the bench
     parameters["cmp_offset"] = 0.0
     return parameters
+
+
+def compare(folder, card, lowgain):
+    """Shaper peak and its time at out, transistors and model, for the half-scale 1 ns pulse."""
+    suffix = "_low" if lowgain else ""
+    pulse = simulate("benches/model_pulse.sp", folder, f"model_pulse{suffix}", lowgain, card)
+    peak_mv, model_peak_mv, peak_ns, model_peak_ns = fit.read_tagged(pulse, "pulse", 4)
+    if peak_mv <= 0:
+        raise BenchError("the transistors gave no peak at out")
+    return {f"peak{suffix}_mv": peak_mv, f"model_peak{suffix}_mv": model_peak_mv, f"peak{suffix}_ns": peak_ns,
+            f"model_peak{suffix}_ns": model_peak_ns,
+            f"peak_error{suffix}_pct": 100 * abs(model_peak_mv - peak_mv) / peak_mv}
 
 
 def main():
@@ -54,11 +81,6 @@ def main():
     parameters = fitted(folder)
     card = fit.card(CARD, parameters)
     print(card)
-
-    pulse = simulate("benches/model_pulse.sp", folder, "model_pulse", card)
-    peak_mv, model_peak_mv, peak_ns, model_peak_ns = fit.read_tagged(pulse, "pulse", 4)
-    if peak_mv <= 0:
-        raise BenchError("the transistors gave no peak at out")
 
     figures = {
         "rf_kohm": parameters["rf"] * 1e-3,
@@ -86,12 +108,17 @@ def main():
         "ilsb_tc1_ppm_per_k": parameters["ilsb_tc1"] * 1e6,
         "idd_ma": parameters["idd"] * 1e3,
         "cmp_offset_mv": parameters["cmp_offset"] * 1e3,
-        "peak_mv": peak_mv,
-        "model_peak_mv": model_peak_mv,
-        "peak_ns": peak_ns,
-        "model_peak_ns": model_peak_ns,
-        "peak_error_pct": 100 * abs(model_peak_mv - peak_mv) / peak_mv,
+        "rf_low_kohm": parameters["rf_low"] * 1e-3,
+        "rf_op_low_kohm": parameters["rf_op_low"] * 1e-3,
+        "cf_low_pf": parameters["cf_low"] * 1e12,
+        "f_loop_low_mhz": parameters["f_loop_low"] * 1e-6,
+        "zeta_loop_low": parameters["zeta_loop_low"],
+        "tau_zero_low_ns": parameters["tau_zero_low"] * 1e9,
+        "k2_low_per_v": parameters["k2_low"],
+        "ilsb_low_na": parameters["ilsb_low"] * 1e9,
+        "idd_low_ma": parameters["idd_low"] * 1e3,
     }
+    figures |= compare(folder, card, 0) | compare(folder, card, 1)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print("cmp_offset: set to 0 for the nominal sample, not fitted; the trim rows carry the comparator's offset")

@@ -1,4 +1,5 @@
 model fit: AC of the channel from the sensor current to pre and out, code 16, Cd 20 pF
+* The bench script sets lowgain (0 or 1), which selects the range.
 .include benches/sensor.inc
 .include cells/channel.spice
 
@@ -12,7 +13,7 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 vclk clk_cmp 0 0
-vrange range 0 0
+vrange range 0 {lowgain*vdd}
 vpd pd 0 0
 
 * CHANNEL

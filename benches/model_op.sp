@@ -1,4 +1,7 @@
 model fit: operating points at three temperatures, DC sweep of the input current, idle current
+* The bench script sets lowgain (0 or 1). The test current and the sweep scale with the range's full scale.
+.param scale={1 + 3*lowgain}
+.csparam scale={scale}
 .include cells/channel.spice
 
 * SUPPLY AND PINS
@@ -11,7 +14,7 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 vclk clk_cmp 0 0
-vrange range 0 0
+vrange range 0 {lowgain*vdd}
 vpd pd 0 0
 
 * CHANNEL
@@ -30,6 +33,12 @@ save v(in) v(xdut.pre) v(out) i(vdd) v(vdd) v(corner_temp)
 op
 set supply = "$&v(vdd)"
 set corner_temp = "$&v(corner_temp)"
+let test = 1u*scale
+set test = "$&test"
+let sweep_stop = 2u*scale
+set sweep_stop = "$&sweep_stop"
+let sweep_step = 0.1u*scale
+set sweep_step = "$&sweep_step"
 
 * OPERATING POINTS
 * Each line: temperature (C), code, input current (A), V(in) and V(pre) in uV, since echo keeps six digits
@@ -45,11 +54,11 @@ foreach temperature -40 27 105
   let vin_uv = 1e6*v(in)
   let pre_uv = 1e6*v(xdut.pre)
   echo "point $temperature 0 0 $&vin_uv $&pre_uv"
-  alter isig dc = 1u
+  alter isig dc = $test
   op
   let vin_uv = 1e6*v(in)
   let pre_uv = 1e6*v(xdut.pre)
-  echo "point $temperature 0 1e-6 $&vin_uv $&pre_uv"
+  echo "point $temperature 0 $test $&vin_uv $&pre_uv"
   alter isig dc = 0
   alter vt4 dc = $supply
   alter vt3 dc = $supply
@@ -68,7 +77,7 @@ alter vt3 dc = 0
 alter vt2 dc = 0
 alter vt1 dc = 0
 alter vt0 dc = 0
-dc isig 0 2u 0.1u
+dc isig 0 $sweep_stop $sweep_step
 wrdata model_dc.txt v(xdut.pre)
 
 * IDLE CURRENT AND BASELINE

@@ -1,8 +1,9 @@
 model against transistors: 1 ns pulse at half scale, Cd 20 pF, code 16
+* The bench script sets lowgain (0 or 1), which selects the range and scales the charge fourfold.
 .include benches/sensor.inc
 .include cells/channel.spice
 * Half of the 57 fC full scale of the 1 ns pulse at Cd 20 pF.
-.param qhalf=27.5f
+.param qhalf={27.5f*(1 + 3*lowgain)}
 
 * SUPPLY AND PINS
 vdd vdd 0 {vdd}
@@ -14,7 +15,7 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 vclk clk_cmp 0 0
-vrange range 0 0
+vrange range 0 {lowgain*vdd}
 vpd pd 0 0
 
 * TRANSISTORS
@@ -27,7 +28,7 @@ ccmp cmp 0 5f
 * MODEL
 xsen_model pad_model 0 sensor cd=20p q1={qhalf} t1=300n
 vq_model pad_model in_model 0
-nmodel in_model out_model pre_model vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp_model vdd 0 lagless_fit
+nmodel in_model out_model pre_model vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp_model range pd vdd 0 lagless_fit
 cload_model out_model 0 2p
 
 .control

@@ -5,7 +5,7 @@ trim search logic in Icarus against the channel model, one search a target
 .include sar_tester.inc
 
 * CHANNEL MODEL
-nchannel in out pre vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd 0 channel_model
+nchannel in out pre vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp 0 0 vdd 0 channel_model
 .model channel_model lagless_channel
 
 * SUPPLY, CLOCK AND SEARCH

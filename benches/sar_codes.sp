@@ -2,7 +2,7 @@ channel model, pre at each held code
 * One source carries the code, and behavioural sources put its bits on the trim pins.
 
 * CHANNEL MODEL
-nchannel in out pre vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd 0 channel_model
+nchannel in out pre vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp 0 0 vdd 0 channel_model
 .model channel_model lagless_channel
 
 * SUPPLY AND CODE

@@ -316,9 +316,10 @@ def read_train(path, pulses=TRAIN_PULSES):
 
 
 # MODEL CARD
+LOW_RANGE = ("rf", "cf", "f_loop", "zeta_loop", "tau_zero", "k2", "ilsb")
 CARD_ORDER = ("vin", "vin_tc1", "vin_tc2", "rf", "rf_tc1", "cf", "f_loop", "zeta_loop", "tau_zero", "k2",
               "ilsb", "ilsb_tc1", "tau_cr", "f_shaper", "q_shaper", "tau_out", "gain", "baseline",
-              "k2_out", "k3_out", "cmp_offset", "idd")
+              "k2_out", "k3_out", "cmp_offset", "idd", *(f"{key}_low" for key in LOW_RANGE), "idd_low")
 
 
 def card(name, parameters):

@@ -1,3 +1,4 @@
+import math
 import re
 
 from lagless import MeasurementError
@@ -30,6 +31,7 @@ SHAPER_DEVICES = {
 }
 SHAPER_STATES = ("idle",)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+SHIFT = re.compile(r"^\s*pre_(high|low)_(\w+?)\s*=\s*(\S+)\s*$", re.M)
 
 
 def subcircuit(netlist, name):
@@ -103,3 +105,26 @@ def margins(text, devices=DEVICES, states=STATES, prefix=""):
     worst = min(figures, key=figures.get)
     figures[f"{prefix}worst_mv"] = figures[worst]
     return figures, worst
+
+
+def range_shift(text):
+    """Largest move of pre between the ranges at the same code and temperature, in mV, and where."""
+    pairs = {}
+    for side, where, number in SHIFT.findall(text):
+        try:
+            value = float(number)
+        except ValueError:
+            value = float("nan")
+        if not math.isfinite(value):
+            raise MeasurementError(f"pre_{side}_{where} = {number} is not a number")
+        if side in pairs.setdefault(where, {}):
+            raise MeasurementError(f"pre_{side}_{where} is printed twice")
+        pairs[where][side] = value
+    if not pairs:
+        raise MeasurementError("the simulation printed pre in neither range")
+    unpaired = sorted(where for where, pair in pairs.items() if len(pair) != 2)
+    if unpaired:
+        raise MeasurementError(f"pre is printed in one range only at {', '.join(unpaired)}")
+    shifts = {where: 1e3 * abs(pair["low"] - pair["high"]) for where, pair in pairs.items()}
+    worst = max(shifts, key=shifts.get)
+    return shifts[worst], worst

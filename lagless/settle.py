@@ -1,3 +1,4 @@
+import argparse
 import sys
 
 import numpy as np
@@ -7,25 +8,59 @@ from lagless import MeasurementError, check_time, read_wrdata, run
 TOLERANCE = 0.2e-3  # V, 1 % of out's full scale at tt
 FINAL_SPAN = 5e-6  # s, averaged for the final value
 STILL = 0.25  # share of the tolerance the final value may move over the span before it
+RANGE_TOLERANCE = 1e-3  # V at pre
+RANGE_WINDOW = 8e-6  # s after each change of range
+RANGE_SPAN = 1.5e-6  # s averaged for pre's final value in each window
 
 
-def ready_time(time, values, tolerance=TOLERANCE):
-    """Time after which the values stay within the tolerance of their final mean."""
+def ready_time(time, values, tolerance=TOLERANCE, span=FINAL_SPAN):
+    """Time after which the values stay within the tolerance of their final mean over the span."""
     check_time(time, "record")
-    if time[-1] - time[0] < 4 * FINAL_SPAN:
+    if time[-1] - time[0] < 4 * span:
         raise MeasurementError(f"the record is {1e6 * (time[-1] - time[0]):.3g} us long, too short to judge its end")
-    last = time >= time[-1] - FINAL_SPAN
-    before = (time >= time[-1] - 2 * FINAL_SPAN) & ~last
+    last = time >= time[-1] - span
+    before = (time >= time[-1] - 2 * span) & ~last
     final = float(np.mean(values[last]))
     moved = abs(final - float(np.mean(values[before])))
     if moved > STILL * tolerance:
-        raise MeasurementError(f"still moving {1e3 * moved:.3g} mV over the last {1e6 * FINAL_SPAN:.3g} us")
+        raise MeasurementError(f"still moving {1e3 * moved:.3g} mV over the last {1e6 * span:.3g} us")
     outside = np.flatnonzero(np.abs(values - final) > tolerance)
     if len(outside) == 0:
         return float(time[0]), final
     if outside[-1] == len(values) - 1:
         raise MeasurementError("the last sample is outside the tolerance")
     return float(time[outside[-1] + 1]), final
+
+
+def changes(time, level):
+    """Times at which a pin crosses half of its highest level."""
+    check_time(time, "record")
+    threshold = np.max(level) / 2
+    if threshold <= 0:
+        raise MeasurementError("the range pin never rises")
+    above = level > threshold
+    return time[1:][above[1:] != above[:-1]]
+
+
+def settle_times(time, values, events, window=RANGE_WINDOW, tolerance=RANGE_TOLERANCE, span=RANGE_SPAN):
+    """For each event, the time from it until the values stay within the tolerance of their mean at the window's end."""
+    if len(events) == 0:
+        raise MeasurementError("the record holds no change of range")
+    times = []
+    for event in events:
+        if time[-1] < event + window:
+            raise MeasurementError(f"the record ends {1e6 * (time[-1] - event):.3g} us after the change at {1e6 * event:.3g} us")
+        chosen = (time >= event) & (time <= event + window)
+        ready, _ = ready_time(time[chosen], values[chosen], tolerance, span)
+        times.append(ready - event)
+    return times
+
+
+def measure_range(folder):
+    time, (pre, level) = read_wrdata(folder / "range_settle.txt", (2,))
+    times = settle_times(time, pre, changes(time, level))
+    figures = {f"settle_{index}_us": 1e6 * value for index, value in enumerate(times, 1)}
+    return figures | {"settle_us": 1e6 * max(times)}
 
 
 def measure(folder):
@@ -35,5 +70,12 @@ def measure(folder):
     return {"ready_us": 1e6 * ready, "baseline_v": final, "pre_ready_us": 1e6 * pre_ready}
 
 
+def main(arguments=()):
+    parser = argparse.ArgumentParser(prog="lagless.settle")
+    parser.add_argument("--range", action="store_true", help="pre after each change of range, from range_settle.txt")
+    options = parser.parse_args(arguments)
+    return run(measure_range if options.range else measure, "lagless.settle")
+
+
 if __name__ == "__main__":
-    sys.exit(run(measure, "settle"))
+    sys.exit(main(sys.argv[1:]))

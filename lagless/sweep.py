@@ -79,7 +79,7 @@ def code_pins(code, supply):
 
 def model_deck(title, card, supply, temperature, body, control):
     lines = [title, f".temp {temperature}", f"vdd vdd 0 {supply}", f"vref vref 0 {VREF}", "vclk clk_cmp 0 0",
-             *body, f"nmodel in out pre vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd 0 {CARD}",
+             *body, f"nmodel in out pre vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp range 0 vdd 0 {CARD}",
              "cload out 0 2p", card, ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -2,10 +2,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lagless_channel(in, out, pre, vref, trim4, trim3, trim2, trim1, trim0, clk_cmp, cmp, vdd, vss);
-  inout in, out, pre, vref, trim4, trim3, trim2, trim1, trim0, clk_cmp, cmp, vdd, vss;
-  electrical in, out, pre, vref, trim4, trim3, trim2, trim1, trim0, clk_cmp, cmp, vdd, vss;
-  electrical feedback, pair, pair_rate, blocked, filter, filter_rate, smooth;
+module lagless_channel(in, out, pre, vref, trim4, trim3, trim2, trim1, trim0, clk_cmp, cmp, range, pd, vdd, vss);
+  inout in, out, pre, vref, trim4, trim3, trim2, trim1, trim0, clk_cmp, cmp, range, pd, vdd, vss;
+  electrical in, out, pre, vref, trim4, trim3, trim2, trim1, trim0, clk_cmp, cmp, range, pd, vdd, vss;
+  electrical feedback, pair, pair_rate, feedback_low, pair_low, pair_rate_low, blocked, filter, filter_rate, smooth;
 
   // PREAMPLIFIER
   parameter real vin = 0.557 from (0:inf);         // V(in) at 27 C
@@ -18,6 +18,16 @@ module lagless_channel(in, out, pre, vref, trim4, trim3, trim2, trim1, trim0, cl
   parameter real zeta_loop = 0.9 from (0:inf);
   parameter real tau_zero = 0 from [0:inf);        // zero of T/(1+T), near Rf Cf when fitted
   parameter real k2 = 0;                           // pre's second-order term, 1/V
+
+  // LOW RANGE
+  parameter real rf_low = 25e3 from (0:inf);
+  parameter real cf_low = 0.8e-12 from (0:inf);
+  parameter real f_loop_low = 14e6 from (0:inf);
+  parameter real zeta_loop_low = 0.9 from (0:inf);
+  parameter real tau_zero_low = 0 from [0:inf);
+  parameter real k2_low = 0;
+  parameter real ilsb_low = 180e-9 from (0:inf);
+  parameter real idd_low = 1.56e-3;
 
   // DAC
   parameter real ilsb = 45e-9 from (0:inf);
@@ -37,36 +47,48 @@ module lagless_channel(in, out, pre, vref, trim4, trim3, trim2, trim1, trim0, cl
   parameter real cmp_offset = 0;
   parameter real cmp_width = 0.5e-3 from (0:inf);  // tanh scale of pre - vref
   parameter real idd = 1.4535e-3;
+  parameter real idd_off = 0;                      // in power-down
 
-  real dt, code, rf_t, ilsb_t, w_loop, w_shaper, target, signal, preamp, shaped;
+  real dt, code, low, on, temperature_rf, temperature_dac, target, target_low, signal, signal_low, preamp, shaped;
+  real w_loop, w_loop_low, w_shaper;
 
   analog begin
     dt = $temperature - 300.15;
-    rf_t = rf * (1 + rf_tc1 * dt);
-    ilsb_t = ilsb * (1 + ilsb_tc1 * dt);
+    temperature_rf = 1 + rf_tc1 * dt;
+    temperature_dac = 1 + ilsb_tc1 * dt;
     w_loop = 2 * `M_PI * f_loop;
+    w_loop_low = 2 * `M_PI * f_loop_low;
     w_shaper = 2 * `M_PI * f_shaper;
 
-    // Trim pins read at mid-supply
+    // Trim, range and power-down pins read at mid-supply
     code = 0.5 * (1 + tanh((V(trim0, vss) - V(vdd, vss) / 2) / 0.02))
          + 1.0 * (1 + tanh((V(trim1, vss) - V(vdd, vss) / 2) / 0.02))
          + 2.0 * (1 + tanh((V(trim2, vss) - V(vdd, vss) / 2) / 0.02))
          + 4.0 * (1 + tanh((V(trim3, vss) - V(vdd, vss) / 2) / 0.02))
          + 8.0 * (1 + tanh((V(trim4, vss) - V(vdd, vss) / 2) / 0.02));
+    low = 0.5 * (1 + tanh((V(range, vss) - V(vdd, vss) / 2) / 0.02));
+    on = 0.5 * (1 - tanh((V(pd, vss) - V(vdd, vss) / 2) / 0.02));
 
     // Virtual ground at in: the DAC sinks code x Ilsb, the sensor current flows in
-    V(in, vss) <+ vin + vin_tc1 * dt + vin_tc2 * dt * dt;
-    target = rf_t * (code * ilsb_t - I(in, vss));
+    V(in, vss) <+ on * (vin + vin_tc1 * dt + vin_tc2 * dt * dt);
+    target = rf * temperature_rf * (code * ilsb * temperature_dac - I(in, vss));
+    target_low = rf_low * temperature_rf * (code * ilsb_low * temperature_dac - I(in, vss));
 
-    // Feedback pole Rf Cf, then the closed loop: the zero of beta over the pair
-    I(feedback) <+ V(feedback) - target + ddt(rf_t * cf * V(feedback));
+    // Feedback pole Rf Cf, then the closed loop: the zero of beta over the pair. Both ranges run
+    // side by side, because coefficients that follow the range pin inside ddt() stall the time step.
+    I(feedback) <+ V(feedback) - target + ddt(rf * temperature_rf * cf * V(feedback));
     I(pair) <+ ddt(V(pair)) / w_loop - V(pair_rate);
     I(pair_rate) <+ ddt(V(pair_rate)) / w_loop + 2 * zeta_loop * V(pair_rate) + V(pair)
                     - V(feedback) - ddt(tau_zero * V(feedback));
+    I(feedback_low) <+ V(feedback_low) - target_low + ddt(rf_low * temperature_rf * cf_low * V(feedback_low));
+    I(pair_low) <+ ddt(V(pair_low)) / w_loop_low - V(pair_rate_low);
+    I(pair_rate_low) <+ ddt(V(pair_rate_low)) / w_loop_low + 2 * zeta_loop_low * V(pair_rate_low) + V(pair_low)
+                        - V(feedback_low) - ddt(tau_zero_low * V(feedback_low));
 
-    signal = V(pair) - rf_t * code * ilsb_t;
-    preamp = V(pair) + k2 * signal * signal;
-    V(pre, vss) <+ V(in, vss) + preamp;
+    signal = V(pair) - rf * temperature_rf * code * ilsb * temperature_dac;
+    signal_low = V(pair_low) - rf_low * temperature_rf * code * ilsb_low * temperature_dac;
+    preamp = (1 - low) * (V(pair) + k2 * signal * signal) + low * (V(pair_low) + k2_low * signal_low * signal_low);
+    V(pre, vss) <+ V(in, vss) + on * preamp;
 
     // Shaper: CR on the preamplifier's output, Sallen-Key pair, output RC, gain and curvature about the baseline
     I(blocked) <+ V(blocked) - preamp + ddt(tau_cr * V(blocked));
@@ -75,12 +97,12 @@ module lagless_channel(in, out, pre, vref, trim4, trim3, trim2, trim1, trim0, cl
                       - (preamp - V(blocked));
     I(smooth) <+ V(smooth) - V(filter) + ddt(tau_out * V(smooth));
     shaped = gain * V(smooth);
-    V(out, vss) <+ baseline + shaped + k2_out * shaped * shaped + k3_out * shaped * shaped * shaped;
+    V(out, vss) <+ on * (baseline + shaped + k2_out * shaped * shaped + k3_out * shaped * shaped * shaped);
 
-    // Comparator, continuous
-    V(cmp, vss) <+ V(vdd, vss) / 2 * (1 + tanh((V(pre, vss) - V(vref, vss) - cmp_offset) / cmp_width));
+    // Comparator, continuous, held low in power-down
+    V(cmp, vss) <+ on * V(vdd, vss) / 2 * (1 + tanh((V(pre, vss) - V(vref, vss) - cmp_offset) / cmp_width));
 
     // Idle supply current
-    I(vdd, vss) <+ idd;
+    I(vdd, vss) <+ on * (idd + low * (idd_low - idd)) + (1 - on) * idd_off;
   end
 endmodule

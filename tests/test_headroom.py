@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from lagless import MeasurementError
-from lagless.headroom import DEVICES, SHAPER_DEVICES, SHAPER_STATES, STATES, find_devices, margins, probes
+from lagless.headroom import DEVICES, SHAPER_DEVICES, SHAPER_STATES, STATES, find_devices, margins, probes, range_shift
 
 CASES = Path(__file__).parent / "cases"
 
@@ -88,3 +88,39 @@ def test_shaper_devices_and_prefix():
     assert figures["shaper_worst_mv"] == pytest.approx(20.0, abs=1e-6)
     assert worst == "shaper_tail_idle_mv"
     assert "worst_mv" not in figures
+
+
+def shift_lines(values):
+    return "\n".join(f"pre_{side}_{where} = {value:.6e}" for (side, where), value in values.items())
+
+
+def test_range_shift_known_answer():
+    text = shift_lines({("high", "code16_room"): 0.6290, ("low", "code16_room"): 0.6240,
+                        ("high", "low_end_corner"): 0.6000, ("low", "low_end_corner"): 0.6020})
+    shift, where = range_shift(text)
+    assert shift == pytest.approx(5.0, abs=1e-6)
+    assert where == "code16_room"
+
+
+@pytest.mark.parametrize("first, second", [(0.003, 0.008), (0.008, 0.003)])
+def test_range_shift_picks_the_worst_either_order(first, second):
+    text = shift_lines({("high", "a"): 0.6, ("low", "a"): 0.6 - first, ("high", "b"): 0.6, ("low", "b"): 0.6 + second})
+    shift, where = range_shift(text)
+    assert shift == pytest.approx(8.0, abs=1e-6)
+    assert where == ("a" if first > second else "b")
+
+
+def test_range_shift_unpaired_fails():
+    with pytest.raises(MeasurementError, match="one range only"):
+        range_shift(shift_lines({("high", "code16_room"): 0.629}))
+
+
+@pytest.mark.parametrize("garbled", ["nan(ind)", "nan", "inf"])
+def test_range_shift_garbled_fails(garbled):
+    with pytest.raises(MeasurementError, match="not a number"):
+        range_shift(f"pre_high_code16_room = 6.29e-01\npre_low_code16_room = {garbled}")
+
+
+def test_range_shift_missing_fails():
+    with pytest.raises(MeasurementError, match="neither range"):
+        range_shift("")

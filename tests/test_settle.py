@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from lagless import MeasurementError
-from lagless.settle import measure, ready_time
+from lagless.settle import changes, measure, measure_range, ready_time, settle_times
 
 TIME = np.linspace(0, 120e-6, 24001)
 
@@ -51,3 +51,51 @@ def test_garbled_record_fails(tmp_path):
     (tmp_path / "powerup.txt").write_text("0 0.8 0.6\n1e-6 nan 0.6\n2e-6 0.8 0.6\n")
     with pytest.raises(MeasurementError):
         measure(tmp_path)
+
+
+# CHANGES OF RANGE
+RANGE_TIME = np.linspace(0, 30e-6, 30001)
+
+
+def range_record(events, taus, steps):
+    """pre with an exponential step after each event, and the range pin toggling at each."""
+    pre = np.full_like(RANGE_TIME, 0.63)
+    level = np.zeros_like(RANGE_TIME)
+    for index, (event, tau, step) in enumerate(zip(events, taus, steps)):
+        after = RANGE_TIME >= event
+        pre[after] += step * np.exp(-(RANGE_TIME[after] - event) / tau)
+        level[after] = 1.8 * ((index + 1) % 2)
+    return pre, level
+
+
+def test_range_settle_known_answer():
+    pre, level = range_record([2e-6, 12e-6], [0.5e-6, 0.25e-6], [0.02, -0.02])
+    times = settle_times(RANGE_TIME, pre, changes(RANGE_TIME, level))
+    assert times[0] == pytest.approx(0.5e-6 * np.log(20), abs=0.01e-6)
+    assert times[1] == pytest.approx(0.25e-6 * np.log(20), abs=0.01e-6)
+
+
+@pytest.mark.parametrize("taus", [(0.2e-6, 0.8e-6), (0.8e-6, 0.2e-6)])
+def test_range_settle_reports_each_and_worst(taus, tmp_path):
+    pre, level = range_record([2e-6, 12e-6], taus, [0.05, 0.05])
+    rows = "\n".join(f"{t:.9e} {p:.9e} {v:.6e}" for t, p, v in zip(RANGE_TIME, pre, level))
+    (tmp_path / "range_settle.txt").write_text(rows + "\n")
+    figures = measure_range(tmp_path)
+    assert figures["settle_us"] == pytest.approx(0.8 * np.log(50), abs=0.02)
+    assert figures["settle_1_us"] == pytest.approx(1e6 * taus[0] * np.log(50), abs=0.02)
+
+
+def test_range_change_too_late_fails():
+    pre, level = range_record([2e-6, 25e-6], [0.2e-6, 0.2e-6], [0.01, 0.01])
+    with pytest.raises(MeasurementError, match="record ends"):
+        settle_times(RANGE_TIME, pre, changes(RANGE_TIME, level))
+
+
+def test_no_range_change_fails():
+    with pytest.raises(MeasurementError, match="never rises"):
+        changes(RANGE_TIME, np.zeros_like(RANGE_TIME))
+
+
+def test_missing_range_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        measure_range(tmp_path)
