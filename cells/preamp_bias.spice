@@ -31,4 +31,19 @@ xdcs vss vsink vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=17.4 as=17.4 pd
 xdcp vdd vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=20 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48    ; cascode gates, about 10 pF each
 xdc1 vss rc1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
 xdc2 vss rc2 vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+
+* POWER-DOWN
+* Every mirror gate and filter node goes to its off rail. Left alone, vbif would float near the
+* injector's threshold, and a 280/1 low-threshold device leaks microamperes there.
+xinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         ; long L for leakage
+xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoffb ibias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffs vsink pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffc1 rc1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffc2 rc2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffl vbpf pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffpc vbpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffi vbi pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffif vbif pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
