@@ -22,6 +22,7 @@ INL_LIMIT = 1  # %FS, the specification's INL
 CHARGES = 64
 BENCH_CHARGES = 8  # the linearity testbench's, 1/8 to 1 of full scale
 FULL_SCALE = 83e-15  # C, triangle of 2 ns rise and 40 ns fall that moves pre 0.2 V at tt
+RANGES = {"high": 1, "low": 4}  # full scale over the high range's
 SPACING = 1e-6  # s
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed", re.I | re.M)
 CARD = "lagless_fit"
@@ -77,8 +78,10 @@ def code_pins(code, supply):
     return [f"vt{bit} trim{bit} 0 {supply * ((code >> bit) & 1)}" for bit in range(5)]
 
 
-def model_deck(title, card, supply, temperature, body, control):
+def model_deck(title, card, supply, temperature, body, control, gain_range="high"):
+    level = supply if gain_range == "low" else 0
     lines = [title, f".temp {temperature}", f"vdd vdd 0 {supply}", f"vref vref 0 {VREF}", "vclk clk_cmp 0 0",
+             f"vrange range 0 {level}",
              *body, f"nmodel in out pre vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp range 0 vdd 0 {CARD}",
              "cload out 0 2p", card, ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -93,43 +96,44 @@ def simulate(folder, name, deck):
     return ngspice.simulate(deck, folder, name, FAILED, dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
 
 
-def search_code(folder, card, supply):
+def search_code(folder, card, supply, gain_range="high"):
     """pre of every code at 27 C, and the code nearest vref."""
     control = []
     for code in range(32):
         control += [f"alter vt{bit} dc = {supply * ((code >> bit) & 1)}" for bit in range(5)]
         control += ["op", "let pre_uv = 1e6*v(pre)", f'echo "code {code} $&pre_uv"']
-    deck = model_deck("model alone: pre at every code, 27 C", card, supply, ROOM,
-                      [*code_pins(0, supply), "cin in 0 20p"], control)
-    printed = simulate(folder, "code_search", deck)
+    deck = model_deck(f"model alone: pre at every code, 27 C, {gain_range} range", card, supply, ROOM,
+                      [*code_pins(0, supply), "cin in 0 20p"], control, gain_range)
+    printed = simulate(folder, f"code_search_{gain_range}", deck)
     found = dict((int(code), float(value) * 1e-6) for code, value in re.findall(r"^code (\d+) (\S+)$", printed, re.M))
     if sorted(found) != list(range(32)):
         raise SweepError(f"the code search printed {len(found)} of 32 codes")
     return best_code([found[code] for code in range(32)], VREF), found
 
 
-def temperature_sweep(folder, card, supply, code, room_pre):
+def temperature_sweep(folder, card, supply, code, room_pre, gain_range="high"):
     step = TEMPERATURES[1] - TEMPERATURES[0]
     control = [f"dc temp {TEMPERATURES[0]} {TEMPERATURES[-1]} {step}", "wrdata temperature.txt v(pre)"]
-    deck = model_deck("model alone: pre against temperature, code held", card, supply, ROOM,
-                      [*code_pins(code, supply), "cin in 0 20p"], control)
-    simulate(folder, "temperature", deck)
+    deck = model_deck(f"model alone: pre against temperature, code held, {gain_range} range", card, supply, ROOM,
+                      [*code_pins(code, supply), "cin in 0 20p"], control, gain_range)
+    simulate(folder, f"temperature_{gain_range}", deck)
     temperatures, (pre,) = read_wrdata(folder / "temperature.txt", (1,))
     if len(temperatures) != len(TEMPERATURES) or not np.allclose(temperatures, TEMPERATURES):
         raise SweepError(f"the sweep ran over {len(temperatures)} temperatures, expected {len(TEMPERATURES)}")
     return (*largest_drift(temperatures, pre, room_pre), temperatures, pre)
 
 
-def inl_sweep(folder, card, supply, temperature, code):
-    charges = FULL_SCALE * np.arange(1, CHARGES + 1) / CHARGES
+def inl_sweep(folder, card, supply, temperature, code, gain_range="high"):
+    charges = RANGES[gain_range] * FULL_SCALE * np.arange(1, CHARGES + 1) / CHARGES
     points = triangle_train(charges)
     train = "itrain 0 pad pwl(" + " ".join(f"{time:.6e} {current:.6e}" for time, current in points) + ")"
     body = [*code_pins(code, supply), f".include {ROOT / 'benches' / 'sensor.inc'}", "xsen pad 0 sensor cd=20p",
             train, "vq pad in 0"]
     stop = (CHARGES + 1) * SPACING
     control = ["save v(out) i(vq)", f"tran 0.5n {stop:.6e} 0 0.5n", "wrdata inl.txt v(out) i(vq)"]
-    deck = model_deck(f"model alone: shaper peaks of {CHARGES} triangular charges", card, supply, temperature, body, control)
-    simulate(folder, "inl", deck)
+    deck = model_deck(f"model alone: shaper peaks of {CHARGES} triangular charges, {gain_range} range", card, supply,
+                      temperature, body, control, gain_range)
+    simulate(folder, f"inl_{gain_range}", deck)
     time, (vout, current) = read_wrdata(folder / "inl.txt", (2,))
     check_time(time, folder / "inl.txt")
     measured, peaks = pulses_by_window(time, vout, current, CHARGES)
@@ -197,16 +201,18 @@ def report(command, date, runs, sweeps):
         lines += ["## Temperature drift with the code held", "",
                   f"The code is the model's own nearest to vref {VREF} V at 27 C. pre is swept from {TEMPERATURES[0]} to "
                   f"{TEMPERATURES[-1]} C in {TEMPERATURES[1] - TEMPERATURES[0]} C steps, and the largest move from its 27 C "
-                  f"value is held against the specification's {DRIFT_LIMIT} mV.", "",
-                  "| Corner | Code | pre at 27 C (V) | Largest move (mV) | At (C) | Result |", "|---|---|---|---|---|---|"]
+                  f"value is held against the specification's {DRIFT_LIMIT} mV. The low range holds the code found in the "
+                  "high range, as the trim at 27 C is made in the high range only.", "",
+                  "| Corner | Range | Code | pre at 27 C (V) | Largest move (mV) | At (C) | Result |", "|---|---|---|---|---|---|---|"]
         for corner in CORNERS:
             run = runs[corner]
-            if "temperature" in run:
-                code, move, at, room = run["temperature"]
-                verdict = "met" if abs(move) * 1e3 <= DRIFT_LIMIT else "failed"
-                lines.append(f"| {corner} | {code} | {room:.4f} | {move * 1e3:+.1f} | {at:.0f} | {verdict} |")
-            else:
-                lines.append(f"| {corner} | | | | | failed: {run['error']} |")
+            for gain_range in RANGES:
+                if ("temperature", gain_range) in run:
+                    code, move, at, room = run["temperature", gain_range]
+                    verdict = "met" if abs(move) * 1e3 <= DRIFT_LIMIT else "failed"
+                    lines.append(f"| {corner} | {gain_range} | {code} | {room:.4f} | {move * 1e3:+.1f} | {at:.0f} | {verdict} |")
+                else:
+                    lines.append(f"| {corner} | {gain_range} | | | | | failed: {run.get('error', 'not run')} |")
         lines.append("")
 
     if "inl" in sweeps:
@@ -220,17 +226,19 @@ def report(command, date, runs, sweeps):
                   f"The last INL is taken over every {CHARGES // BENCH_CHARGES}th charge alone, 1/{BENCH_CHARGES} to 1 of "
                   "full scale, which are the charges of the linearity testbench. It compares directly with the "
                   "specification's INL row on transistors. The same curve reads higher over all 64 charges, because "
-                  "the least-squares line then reaches down to 1/64 of full scale and the curve's ends lie further from it.", "",
-                  f"| Corner | Code | Full-scale peak (mV) | INL, {CHARGES} charges (%FS) | INL, {BENCH_CHARGES} charges (%FS) | Result |",
-                  "|---|---|---|---|---|---|"]
+                  "the least-squares line then reaches down to 1/64 of full scale and the curve's ends lie further from it. "
+                  f"The low range's charges are {RANGES['low']} times the high range's.", "",
+                  f"| Corner | Range | Code | Full-scale peak (mV) | INL, {CHARGES} charges (%FS) | INL, {BENCH_CHARGES} charges (%FS) | Result |",
+                  "|---|---|---|---|---|---|---|"]
         for corner in CORNERS:
             run = runs[corner]
-            if "inl" in run:
-                code, inl, fullscale, coarse = run["inl"]
-                verdict = "met" if inl <= INL_LIMIT else "failed"
-                lines.append(f"| {corner} | {code} | {fullscale * 1e3:.3f} | {inl:.4f} | {coarse:.4f} | {verdict} |")
-            else:
-                lines.append(f"| {corner} | | | | | failed: {run['error']} |")
+            for gain_range in RANGES:
+                if ("inl", gain_range) in run:
+                    code, inl, fullscale, coarse = run["inl", gain_range]
+                    verdict = "met" if inl <= INL_LIMIT else "failed"
+                    lines.append(f"| {corner} | {gain_range} | {code} | {fullscale * 1e3:.3f} | {inl:.4f} | {coarse:.4f} | {verdict} |")
+                else:
+                    lines.append(f"| {corner} | {gain_range} | | | | | | failed: {run.get('error', 'not run')} |")
         lines.append("")
 
     lines += ["## Fitted cards", ""]
@@ -265,18 +273,22 @@ def main(arguments=None):
             run["card"], parameters, run["verdict"] = model_card(corner)
             supply, temperature = corner_settings(corner)
             code, room_pre = search_code(folder, run["card"], supply)
-            room = room_pre[code]
-            if "temperature" in options.sweeps:
-                move, at, temperatures, pre = temperature_sweep(folder, run["card"], supply, code, room)
-                run["temperature"] = (code, move, at, room)
-                # The 5 C grid misses 27 C, where the code was found and the drift is taken from
-                points = sorted([*zip(temperatures, pre), (ROOM, room)])
-                curves += [f"{corner},{temperature_c:g},{value:.6f}" for temperature_c, value in points]
-                failures += abs(move) * 1e3 > DRIFT_LIMIT
-            if "inl" in options.sweeps:
-                inl, fullscale, coarse = inl_sweep(folder, run["card"], supply, temperature, code)
-                run["inl"] = (code, inl, fullscale, coarse)
-                failures += inl > INL_LIMIT
+            for gain_range in RANGES:
+                if gain_range != "high":
+                    _, room_pre = search_code(folder, run["card"], supply, gain_range)
+                room = room_pre[code]
+                if "temperature" in options.sweeps:
+                    move, at, temperatures, pre = temperature_sweep(folder, run["card"], supply, code, room, gain_range)
+                    run["temperature", gain_range] = (code, move, at, room)
+                    # The 5 C grid misses 27 C, where the code was found and the drift is taken from
+                    if gain_range == "high":
+                        points = sorted([*zip(temperatures, pre), (ROOM, room)])
+                        curves += [f"{corner},{temperature_c:g},{value:.6f}" for temperature_c, value in points]
+                    failures += abs(move) * 1e3 > DRIFT_LIMIT
+                if "inl" in options.sweeps:
+                    inl, fullscale, coarse = inl_sweep(folder, run["card"], supply, temperature, code, gain_range)
+                    run["inl", gain_range] = (code, inl, fullscale, coarse)
+                    failures += inl > INL_LIMIT
         except (SweepError, MeasurementError, OSError) as error:
             run["error"] = str(error).replace("|", "/")
             failures += 1
@@ -285,7 +297,7 @@ def main(arguments=None):
     (ROOT / options.output).write_text(report(command, date, runs, options.sweeps))
 
     # pre against temperature for the datasheet's plot, every corner or none
-    if "temperature" in options.sweeps and all("temperature" in run for run in runs.values()):
+    if "temperature" in options.sweeps and all(("temperature", "high") in run for run in runs.values()):
         CURVES.parent.mkdir(parents=True, exist_ok=True)
         CURVES.write_text("\n".join(["corner,temp_c,pre_v", *curves]) + "\n")
     print(f"wrote {options.output}, {failures} failed")
