@@ -30,6 +30,8 @@ BENCHES = {
     "comparator_kickback": ("lagless", "comparator"),
     "trimdac_dnl": ("trimdac", "DAC"),
     "trim": ("lagless", "DAC, comparator and trim logic"),
+    "range_settle": ("lagless", "preamplifier, both ranges"),
+    "powerdown": ("lagless", "power-down"),
 }
 
 # The tester trims at 27 C, as the trim rows' own condition says. --samples 0 leaves those rows
