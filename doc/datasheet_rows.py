@@ -38,6 +38,17 @@ MODEL_FIGURES = {
     "peak_mv": "shaper peak, transistors, half scale (mV)",
     "model_peak_mv": "shaper peak, model, half scale (mV)",
     "peak_error_pct": "model against transistors (%)",
+    "rf_low_kohm": "low range: Rf at 27 C (kohm)",
+    "cf_low_pf": "low range: Cf (pF)",
+    "f_loop_low_mhz": "low range: closed-loop pair (MHz)",
+    "zeta_loop_low": "low range: closed-loop damping",
+    "tau_zero_low_ns": "low range: closed-loop zero (ns)",
+    "k2_low_per_v": "low range: second-order term of pre (1/V)",
+    "ilsb_low_na": "low range: DAC step at 27 C (nA)",
+    "idd_low_ma": "low range: idle supply current (mA)",
+    "peak_low_mv": "low range: shaper peak, transistors, half scale (mV)",
+    "model_peak_low_mv": "low range: shaper peak, model, half scale (mV)",
+    "peak_error_low_pct": "low range: model against transistors (%)",
 }
 CONFIGS = ("lagless", "preamp", "trimdac")
 CORNER_ORDER = ("tt", "ss_cold", "ff_hot")
@@ -132,10 +143,17 @@ def span(values):
     return low if low == high else f"{low} to {high}"
 
 
-def table_lines(config, folder):
+def low_range(row):
+    return row.get("at", {}).get("lowgain") == 1
+
+
+def table_lines(config, folder, low=False):
+    """Lines of the rows in the high range, or with low, of those taken in the low range."""
     values, worst = read_values(folder), read_worst(folder)
     lines = []
     for row in rows_of(config):
+        if low_range(row) != low:
+            continue
         bench = row["figure"].split(".")[0]
         about = row.get("about", row["name"])
         found = values.get(row["name"])
@@ -196,6 +214,9 @@ def main(arguments=None):
              "|---|---|---|---|---|---|---|---|"]
     for config in CONFIGS:
         lines += table_lines(config, ROOT / options.runs / config / "spec")
+    lines += ["", "In the low range (`range` high):", "", *lines[:2]]
+    for config in CONFIGS:
+        lines += table_lines(config, ROOT / options.runs / config / "spec", low=True)
     lines += ["", f"Every value above comes from {options.run}."]
 
     document = ROOT / "doc" / "datasheet.md"
