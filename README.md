@@ -40,7 +40,9 @@ The DAC sinks code times 45 nA from `in`, which moves `pre` by 4.5 mV a step, an
 | vref | analog in | trim target from the tester, 0.604 to 0.654 V (25 mV either side of `pre` at tt, 27 C, code 16) |
 | trim4 to trim0 | digital in | DAC code, 1.8 V CMOS |
 | clk_cmp | digital in | comparator clock, rising edge decides; clocked for the trim at 27 C only |
-| cmp | digital out | high when `pre` is above `vref` after the last rising edge |
+| cmp | digital out | high when `pre` is above `vref` after the last rising edge; held low in power-down |
+| range | digital in | 0: high gain (full scale 57 fC for a 1 ns pulse), 1: low gain (four times the charge) |
+| pd | digital in | 1 stops every current of the macro; must be driven |
 | vdd, vss | supply | 1.7 to 1.95 V |
 
 Full scale moves `pre` by 0.2 V at tt and Cd 20 pF: 57 fC for a 1 ns pulse and 83 fC for a triangle of 2 ns rise and 40 ns fall. The comparator's input pair is a standard-threshold PMOS pair for a 1.06 mV offset sigma. At the slow corner and -40 C it stops deciding above about 0.66 V, so `cmp` is only defined for the trim at 27 C.

@@ -29,7 +29,9 @@ lagless-preamp is one channel of a current-sensitive preamplifier and CR-RC^2 sh
 | vref | analog in | 0.604 to 0.654 V | trim target from the tester, set half a step above the target |
 | trim4 to trim0 | digital in | 0 or vdd | DAC code, trim4 is the MSB |
 | clk_cmp | digital in | 0 or vdd | comparator clock, the rising edge decides; clocked only for the trim at 27 C |
-| cmp | digital out | 0 or vdd | high when `pre` is above `vref` after the last rising edge |
+| cmp | digital out | 0 or vdd | high when `pre` is above `vref` after the last rising edge; low in power-down |
+| range | digital in | 0 or vdd | gain range: low selects the high gain (Rf 100 kohm), high the low gain (Rf 25 kohm, four times the charge) |
+| pd | digital in | 0 or vdd | power-down when high; must be driven |
 | vdd | supply | 1.7 to 1.95 V | |
 | vss | ground | 0 V | |
 
