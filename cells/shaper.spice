@@ -4,20 +4,38 @@
 * Long NMOS mirrors keep their 1/f noise off pgate, which also feeds the baseline leg. The PMOS
 * mirror runs at 0.625 uA/um so that the tail keeps its saturation at ss, 1.7 V, -40 C with low
 * resistors, where the bias currents run high.
-xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; 10 uA
-xmb1 pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; 10 uA
+xmb1 pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xmt tail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 nf=48 ad=27.84 as=27.84 pd=205.92 ps=205.92 ; 120 uA
 xml drive pgate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=80 ad=46.4 as=46.4 pd=343.2 ps=343.2     ; 200 uA
 
 * BASELINE
-* The CR returns its signal current to base, so base must be stiff in band. An overload leaves a
-* dipole of charge on base, and at 500 pF what is left of it 2 us later is half of that at 250 pF.
-* The diode's large area keeps its 1/f noise low.
-xmbl bref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.96 as=6.96 pd=51.48 ps=51.48     ; 30 uA
-xmbd bref bref vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16      ; about 0.8 V, 5 kohm
-xrb bref base vss sky130_fd_pr__res_high_po w=1 l=2                                                 ; 1 kohm
-xcb vss base vss vss sky130_fd_pr__nfet_01v8 w=2800 l=20 nf=280 ad=406 as=406 pd=2881 ps=2881      ; about 500 pF
+* A flipped follower drives base. xmbf holds base one Vgs below bgate and xmbs takes up the CR's
+* current, so base stays within a few mV while it sources 21 uA or sinks 15 uA after an overload.
+* The level shift keeps xmbf saturated while xmbs swings. xmbf and its replica xmbr sit in
+* isolated p-wells tied to their sources, because with the body effect bref would leave xmbl
+* no headroom at ss_cold.
+xmbi bloop bpgate vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 nf=18 ad=10.44 as=10.44 pd=77.22 ps=77.22    ; 45 uA
+xmbf bloop bgate base base sky130_fd_pr__nfet_01v8_lvt w=72 l=2 nf=8 ad=10.44 as=10.44 pd=74.32 ps=74.32  ; wide for gm, long for its 1/f noise
+xmbs base bshunt vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrbs bloop bshunt vss sky130_fd_pr__res_high_po w=0.35 l=190                                           ; 190 kohm, 0.48 V shift
+xcbs bloop bshunt sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                           ; 1 pF, shift flat in band
+xmbk bshunt ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; 2.5 uA
+xcbc bloop vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                              ; 2 pF, dominant pole
+* xmbi's gate is filtered towards vdd. Its current goes to base through xmbf's 1/gm, and pgate
+* alone follows vdd only to about 5 % at 1 MHz.
+xrbp pgate bpgate vss sky130_fd_pr__res_high_po w=0.35 l=200                                           ; 200 kohm
+xcbp vdd bpgate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32        ; about 13 pF, 1600 um2
+
+* REFERENCE
+* xmbd runs at the density of a 30 uA, 24/8 diode, which stays near 0.8 V at every corner.
+* xmbr matches xmbf's current density, so the follower's Vgs cancels.
+xmbl bref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16           ; 5 uA
+xmbr bref bref bdiode bdiode sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; a ninth of xmbf
+xmbd bdiode bdiode vss vss sky130_fd_pr__nfet_01v8 w=7 l=16 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58     ; large for its 1/f noise
+xrbf bref bgate vss sky130_fd_pr__res_high_po w=0.35 l=100                                             ; 100 kohm
+xcbf vss bgate vss vss sky130_fd_pr__nfet_01v8 w=120 l=20 nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48    ; about 20 pF, 2400 um2
 
 * NETWORK
 * The CR and the Sallen-Key form one network, so the CR is not loaded, and follower B is part of
@@ -49,4 +67,17 @@ xcc zc drive sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                           
 * on drive would do the same only at the cost of phase margin.
 xro sense out vss sky130_fd_pr__res_high_po w=1 l=2                                                   ; 1 kohm
 xcf out vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7                                                ; 4 pF, 2 pF more outside
+
+* POWER-DOWN
+* pd takes every mirror gate and filter node to its off rail, so nothing conducts even if ibias
+* is left floating near a threshold. The switches are off while pd is low.
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpdi ibias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdm mirror pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdx x pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdg bgate pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpds bshunt pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdu pgate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdv bpgate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

@@ -26,7 +26,10 @@ SHAPER_DEVICES = {
     "mirror_out": ("x", "mirror", "vss"),
     "second_stage": ("drive", "x", "vss"),
     "stage_load": ("drive", "pgate", "vdd"),
-    "baseline_source": ("bref", "pgate", "vdd"),
+    "baseline_source": ("bloop", "bpgate", "vdd"),
+    "baseline_follower": ("bloop", "bgate", "base"),
+    "baseline_shunt": ("base", "bshunt", "vss"),
+    "reference_source": ("bref", "pgate", "vdd"),
 }
 SHAPER_STATES = ("idle",)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)

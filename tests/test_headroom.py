@@ -79,6 +79,7 @@ def test_shaper_devices_and_prefix():
     netlist = (CASES / "shaper_devices.spice").read_text()
     found = find_devices(netlist, "shaper", SHAPER_DEVICES)
     assert found["tail"] == ("xmt", "sky130_fd_pr__pfet_01v8")
+    assert found["baseline_follower"] == ("xmbf", "sky130_fd_pr__nfet_01v8_lvt")
     lines = probes(found, "xdut.xshp", SHAPER_STATES, "shaper_")["idle"]
     assert "let shaper_tail_idle_vds = @m.xdut.xshp.xmt.msky130_fd_pr__pfet_01v8[vds]" in lines
     text = "\n".join(f"shaper_{label}_idle_{part} = {value}" for label in SHAPER_DEVICES
