@@ -1,7 +1,7 @@
 .subckt shaper inp out drive sense vdd vss ibias pd
 
 * BIAS
-* Long NMOS mirrors keep their 1/f noise off pgate, which also feeds the baseline leg. The PMOS
+* Long NMOS mirrors keep their 1/f noise off pgate, which also sets the baseline's currents. The PMOS
 * mirror runs at 0.625 uA/um so that the tail keeps its saturation at ss, 1.7 V, -40 C with low
 * resistors, where the bias currents run high.
 xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; 10 uA
@@ -12,27 +12,29 @@ xml drive pgate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=80 ad=46.4 as=46.4 
 
 * BASELINE
 * A flipped follower drives base. xmbf holds base one Vgs below bgate and xmbs takes up the CR's
-* current, so base stays within a few mV while it sources 21 uA or sinks 15 uA after an overload.
+* current, so base stays within 8 mV while it sources 21 uA or sinks 15 uA after an overload.
 * The level shift keeps xmbf saturated while xmbs swings. xmbf and its replica xmbr sit in
-* isolated p-wells tied to their sources, because with the body effect bref would leave xmbl
-* no headroom at ss_cold.
+* isolated p-wells (deep n-well) tied to their sources, because with the body effect bref would
+* leave xmbl no headroom at ss_cold.
 xmbi bloop bpgate vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 nf=18 ad=10.44 as=10.44 pd=77.22 ps=77.22    ; 45 uA
 xmbf bloop bgate base base sky130_fd_pr__nfet_01v8_lvt w=72 l=2 nf=8 ad=10.44 as=10.44 pd=74.32 ps=74.32  ; wide for gm, long for its 1/f noise
 xmbs base bshunt vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrbs bloop bshunt vss sky130_fd_pr__res_high_po w=0.35 l=190                                           ; 190 kohm, 0.48 V shift
+xrbs bloop bshunt vss sky130_fd_pr__res_high_po w=0.35 l=190                                           ; 190 kohm, 0.42 V shift at tt
 xcbs bloop bshunt sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                           ; 1 pF, shift flat in band
 xmbk bshunt ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; 2.5 uA
 xcbc bloop vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                              ; 2 pF, dominant pole
-* xmbi's gate is filtered towards vdd. Its current goes to base through xmbf's 1/gm, and pgate
-* alone follows vdd only to about 5 % at 1 MHz.
+* xmbi's gate is filtered towards vdd, because its current reaches base through xmbf's 1/gm
+* and pgate follows vdd only to within about 5 % at 1 MHz.
 xrbp pgate bpgate vss sky130_fd_pr__res_high_po w=0.35 l=200                                           ; 200 kohm
 xcbp vdd bpgate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32        ; about 13 pF, 1600 um2
 
 * REFERENCE
-* xmbd runs at the density of a 30 uA, 24/8 diode, which stays near 0.8 V at every corner.
-* xmbr matches xmbf's current density, so the follower's Vgs cancels.
+* base follows xmbd, near 0.8 V and a little higher when hot, which keeps the amplifier's tail
+* saturated at ss_cold and its pair at ff_hot. xmbr runs at xmbf's current density, so the
+* follower's Vgs cancels. The filter corner is near 60 kHz, below the band, and sets the
+* baseline's settling after power-up.
 xmbl bref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16           ; 5 uA
-xmbr bref bref bdiode bdiode sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; a ninth of xmbf
+xmbr bref bref bdiode bdiode sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; a ninth of xmbf's W/L
 xmbd bdiode bdiode vss vss sky130_fd_pr__nfet_01v8 w=7 l=16 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58     ; large for its 1/f noise
 xrbf bref bgate vss sky130_fd_pr__res_high_po w=0.35 l=100                                             ; 100 kohm
 xcbf vss bgate vss vss sky130_fd_pr__nfet_01v8 w=120 l=20 nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48    ; about 20 pF, 2400 um2
@@ -43,7 +45,7 @@ xcbf vss bgate vss vss sky130_fd_pr__nfet_01v8 w=120 l=20 nf=12 ad=17.4 as=17.4 
 * through xr1 lands on xc1 and must be sunk by the amplifier.
 xc0 inp hp sky130_fd_pr__cap_mim_m3_1 w=43.3 l=43.3                                                 ; 3.75 pF
 xr1 hp mid vss sky130_fd_pr__res_high_po w=1 l=30.77                                                ; 10.4 kohm
-xrcr mid base vss sky130_fd_pr__res_high_po w=1 l=18.03                                             ; 6.2 kohm
+xrcr mid base vss sky130_fd_pr__res_high_po w=1 l=19.55                                             ; 6.7 kohm, CR time constant kept with a stiff base
 xc1a mid sense sky130_fd_pr__cap_mim_m3_1 w=51.8 l=51.8                                               ; 2 x 5.4 pF
 xc1b mid sense sky130_fd_pr__cap_mim_m3_1 w=51.8 l=51.8
 xr2 mid plus vss sky130_fd_pr__res_high_po w=1 l=7.73                                               ; 2.9 kohm
