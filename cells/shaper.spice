@@ -31,7 +31,7 @@ xcbp vdd bpgate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 nf=8 ad=11.6 as=11.6 p
 * REFERENCE
 * base follows xmbd, near 0.8 V and a little higher when hot, which keeps the amplifier's tail
 * saturated at ss_cold and its pair at ff_hot. xmbr runs at xmbf's current density, so the
-* follower's Vgs cancels. The filter corner is near 60 kHz, below the band, and sets the
+* follower's Vgs cancels. The filter corner is near 50 kHz, below the band, and sets the
 * baseline's settling after power-up.
 xmbl bref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16           ; 5 uA
 xmbr bref bref bdiode bdiode sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; a ninth of xmbf's W/L
