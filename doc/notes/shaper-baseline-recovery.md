@@ -36,3 +36,7 @@ All at ss_cold, with scratch decks from the bench's run folder (schematic, drawn
 The larger capacitor puts the filter near 53 kHz (a time constant of about 3 us), which `base` must also settle through after power-up. Smaller capacitors than 83 pF were not tried, because `base` must stay stiff in the shaper's band.
 
 The table in Fix comes from `signoff sim signoff/lagless.toml shaper_overload --corner CORNER`.
+
+## Later
+
+The capacitor was replaced by an active buffer, which also brought the overload residue under 0.04 % of full scale (`doc/notes/shaper-baseline-buffer.md`).
