@@ -8,7 +8,7 @@ With a diode reference at the old diode's current density the noise fell to 2192
 
 ## Fix
 
-- The reference is a diode (`xmbd`), so `base` moves by its Vov/2 for a relative change of current (0.18 V for a 1 % step of `ibias` in a scratch operating point, 0.15 V for the old 30 uA diode).
+- The reference is a diode (`xmbd`), so `base` moves by about Vov/2 times a relative change of current (1.8 mV for a 1 % step of `ibias` in a scratch operating point at tt, 1.5 mV with the old 30 uA diode).
 - `xmbf` is 72/2 um, for a higher gm against its own noise and that of `bpgate`.
 - `xmbr` is 16/4 um and `xmbl` 40/8 um, for less 1/f noise.
 - The shaper's NMOS bias mirrors `xmb0` and `xmb1` are 8/16 um (4/8 before), because the bias's own noise reaches `base` through the reference.
@@ -16,4 +16,4 @@ With a diode reference at the old diode's current density the noise fell to 2192
 
 The share is now 40.9, 46.2 and 35.4 % at tt, ss_cold and ff_hot, with 2153, 2003 and 2337 e. Every figure is from `signoff sim signoff/lagless.toml noise --corner CORNER --schematic`, with the parts summed from the run's `noise_parts.raw`.
 
-The 1/f noise of the bias core (`xbias.xn1`, `xbias.xp2`) still reaches `out` through the reference, a little more than with the old 30 uA diode (42 against 31 uV from `xn1` at tt with the first diode reference). A weak-inversion diode would cut it, but at a Vgs too low for the amplifier's input pair at ff_hot.
+The 1/f noise of the bias core (`xbias.xn1`, `xbias.xp2`) still reaches `out` through the reference, a little more than with the old 30 uA diode (37 against 31 uV at `out` from `xn1` at tt). A weak-inversion diode would cut it, but at a Vgs too low for the amplifier's input pair at ff_hot.

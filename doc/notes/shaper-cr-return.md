@@ -2,7 +2,7 @@
 
 ## Cause
 
-In the old baseline `xrcr` (6.2 kohm) returned to `base` through `xrb` (1 kohm), and the 500 pF behind it was a short in band. The buffer removed that 1 kohm. The model bench's fitted CR time constant fell from 77.4 to 67.0 ns at tt and from 59.2 to 51.9 ns at ff_hot, 1.9 ns inside the row's lower limit of 50 ns, and the peaking time at tt moved from 52.7 to 52.2 ns.
+In the old baseline `xrcr` (6.2 kohm) returned to `base` through `xrb` (1 kohm), and the 500 pF behind it was a short in band. The buffer removed that 1 kohm. The model bench's fitted CR time constant fell from 77.4 to 67.0 ns at tt and from 59.2 to 51.9 ns at ff_hot, 1.9 ns inside the row's lower limit of 50 ns, and the pulse bench's peaking time at tt was 52.2 ns (the README gives 52.6 ns for the channel).
 
 ## Fix
 
