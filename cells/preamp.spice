@@ -16,13 +16,28 @@ xmp5 hg vbpc y vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=29 pd=411.
 * FOLLOWERS
 xma vdd hg pre vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=11.6 pd=164.64 ps=164.64      ; loop follower
 xmsa pre vsink vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 pd=171.6 ps=171.6      ; 100 uA
+xmsl pre vsink sl vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=10 ad=11.6 as=11.6 pd=165.8 ps=165.8      ; low range, four times the charge through Cf and Cf2
+xmsls sl range vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=42.32 ps=42.32     ; about 5 mV at 100 uA
 xmb vdd hg preb vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=11.6 pd=164.64 ps=164.64     ; shaper follower
 xmsb preb vsink vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 pd=171.6 ps=171.6     ; 100 uA, above the 44 uA of a full-scale CR step
 
 * COMPENSATION
 xcc hg vss sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8                                                  ; 0.28 pF, and about 60 fF of extracted wiring at hg
+xcc2 hg ccl sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                                         ; about three times the whole of hg
+xmccs ccl range vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=21.16 ps=21.16
+* A floating plate would keep the charge of a power-down or an overload and dump it into hg at
+* the next change of range, so a long copy of the sinks' gate drains it at about 25 nA.
+xmccl ccl vsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FEEDBACK
 xrf fb in vss sky130_fd_pr__res_high_po w=1 l=307                                                    ; Rf 100 kohm
 xcf fb in sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                       ; Cf 0.2 pF, Rf Cf = 20 ns
+
+* LOW RANGE
+* The switch sits on the fb side, where the impedance is low. Off, the branch hangs on in.
+xmfs fb range fl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=42.32 ps=42.32       ; under 100 ohm at pre
+xrf2 fl in vss sky130_fd_pr__res_high_po w=1 l=102.4                                                 ; Rf2 33 kohm, Rf/3
+xcf2a fl in sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                     ; Cf2 three units of Cf
+xcf2b fl in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcf2c fl in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends

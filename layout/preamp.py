@@ -319,6 +319,89 @@ box(MET3, 80.7, 12.2, 81.3, 30.05)
 stack(81.0, 12.5, MET1, MET3)
 stack(81.0, 29.75, MET2, MET3)
 
+# LOW RANGE: SECOND SINK
+# Beside the followers' sinks, its switch at the source and the switch's drain on the ground rail
+msl = mos(29.2, 3.0, 8.0, 1.0, 10, "n")
+msls = mos(43.2, 3.0, 5.0, 0.15, 4, "n")
+box(MET2, 42.39, 3.25, 43.2, 4.25)
+stack(44.2, 7.25, MET2, MET3)
+box(MET3, 43.9, 0.7, 44.5, 7.55)
+stack(44.2, 1.0, MET2, MET3)
+stack(27.8, 6.75, MET2, MET3)
+box(MET3, 27.5, 6.45, 28.1, 10.55)
+box(MET3, 27.5, 9.95, 30.4, 10.55)
+stack(30.1, 10.25, MET2, MET3)
+box(MET1, 27.5, 13.17, 29.8, 13.46)
+box(MET1, 29.5, 11.37, 29.8, 13.46)
+
+# LOW RANGE: CC2
+# Top plate on hg beside Cc, bottom plate to its switch and the weak drain below
+tap_strip(-29.0, 0.8, -0.2, 1.21, "p")
+box(MET1, -29.0, 0.8, -0.2, 1.21)
+array(MCON, -28.95, 0.8, -0.25, 1.21, 0.17, 0.19)
+array(VIA1, -28.9, 0.8, -0.3, 1.21, 0.15, 0.17)
+box(MET2, -29.0, 0.4, 1.0, 1.6)
+cc2_bottom, cc2_top = mim(-28.5, 13.0, 27.0)
+box(MET4, -1.8, 20.0, 2.3, 22.0)
+mccs = mos(-4.5, 3.0, 5.0, 0.15, 2, "n")
+box(MET2, -4.5, 1.0, -3.33, 4.25)
+stack(-3.9, 7.25, MET2, MET3)
+box(MET3, -4.2, 6.95, -3.6, 13.0)
+mccl = mos(-28.0, 9.5, 2.0, 20.0, 1, "n", bus=0.5)
+box(MET2, -28.0, 1.0, -27.4, 10.25)
+box(MET2, -7.42, 10.75, -3.6, 11.25)
+stack(-3.9, 11.0, MET2, MET3)
+box(MET1, -7.71, 11.87, 1.6, 12.16)
+
+# LOW RANGE: RF2 AND CF2
+# Rf2 as four segments in series like Rf, Cf2 as three units of Cf above it
+for index in range(4):
+    resistor(25.0, 55.5 + 2.0 * index, 25.6, 1.0, 2)
+box(RPM, 22.72, 55.3, 52.88, 62.7)
+box(MET1, 23.5, 56.0, 24.5, 58.0)
+box(MET1, 51.1, 58.0, 52.1, 60.0)
+box(MET1, 23.5, 60.0, 24.5, 62.0)
+for x in (61.0, 73.0, 85.0):
+    mim(x, 55.5, 10.0)
+box(MET3, 71.2, 55.3, 72.8, 65.7)
+box(MET3, 83.2, 55.3, 84.8, 65.7)
+box(MET4, 70.7, 60.0, 73.3, 61.0)
+box(MET4, 82.7, 60.0, 85.3, 61.0)
+box(MET3, 94.7, 53.2, 95.2, 55.3)
+stack(51.6, 56.0, MET1, MET3)
+box(MET3, 51.3, 55.7, 60.8, 56.3)
+stack(51.6, 62.0, MET1, MET4)
+box(MET4, 51.3, 61.7, 61.3, 62.3)
+
+# LOW RANGE: FEEDBACK SWITCH
+# Beside Cf, its own substrate tap tied to the ground rail on met3
+mfs = mos(97.0, 50.0, 5.0, 0.15, 4, "n")
+stack(97.6, 50.75, MET2, MET4)
+box(MET4, 94.7, 50.45, 97.9, 51.05)
+stack(97.6, 54.25, MET2, MET4)
+box(MET4, 97.3, 53.95, 97.9, 56.5)
+box(MET4, 94.7, 55.9, 97.9, 56.5)
+tap_strip(99.8, 50.0, 100.21, 55.0, "p")
+box(MET1, 99.8, 50.0, 100.21, 55.0)
+array(MCON, 99.8, 50.1, 100.21, 54.9, 0.17, 0.19)
+stack(100.0, 50.6, MET1, MET3)
+box(MET3, 99.7, 0.7, 100.3, 50.9)
+box(MET2, 91.0, 0.4, 100.6, 1.6)
+stack(100.0, 1.0, MET2, MET3)
+
+# RANGE
+# One met4 line over the ground rail, up to each switch gate
+box(MET1, -6.3, 8.37, -4.21, 8.66)
+stack(-6.0, 8.5, MET1, MET4)
+box(MET4, -6.3, 0.7, -5.7, 8.8)
+stack(44.2, 8.5, MET1, MET4)
+box(MET4, 43.9, 0.7, 44.5, 8.8)
+box(MET1, 98.7, 55.37, 101.8, 55.66)
+stack(101.5, 55.5, MET1, MET4)
+box(MET4, 101.2, 0.7, 101.8, 55.8)
+range_line = box(MET4, -6.3, 0.7, 101.8, 1.3)
+
+
 # PORTS
 def centre(rect):
     return (rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2
@@ -331,6 +414,7 @@ label(MET3, 24.0, 14.0, "preb")
 label(MET2, 10.0, 40.7, "vdd")
 label(MET2, 10.0, 1.0, "vss")
 label(MET1, 1.45, 10.0, "vsink")
+label(MET4, 20.0, 1.0, "range")
 for name, device in (("vbif", minj), ("vbpf", mp4), ("vbpc", mp5), ("rc1", mc1), ("rc2", mc2)):
     label(MET1, *centre(device["gate"]), name)
 
