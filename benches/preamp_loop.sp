@@ -1,8 +1,8 @@
-preamplifier core loop gain at Cd 30 pF, biased by the bias cells
+preamplifier core loop gain, biased by the bias cells
 .include benches/sensor.inc
 .include cells/bias.spice
 .include cells/preamp_bias.spice
-.param lowgain=0
+.param cd=30p lowgain=0
 
 * SUPPLY AND BIAS
 * The beta multiplier sets the corner's currents (about 0.7 times tt at ss_cold, 1.4 at ff_hot).
@@ -15,7 +15,7 @@ xdacload idac idac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 
 xbias ipre vbif vbpf vbpc rc1 rc2 vsink vdd 0 pd preamp_bias
 
 * CORE, LOOP OPENED BETWEEN FOLLOWER A AND THE FEEDBACK PAIR
-xsen in 0 sensor cd=30p
+xsen in 0 sensor cd={cd}
 xpre in fb pre preb vbif vbpf vbpc rc1 rc2 vsink vdd 0 range preamp
 * Comparator gate filter on pre, shaper input capacitor on preb
 cpre pre 0 0.2p
