@@ -26,7 +26,8 @@ xcc hg vss sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8                             
 xcc2 hg ccl sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                                    ; 1.9 pF, about three times the whole of hg
 xmccs ccl range vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=21.16 ps=21.16
 * A floating plate would keep the charge of a power-down or an overload and dump it into hg at
-* the next change of range, so a long copy of the sinks' gate drains it at about 25 nA.
+* the next change of range, so a long device on the sinks' gate drains it (about 0.2 uA from 0.8 V,
+* 10 mV left after 6 to 11 us).
 xmccl ccl vsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FEEDBACK
