@@ -28,7 +28,7 @@ xmccs ccl range vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45
 * A floating plate would keep the charge of a power-down or an overload and dump it into hg at
 * the next change of range, so a long device on the sinks' gate drains it (about 0.2 uA from 0.8 V,
 * 10 mV left after 6 to 11 us).
-xmccl ccl vsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmccl ccl vsink vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=8 ad=0.1595 as=0.1595 pd=1.68 ps=1.68           ; small gate area, little load on hg in the high range
 
 * FEEDBACK
 xrf fb in vss sky130_fd_pr__res_high_po w=1 l=307                                                    ; Rf 100 kohm

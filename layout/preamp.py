@@ -69,7 +69,7 @@ def stack(x, y, low, high, width=0.6, height=0.6):
         via(cuts[layer], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
-def mos(x0, y0, w, l, nf, kind, lvt=False, dummies=False, bus=1.0, tie=None):
+def mos(x0, y0, w, l, nf, kind, lvt=False, dummies=False, bus=1.0, tie=None, buses=True):
     """Fingered transistor with its sources and drains on two met2 buses and its gates on a met1 bar."""
     ends = 1 if dummies else 0
     fingers = nf + 2 * ends
@@ -99,9 +99,11 @@ def mos(x0, y0, w, l, nf, kind, lvt=False, dummies=False, bus=1.0, tie=None):
             box(LI, cx + 0.06, tie, cx + 0.23, li_high)
             continue
         net = source if (column - ends) % 2 == 0 else drain
-        array(VIA1, cx + 0.07, net[1] + 0.1, cx + 0.22, net[3] - 0.1, 0.15, 0.17)
-    box(MET2, *source)
-    box(MET2, *drain)
+        if buses:
+            array(VIA1, cx + 0.07, net[1] + 0.1, cx + 0.22, net[3] - 0.1, 0.15, 0.17)
+    if buses:
+        box(MET2, *source)
+        box(MET2, *drain)
 
     # Gates, with the active ones joined by a poly bar above the diffusion
     bar_low = y0 + w + 0.35
@@ -347,11 +349,14 @@ mccs = mos(-4.5, 3.0, 5.0, 0.15, 2, "n")
 box(MET2, -4.5, 1.0, -3.33, 4.25)
 stack(-3.9, 7.25, MET2, MET3)
 box(MET3, -4.2, 6.95, -3.6, 13.0)
-mccl = mos(-28.0, 9.5, 2.0, 20.0, 1, "n", bus=0.5)
-box(MET2, -28.0, 1.0, -27.4, 10.25)
-box(MET2, -7.42, 10.75, -3.6, 11.25)
-stack(-3.9, 11.0, MET2, MET3)
-box(MET1, -7.71, 11.87, 1.6, 12.16)
+# A finger too narrow for two buses, so its contact columns are wired on met1
+mccl = mos(-16.0, 9.5, 0.55, 8.0, 1, "n", buses=False)
+box(MET1, -27.7, 9.61, -15.725, 9.94)
+stack(-27.7, 9.775, MET1, MET2)
+box(MET2, -28.0, 1.0, -27.4, 10.075)
+box(MET1, -7.695, 9.61, -3.6, 9.94)
+stack(-3.9, 9.775, MET1, MET3)
+box(MET1, -7.71, 10.42, 1.6, 10.71)
 
 # LOW RANGE: RF2 AND CF2
 # Rf2 as four segments in series like Rf, Cf2 as three units of Cf above it
