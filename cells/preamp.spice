@@ -23,7 +23,7 @@ xmsb preb vsink vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 p
 
 * COMPENSATION
 xcc hg vss sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8                                                  ; 0.28 pF, and about 60 fF of extracted wiring at hg
-xcc2 hg ccl sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                                    ; 1.9 pF, about three times the whole of hg
+xcc2 hg ccl sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                                    ; 1.6 pF, crossover of the high range
 xmccs ccl range vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=21.16 ps=21.16
 * A floating plate would keep the charge of a power-down or an overload and dump it into hg at
 * the next change of range, so a long device on the sinks' gate drains it (about 0.2 uA from 0.8 V,

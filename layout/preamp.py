@@ -338,12 +338,12 @@ box(MET1, 29.5, 11.37, 29.8, 13.46)
 
 # LOW RANGE: CC2
 # Top plate on hg beside Cc, bottom plate to its switch and the weak drain below
-tap_strip(-33.0, 0.8, -0.2, 1.21, "p")
-box(MET1, -33.0, 0.8, -0.2, 1.21)
-array(MCON, -32.95, 0.8, -0.25, 1.21, 0.17, 0.19)
-array(VIA1, -32.9, 0.8, -0.3, 1.21, 0.15, 0.17)
-box(MET2, -33.0, 0.4, 1.0, 1.6)
-cc2_bottom, cc2_top = mim(-32.5, 13.0, 31.0)
+tap_strip(-30.0, 0.8, -0.2, 1.21, "p")
+box(MET1, -30.0, 0.8, -0.2, 1.21)
+array(MCON, -29.95, 0.8, -0.25, 1.21, 0.17, 0.19)
+array(VIA1, -29.9, 0.8, -0.3, 1.21, 0.15, 0.17)
+box(MET2, -30.0, 0.4, 1.0, 1.6)
+cc2_bottom, cc2_top = mim(-29.5, 13.0, 28.0)
 box(MET4, -1.8, 20.0, 2.3, 22.0)
 mccs = mos(-4.5, 3.0, 5.0, 0.15, 2, "n")
 box(MET2, -4.5, 1.0, -3.33, 4.25)
