@@ -6,7 +6,7 @@ The plate between Cc2 and its switch needs a weak path to vss in the high range,
 
 The first drain was an nfet_01v8 of 0.42/20 with its gate on `vsink`. At ss_cold every low-range loop run failed before the AC analysis: ngspice reported a singular matrix at the drain node of that device, and gmin stepping, source stepping and the transient operating point all failed (`signoff sim signoff/lagless.toml loop --corner ss_cold --schematic --at lowgain=1 --at cd=10p,20p,30p`). The 0.42 um bins of the kit's models fail BSIM4's parameter check at -40 C.
 
-The second, 2/20, converged but loaded the high range. With the plate at vss the device sits at Vds = 0 with its channel formed, so about half of its 40 um2 of gate capacitance hangs on the plate, and through Cc2 on `hg`. On the schematic the high range's crossover at tt and Cd 30 pF fell from 24.0 to 21.0 MHz. On the extracted core and DAC the high range kept 73.3 to 80.9 degrees over Cd 10 to 30 pF and the corners (`loop` bench), and the whole channel's peaking time at tt rose to 54.1 ns against the 55 ns limit (`channel` bench, extracted core and DAC).
+The second, 2/20, converged but loaded the high range. With the plate at vss the device sits at Vds = 0 with its channel formed, so about half of its 40 um2 of gate capacitance hangs on the plate, and through Cc2 on `hg`. On the schematic the high range's crossover at tt and Cd 30 pF fell from 24.0 to 21.0 MHz. On the extracted core and DAC the high range kept 73.3 to 80.8 degrees over Cd 10 to 30 pF and the corners with a 31 um Cc2 (`loop` bench), and the whole channel's peaking time at tt rose to 54.1 ns against the 55 ns limit (`channel` bench, extracted core and DAC).
 
 ## Fix
 
