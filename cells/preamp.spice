@@ -26,8 +26,8 @@ xcc hg vss sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8                             
 xcc2 hg ccl sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                                    ; 1.6 pF, crossover of the high range
 xmccs ccl range vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=21.16 ps=21.16
 * A floating plate would keep the charge of a power-down or an overload and dump it into hg at
-* the next change of range, so a long device on the sinks' gate drains it (about 0.2 uA from 0.8 V,
-* 10 mV left after 6 to 11 us).
+* the next change of range, so a long device on the sinks' gate drains it (about 0.1 uA from 0.8 V,
+* 10 mV left after 7 to 18 us).
 xmccl ccl vsink vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=8 ad=0.1595 as=0.1595 pd=1.68 ps=1.68           ; small gate area, little load on hg in the high range
 
 * FEEDBACK
