@@ -17,7 +17,7 @@ xmp5 hg vbpc y vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=29 pd=411.
 xma vdd hg pre vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=11.6 pd=164.64 ps=164.64      ; loop follower
 xmsa pre vsink vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 pd=171.6 ps=171.6      ; 100 uA
 xmsl pre vsink sl vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=10 ad=11.6 as=11.6 pd=165.8 ps=165.8      ; low range, four times the charge through Cf and Cf2
-xmsls sl range vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=42.32 ps=42.32     ; about 5 mV at 100 uA
+xmsls sl range vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=42.32 ps=42.32     ; wide, keeps the sink's headroom
 xmb vdd hg preb vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=11.6 pd=164.64 ps=164.64     ; shaper follower
 xmsb preb vsink vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 pd=171.6 ps=171.6     ; 100 uA, above the 44 uA of a full-scale CR step
 
