@@ -37,7 +37,7 @@ The bias currents run at 0.7 times nominal at ss_cold, so the buffer has 30 uA t
 
 ## Stability
 
-`benches/baseline_loop.sp` runs the channel and opens the buffer's loop at the transconductance of `xmbs` (its return ratio): a voltage-controlled source at `base` cancels the current that `xmbs` draws for the signal on its gate, a test current takes its place, and the loop gain is gm times what returns to the gate. This needs `--schematic`, because it reads gm from `xmbs` by name. The bench also prints the closed-loop impedance at `base`.
+The `baseline_loop` bench (`benches/baseline_loop.py` on `benches/baseline_loop.sp`) runs the channel and opens the buffer's loop at the transconductance of `xmbs` (its return ratio): a voltage-controlled source at `base` cancels the current that `xmbs` draws for the signal on its gate, a test current takes its place, and the loop gain is gm times what returns to the gate. The script finds the shunt device in the netlist by its drain, gate and source nets, as the headroom bench does, so it runs on an extracted shaper as well. The bench also prints the closed-loop impedance at `base`.
 
 | Corner | Phase margin (deg) | Crossover (MHz) | DC loop gain (dB) | Impedance at `base`, 1 kHz and 3 MHz (ohm) |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ The bias currents run at 0.7 times nominal at ss_cold, so the buffer has 30 uA t
 | ss_cold | 80.4 | 24.4 | 61.7 | 25, 171 |
 | ff_hot | 78.9 | 36.0 | 70.4 | 20, 95 |
 
-The bench is not listed in `signoff/lagless.toml` yet. These figures come from `signoff sim` of a configuration under `build/` that includes `signoff/lagless.toml` and adds the bench, with `--corner CORNER --schematic`.
+These figures come from `signoff sim` of the first form of the bench, which named `xmbs` in the deck, with `--corner CORNER --schematic` (row baseline_phase_margin, at least 50 degrees).
 
 ## Rows
 
