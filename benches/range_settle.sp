@@ -3,7 +3,7 @@ pre after changes of range, also after a power-down cycle and after a tenfold ov
 .include cells/channel.spice
 * Changes of range at 2 and 10 us, power-down from 19 to 23 us, changes at 50 and 58 us, a tenfold
 * 1 ns overload in the high range at 67 us and a last change at 70 us. lagless.settle finds the
-* changes on the range pin and judges pre over 8 us after each.
+* changes on the range pin and judges pre over 7 us after each.
 .param qover=570f
 
 * SUPPLY AND PINS

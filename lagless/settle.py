@@ -9,7 +9,7 @@ TOLERANCE = 0.2e-3  # V, 1 % of out's full scale at tt
 FINAL_SPAN = 5e-6  # s, averaged for the final value
 STILL = 0.25  # share of the tolerance the final value may move over the span before it
 RANGE_TOLERANCE = 1e-3  # V at pre
-RANGE_WINDOW = 8e-6  # s after each change of range
+RANGE_WINDOW = 7e-6  # s after each change of range, the changes being 8 us apart
 RANGE_SPAN = 1.5e-6  # s averaged for pre's final value in each window
 
 
