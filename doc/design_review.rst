@@ -291,3 +291,91 @@ What was checked and found sound: the second stage's swing and slew under a tenf
 zero resistor's placement at every corner, the supply current, the comparator at 27 C over the
 whole vref range, and the split's bias paths and start-up (every core bias port has a DC path in
 ``preamp_bias``, which has no self-biased loop).
+
+Review of the signed-off channel and the second-phase plan
+==========================================================
+
+The signed-off channel was read as netlists and waveforms and rerun by hand at tt and ss_cold,
+and the plan for its second phase (a low-gain range, power-down, a baseline that fits in a macro)
+was worked by hand against the landed cells. Findings 23 to 28 changed the circuits. Findings 29
+and 30 concern the drawn macro, and stay open until every block is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 23
+     - The noise bench integrated from 1 kHz, while the baseline reference's noise reaches
+       ``out`` unshaped and the output density still rose as 1/f there (2025 e from 1 kHz,
+       2098 e from 1 Hz at tt).
+     - minor
+     - The noise bench sweeps from 1 Hz, so every ENC figure and the shaper's share include
+       the baseline's low-frequency noise.
+     - ``noise`` bench, rows ``enc``, ``enc_typical``, ``shaper_noise_share`` and ``low_enc``.
+   * - 24
+     - The baseline capacitor (2800/20 um of MOS, about 500 pF and 56,000 um2) was three
+       times the drawn core and DAC together.
+     - serious
+     - ``base`` is driven by a level-shifted flipped follower from a 5 uA diode reference on
+       a 100 kohm, 20 pF filter. The shaper holds 4,000 um2 of MOS capacitors and 13,863 um2
+       of MIM (``doc/notes/shaper-baseline-buffer.md``).
+     - Rows ``overload_recovery``, ``baseline_ready``, ``shaper_noise_share``,
+       ``supply_current``, ``supply_rejection`` and ``baseline_phase_margin``.
+   * - 25
+     - The supply-rejection row's text named the preamplifier output, while its bench reads
+       ``out``.
+     - minor
+     - The lock's text names ``out`` and the project's copy follows it. The datasheet's
+       label is written from the row.
+     - Row ``supply_rejection``.
+   * - 26
+     - In the low range four times the charge passes through Cf and Cf2 in the same 3 ns,
+       about 135 uA from ``pre`` at Cd 10 pF, beyond follower A's sink at ss_cold.
+     - serious
+     - A second sink beside follower A's (80/1, on the same gate) is switched in with
+       ``range`` at its source. It draws nothing in the high range.
+     - ``pulse`` bench, row ``low_full_scale_rise`` (full scale at Cd 10 pF); ``headroom``
+       bench, row ``low_saturation_margin``.
+   * - 27
+     - A 30 uA flipped follower on ``base`` left regulation while a tenfold overload drew
+       21 uA and returned 15 uA, and left about 1.7 mV at ``out`` 2 us later.
+     - serious
+     - The follower carries 45 uA at tt (about 30 uA at ss_cold), with a level shift that
+       keeps it saturated while the shunt device swings from 10 to 43 uA at ss_cold. The
+       reference leg fell from 30 to 5 uA to pay for it.
+     - Row ``overload_recovery`` with the buffer in place.
+   * - 28
+     - In the high range Cc2's switched plate has no DC path, so a power-down leaves charge
+       on it that the next change of range dumps into ``hg``.
+     - minor
+     - A 0.55/8 um NMOS on the sinks' gate drains the plate (about 0.1 uA from 0.8 V). A
+       wider 2/20 um drain loaded ``hg`` through Cc2 in the high range
+       (``doc/notes/preamp-cc2-plate-drain.md``).
+     - ``range_settle`` bench (changes of range after a power-down cycle and after a
+       tenfold overload), row ``range_settle``.
+   * - 29
+     - The devices and MIM capacitors come to about 57,400 um2 before rings, straps and
+       rails, so a 60,000 um2 macro does not close with the MIM tiled beside the devices.
+     - minor
+     - The shaper's and comparator's MIM capacitors are to sit over their MOS capacitors and
+       resistors when those cells are drawn. Open: only the preamplifier core and the DAC
+       are drawn.
+     - Not covered yet. The drawn macro's area will be measured from its layout.
+   * - 30
+     - Once every leaf is extracted and the wire loads leave ``channel``, the straps between
+       cells drop out of every row but the macro's own.
+     - minor
+     - ``channel`` is to keep wire loads for the straps, taken from the macro's extraction.
+       Open: ``channel`` still holds the estimated loads of the floorplan.
+     - Not covered yet.
+
+Two sizes departed from the plan. Cc2 is about 2.3 times the gain node's extracted capacitance
+rather than three times, because 28 um a side matched the two ranges' crossover on the extracted
+core (``doc/notes/preamp-cc2-size.md``). The baseline buffer runs at about 30 uA at ss_cold,
+under the plan's 40 uA, because it takes its current from the beta multiplier, and it still held
+regulation through the tenfold overload there.
