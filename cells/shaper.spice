@@ -44,11 +44,11 @@ xcbf vss bgate vss vss sky130_fd_pr__nfet_01v8 w=120 l=20 nf=12 ad=17.4 as=17.4 
 * xr1. xc2 is large for its kT/C noise. xr1 is kept high and xr2 low, because the edge current
 * through xr1 lands on xc1 and must be sunk by the amplifier.
 xc0 inp hp sky130_fd_pr__cap_mim_m3_1 w=43.3 l=43.3                                                 ; 3.75 pF
-xr1 hp mid vss sky130_fd_pr__res_high_po w=1 l=30.77                                                ; 10.4 kohm
-xrcr mid base vss sky130_fd_pr__res_high_po w=1 l=19.55                                             ; 6.7 kohm, CR time constant kept with a stiff base
+xr1 hp mid vss sky130_fd_pr__res_high_po w=1 l=29.54                                                ; 10.0 kohm
+xrcr mid base vss sky130_fd_pr__res_high_po w=1 l=18.77                                             ; 6.4 kohm, CR time constant kept with a stiff base
 xc1a mid sense sky130_fd_pr__cap_mim_m3_1 w=51.8 l=51.8                                               ; 2 x 5.4 pF
 xc1b mid sense sky130_fd_pr__cap_mim_m3_1 w=51.8 l=51.8
-xr2 mid plus vss sky130_fd_pr__res_high_po w=1 l=7.73                                               ; 2.9 kohm
+xr2 mid plus vss sky130_fd_pr__res_high_po w=1 l=7.42                                               ; 2.8 kohm
 xc2 plus vss sky130_fd_pr__cap_mim_m3_1 w=46.1 l=46.1                                               ; 4.25 pF
 
 * AMPLIFIER

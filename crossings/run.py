@@ -5,6 +5,7 @@ import datetime
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -49,6 +50,16 @@ EARLIER_MARK = "| Bench | Block | Row | Limit | Worst | Where | Status |"
 RUN_DATE = re.compile(r"run once on (\d{4}-\d{2}-\d{2})")
 
 
+def typical_only():
+    """Descriptions of the rows that the specification bounds at the typical corner only."""
+    config = tomllib.loads((ROOT / "signoff" / "lagless.toml").read_text())
+    rows = tomllib.loads((ROOT / config["include"]).read_text()).get("spec", []) + config.get("spec", [])
+    return {row.get("about", row["name"]) for row in rows if row.get("corners") == ["tt"]}
+
+
+TYPICAL = typical_only()
+
+
 def table_rows(table):
     """Rows of the table that signoff sim leaves: description, limit, worst, unit, where, status."""
     rows = []
@@ -74,7 +85,9 @@ def run_bench(bench):
         if not table.is_file():
             results.append((bench, "", "", "", corner, f"did not run (exit {done.returncode})"))
             continue
-        rows = table_rows(table)
+        # A crossing has no typical corner, so a row bound at tt alone is shown as printed
+        rows = [(about, limit, worst, where, "printed; its row holds at tt only" if about in TYPICAL else status)
+                for about, limit, worst, where, status in table_rows(table)]
         if rows:
             results += [(bench, *row) for row in rows]
             continue

@@ -7,15 +7,16 @@ The preamplifier follows the GaAs current-sensitive preamplifier of Camin, Fedya
 ## Block diagram
 
 ```
-              Cf 0.2 pF (mim)
-          +------||-------+
-          +----/\/\/\-----+ Rf 100 kohm (res_high_po)
+              Cf 0.2 pF, Cf2 0.6 pF (mim)        range
+          +------||-------+-------------------o
+          +----/\/\/\-----+ Rf 100 kohm, Rf2 33 kohm (res_high_po), switched in by range
           |               |
- in o-----+--[xm1 + 2 cascodes, injector, cascode load]--hg--[follower A]--+-- pre --> comparator + <-- vref
- (Cd)     |                                                [follower B]-- preb --> CR + Sallen-Key --> out
-          +-- trimdac (sinks code x 45 nA) <-- trim[4:0]                          comparator clk <-- clk_cmp, --> cmp
+ in o-----+--[xm1 + 2 cascodes, injector, cascode load, Cc, Cc2]--hg--[follower A, second sink]--+-- pre --> comparator + <-- vref
+ (Cd)     |                                                        [follower B]-- preb --> CR + Sallen-Key --> out
+          +-- trimdac (sinks code x 45 nA, x 180 nA in the low range) <-- trim[4:0]         base <-- baseline buffer
  bias (beta multiplier, start-up) --> preamp_bias (mirrors, cascode gates, filters) --> preamplifier core
-                                  --> 10 uA to the shaper, 0.72 uA to the DAC reference
+                                  --> 10 uA to the shaper, 0.72 uA (2.9 uA in the low range) to the DAC reference
+ pd stops every current; comparator clk <-- clk_cmp, --> cmp (low in power-down)
  trim_sar (SystemVerilog, outside the macro): cmp in, trim[4:0] and clk_cmp out
 ```
 

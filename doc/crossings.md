@@ -15,82 +15,138 @@ Each block's shortest bench was run once by `make crossings` (`signoff sim cross
 | Bench | Block | Row | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|---|---|
 | startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | ss_lowv_cold ramp=2u | met on the schematic | 2026-12-21 |
-| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | ff_lowv_hot ramp=20n | met on the schematic | 2026-12-21 |
-| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | ff_highv_cold ramp=20n | met on the schematic | 2026-12-21 |
-| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | ss_rc_low ramp=2u | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current 20 us after pd is released, over its operating-point value | at least 0.95, at most 1.05 | 0.99999 | ss_lowv_cold release=1 | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 0.99999 | ff_lowv_hot ramp=20n | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current 20 us after pd is released, over its operating-point value | at least 0.95, at most 1.05 | 0.99999 | ff_lowv_hot release=1 | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 0.99999 | ff_highv_cold ramp=20n | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current 20 us after pd is released, over its operating-point value | at least 0.95, at most 1.05 | 0.99998 | ff_highv_cold release=1 | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 0.99999 | ss_rc_low ramp=2u | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current 20 us after pd is released, over its operating-point value | at least 0.95, at most 1.05 | 0.99998 | ss_rc_low release=1 | met on the schematic | 2026-12-21 |
 | startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | ff_rc_high ramp=2u | met on the schematic | 2026-12-21 |
-| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | tt_rc_low ramp=20n | met on the schematic | 2026-12-21 |
-| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | tt_rc_high ramp=1m | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 73.468 deg | ss_lowv_cold cd=30p | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.64 deg | ff_lowv_hot cd=30p | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.231 deg | ff_highv_cold cd=30p | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 70.873 deg | ss_rc_low cd=30p | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 81.353 deg | ff_rc_high cd=30p | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 73.867 deg | tt_rc_low cd=30p | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.531 deg | tt_rc_high cd=30p | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current 20 us after pd is released, over its operating-point value | at least 0.95, at most 1.05 | 1 | ff_rc_high release=1 | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 0.99999 | tt_rc_low ramp=20n | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current 20 us after pd is released, over its operating-point value | at least 0.95, at most 1.05 | 0.99999 | tt_rc_low release=1 | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | tt_rc_high ramp=20n | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current 20 us after pd is released, over its operating-point value | at least 0.95, at most 1.05 | 1 | tt_rc_high release=1 | met on the schematic | 2026-12-21 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 73.726 deg | ss_lowv_cold cd=30p | met on the schematic | 2026-12-21 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 73.575 deg | ss_lowv_cold cd=30p lowgain=1 | met on the schematic | 2026-12-21 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.845 deg | ff_lowv_hot cd=30p | met on the schematic | 2026-12-21 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 77.261 deg | ff_lowv_hot cd=30p lowgain=1 | met on the schematic | 2026-12-21 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.785 deg | ff_highv_cold cd=30p | met on the schematic | 2026-12-21 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 76.186 deg | ff_highv_cold cd=30p lowgain=1 | met on the schematic | 2026-12-21 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 71.082 deg | ss_rc_low cd=30p | met on the schematic | 2026-12-21 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 71.413 deg | ss_rc_low cd=30p lowgain=1 | met on the schematic | 2026-12-21 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 81.607 deg | ff_rc_high cd=30p | met on the schematic | 2026-12-21 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 80.066 deg | ff_rc_high cd=30p lowgain=1 | met on the schematic | 2026-12-21 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 73.963 deg | tt_rc_low cd=30p | met on the schematic | 2026-12-21 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 74.08 deg | tt_rc_low cd=30p lowgain=1 | met on the schematic | 2026-12-21 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.8 deg | tt_rc_high cd=30p | met on the schematic | 2026-12-21 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.239 deg | tt_rc_high cd=30p lowgain=1 | met on the schematic | 2026-12-21 |
 | headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 38.468 mV | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 100.09 mV | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 114.06 mV | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 37.9 mV | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 1.6878 mV | ss_lowv_cold | met on the schematic | 2026-12-21 |
 | headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 81.804 mV | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 75.473 mV | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 65.486 mV | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 81.343 mV | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 3.2469 mV | ff_lowv_hot | met on the schematic | 2026-12-21 |
 | headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 54.446 mV | ff_highv_cold | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 426.93 mV | ff_highv_cold | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 236.55 mV | ff_highv_cold | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 54.284 mV | ff_highv_cold | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 2.5415 mV | ff_highv_cold | met on the schematic | 2026-12-21 |
 | headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 32.22 mV | ss_rc_low | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 65.994 mV | ss_rc_low | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 37.216 mV | ff_rc_high | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 119.88 mV | ff_rc_high | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 76.858 mV | ss_rc_low | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 31.314 mV | ss_rc_low | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 1.7822 mV | ss_rc_low | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 37.218 mV | ff_rc_high | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 107.59 mV | ff_rc_high | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 67.437 mV | ff_rc_high | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 3.0817 mV | ff_rc_high | met on the schematic | 2026-12-21 |
 | headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 51.648 mV | tt_rc_low | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 281.54 mV | tt_rc_low | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 232.35 mV | tt_rc_low | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 51.291 mV | tt_rc_low | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 1.9865 mV | tt_rc_low | met on the schematic | 2026-12-21 |
 | headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 65.449 mV | tt_rc_high | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 340.77 mV | tt_rc_high | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.2403 ns | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.03467 % | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.954 ns | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.037256 % | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.7188 ns | ff_highv_cold | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.036238 % | ff_highv_cold | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.5205 ns | ss_rc_low | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.032704 % | ss_rc_low | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.3002 ns | ff_rc_high | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.037354 % | ff_rc_high | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.1195 ns | tt_rc_low | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.031156 % | tt_rc_low | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.4075 ns | tt_rc_high | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.036477 % | tt_rc_high | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 112.38 deg | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 111.3 deg | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 111.34 deg | ff_highv_cold | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 117.8 deg | ss_rc_low | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 116.49 deg | ff_rc_high | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 118.23 deg | tt_rc_low | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 115.03 deg | tt_rc_high | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.54799 % | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.4221 % | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.52581 % | ff_highv_cold | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.44752 % | ss_rc_low | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.47827 % | ff_rc_high | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.39651 % | tt_rc_low | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.55895 % | tt_rc_high | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.51314 %FS | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.48946 %FS | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.51468 %FS | ff_highv_cold | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.34101 %FS | ss_rc_low | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.67654 %FS | ff_rc_high | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.32692 %FS | tt_rc_low | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.69235 %FS | tt_rc_high | met on the schematic | 2026-12-21 |
-| comparator_offset | comparator | offset_mv = -0.12248 |  |  | ss_lowv_cold | printed; its rows hold at the sign-off corners only | 2026-12-21 |
-| comparator_offset | comparator | offset_mv = 0.00029496 |  |  | ff_lowv_hot | printed; its rows hold at the sign-off corners only | 2026-12-21 |
-| comparator_offset | comparator | offset_mv = 3.8611e-05 |  |  | ff_highv_cold | printed; its rows hold at the sign-off corners only | 2026-12-21 |
-| comparator_offset | comparator | offset_mv = -0.24797 |  |  | ss_rc_low | printed; its rows hold at the sign-off corners only | 2026-12-21 |
-| comparator_offset | comparator | offset_mv = 0.00014914 |  |  | ff_rc_high | printed; its rows hold at the sign-off corners only | 2026-12-21 |
-| comparator_offset | comparator | offset_mv = 8.3676e-05 |  |  | tt_rc_low | printed; its rows hold at the sign-off corners only | 2026-12-21 |
-| comparator_offset | comparator | offset_mv = 0.00023808 |  |  | tt_rc_high | printed; its rows hold at the sign-off corners only | 2026-12-21 |
-| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.40148 mV | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.6895 mV | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.6611 mV | ff_highv_cold | met on the schematic | 2026-12-21 |
-| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.44371 mV | ss_rc_low | met on the schematic | 2026-12-21 |
-| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.58421 mV | ff_rc_high | met on the schematic | 2026-12-21 |
-| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.65735 mV | tt_rc_low | met on the schematic | 2026-12-21 |
-| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.54079 mV | tt_rc_high | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 262.76 mV | tt_rc_high | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 65.149 mV | tt_rc_high | met on the schematic | 2026-12-21 |
+| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 2.2486 mV | tt_rc_high | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.4674 ns | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.037584 % | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.2539 ns | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.046915 % | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.927 ns | ss_lowv_cold cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 53.075 ns | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.1913 ns | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.039947 % | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.2257 ns | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.049061 % | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.9193 ns | ff_lowv_hot cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 58.025 ns | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.9151 ns | ff_highv_cold | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.04039 % | ff_highv_cold | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.9899 ns | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.050057 % | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.736 ns | ff_highv_cold cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 53.625 ns | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.7294 ns | ss_rc_low | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.035742 % | ss_rc_low | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.376 ns | ss_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.044449 % | ss_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.4469 ns | ss_rc_low cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 41.425 ns | ss_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.5447 ns | ff_rc_high | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.039044 % | ff_rc_high | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.7993 ns | ff_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.050413 % | ff_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 4.1933 ns | ff_rc_high cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 70.775 ns | ff_rc_high lowgain=1 | missed on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.3263 ns | tt_rc_low | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.033722 % | tt_rc_low | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.1559 ns | tt_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.043454 % | tt_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.3037 ns | tt_rc_low cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 42.075 ns | tt_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.6442 ns | tt_rc_high | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.038535 % | tt_rc_high | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.7692 ns | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.047746 % | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 4.1639 ns | tt_rc_high cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 67.225 ns | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 114.63 deg | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 112.51 deg | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 113.73 deg | ff_highv_cold | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 119.87 deg | ss_rc_low | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 118.04 deg | ff_rc_high | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 120.83 deg | tt_rc_low | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 117.34 deg | tt_rc_high | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.50091 % | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.38425 % | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.48231 % | ff_highv_cold | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.40755 % | ss_rc_low | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.43875 % | ff_rc_high | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.3624 % | tt_rc_low | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.51523 % | tt_rc_high | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.013036 %FS | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.04739 %FS | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.021788 %FS | ff_highv_cold | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.0024653 %FS | ss_rc_low | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.087936 %FS | ff_rc_high | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.013479 %FS | tt_rc_low | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.0568 %FS | tt_rc_high | met on the schematic | 2026-12-21 |
+| comparator_offset | comparator | offset_mv = -0.12731 |  |  | ss_lowv_cold | printed; its rows hold at the sign-off corners only | 2026-12-21 |
+| comparator_offset | comparator | offset_mv = 0.00028869 |  |  | ff_lowv_hot | printed; its rows hold at the sign-off corners only | 2026-12-21 |
+| comparator_offset | comparator | offset_mv = 2.7365e-05 |  |  | ff_highv_cold | printed; its rows hold at the sign-off corners only | 2026-12-21 |
+| comparator_offset | comparator | offset_mv = -0.24849 |  |  | ss_rc_low | printed; its rows hold at the sign-off corners only | 2026-12-21 |
+| comparator_offset | comparator | offset_mv = -5.4297e-06 |  |  | ff_rc_high | printed; its rows hold at the sign-off corners only | 2026-12-21 |
+| comparator_offset | comparator | offset_mv = 2.2493e-05 |  |  | tt_rc_low | printed; its rows hold at the sign-off corners only | 2026-12-21 |
+| comparator_offset | comparator | offset_mv = 0.00010068 |  |  | tt_rc_high | printed; its rows hold at the sign-off corners only | 2026-12-21 |
+| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.39953 mV | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.68013 mV | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.64759 mV | ff_highv_cold | met on the schematic | 2026-12-21 |
+| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.4438 mV | ss_rc_low | met on the schematic | 2026-12-21 |
+| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.55577 mV | ff_rc_high | met on the schematic | 2026-12-21 |
+| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.64859 mV | tt_rc_low | met on the schematic | 2026-12-21 |
+| comparator_kickback | comparator | Largest excursion of pre over one comparator decision, channel at code 16 | at most 1 | 0.53176 mV | tt_rc_high | met on the schematic | 2026-12-21 |
 | trimdac_dnl | DAC | Worst differential nonlinearity over the 32 codes, iout at 0.4 V and dump at 0.6 V, 720 nA reference | at most 0.5 | 0.0066528 LSB | ss_lowv_cold | met | 2026-12-21 |
 | trimdac_dnl | DAC | DAC step from code 0 to 31, iout at 0.4 V and dump at 0.6 V, 720 nA reference | at least 40, at most 50 | 44.604 nA | ss_lowv_cold | met | 2026-12-21 |
 | trimdac_dnl | DAC | Worst differential nonlinearity over the 32 codes, iout at 0.4 V and dump at 0.6 V, 720 nA reference | at most 0.5 | 0.010142 LSB | ff_lowv_hot | met | 2026-12-21 |
@@ -105,10 +161,36 @@ Each block's shortest bench was run once by `make crossings` (`signoff sim cross
 | trimdac_dnl | DAC | DAC step from code 0 to 31, iout at 0.4 V and dump at 0.6 V, 720 nA reference | at least 40, at most 50 | 44.938 nA | tt_rc_low | met | 2026-12-21 |
 | trimdac_dnl | DAC | Worst differential nonlinearity over the 32 codes, iout at 0.4 V and dump at 0.6 V, 720 nA reference | at most 0.5 | 0.0081712 LSB | tt_rc_high | met | 2026-12-21 |
 | trimdac_dnl | DAC | DAC step from code 0 to 31, iout at 0.4 V and dump at 0.6 V, 720 nA reference | at least 40, at most 50 | 44.938 nA | tt_rc_high | met | 2026-12-21 |
-| trim | DAC, comparator and trim logic | error_low_mv = 1.7579, error_high_mv = 1.858, drift_mv = 21.784..32.945 |  |  | ss_lowv_cold temp=27 | printed; its rows hold at the sign-off corners only | 2026-12-21 |
-| trim | DAC, comparator and trim logic | error_low_mv = 0.5459, error_high_mv = 0.1592, drift_mv = 11.918..22.887 |  |  | ff_lowv_hot temp=27 | printed; its rows hold at the sign-off corners only | 2026-12-21 |
-| trim | DAC, comparator and trim logic | error_low_mv = 0.4719, error_high_mv = 1.2745, drift_mv = 12.816..23.786 |  |  | ff_highv_cold temp=27 | printed; its rows hold at the sign-off corners only | 2026-12-21 |
-| trim | DAC, comparator and trim logic | error_low_mv = 1.6885, error_high_mv = 1.3736, drift_mv = 20.689..31.951 |  |  | ss_rc_low temp=27 | printed; its rows hold at the sign-off corners only | 2026-12-21 |
-| trim | DAC, comparator and trim logic | error_low_mv = 2.0109, error_high_mv = 2.4387, drift_mv = 13.685..24.569 |  |  | ff_rc_high temp=27 | printed; its rows hold at the sign-off corners only | 2026-12-21 |
-| trim | DAC, comparator and trim logic | error_low_mv = 0.9687, error_high_mv = 0.3101, drift_mv = 16.003..27.171 |  |  | tt_rc_low temp=27 | printed; its rows hold at the sign-off corners only | 2026-12-21 |
-| trim | DAC, comparator and trim logic | error_low_mv = 0.408, error_high_mv = 0.2255, drift_mv = 18.011..28.99 |  |  | tt_rc_high temp=27 | printed; its rows hold at the sign-off corners only | 2026-12-21 |
+| trim | DAC, comparator and trim logic | error_low_mv = 1.7578, error_high_mv = 1.8584, drift_mv = 21.783..32.944 |  |  | ss_lowv_cold temp=27 | printed; its rows hold at the sign-off corners only | 2026-12-21 |
+| trim | DAC, comparator and trim logic | error_low_mv = 0.5457, error_high_mv = 0.1565, drift_mv = 11.917..22.886 |  |  | ff_lowv_hot temp=27 | printed; its rows hold at the sign-off corners only | 2026-12-21 |
+| trim | DAC, comparator and trim logic | error_low_mv = 0.4759, error_high_mv = 1.2766, drift_mv = 12.815..23.785 |  |  | ff_highv_cold temp=27 | printed; its rows hold at the sign-off corners only | 2026-12-21 |
+| trim | DAC, comparator and trim logic | error_low_mv = 1.6887, error_high_mv = 1.3723, drift_mv = 20.688..31.95 |  |  | ss_rc_low temp=27 | printed; its rows hold at the sign-off corners only | 2026-12-21 |
+| trim | DAC, comparator and trim logic | error_low_mv = 2.0133, error_high_mv = 2.442, drift_mv = 13.685..24.568 |  |  | ff_rc_high temp=27 | printed; its rows hold at the sign-off corners only | 2026-12-21 |
+| trim | DAC, comparator and trim logic | error_low_mv = 0.9696, error_high_mv = 0.3093, drift_mv = 16.002..27.17 |  |  | tt_rc_low temp=27 | printed; its rows hold at the sign-off corners only | 2026-12-21 |
+| trim | DAC, comparator and trim logic | error_low_mv = 0.4102, error_high_mv = 0.2285, drift_mv = 18.01..28.989 |  |  | tt_rc_high temp=27 | printed; its rows hold at the sign-off corners only | 2026-12-21 |
+| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 1.938 us | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 2.4399 us | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 2.0859 us | ff_highv_cold | met on the schematic | 2026-12-21 |
+| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 1.8158 us | ss_rc_low | met on the schematic | 2026-12-21 |
+| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 2.6991 us | ff_rc_high | met on the schematic | 2026-12-21 |
+| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 1.8558 us | tt_rc_low | met on the schematic | 2026-12-21 |
+| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 2.4209 us | tt_rc_high | met on the schematic | 2026-12-21 |
+| powerdown | power-down | Supply current in power-down at the typical corner, 500 us after pd rises, from a transient | at most 1 | 0.0026342 uA | ss_lowv_cold | printed; its row holds at tt only | 2026-12-21 |
+| powerdown | power-down | Supply current in power-down, 500 us after pd rises, from a transient | at most 10 | 0.0026342 uA | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| powerdown | power-down | cmp in power-down, after a decision had set it high | at most 100 | 3.2751e-06 mV | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| powerdown | power-down | Supply current in power-down at the typical corner, 500 us after pd rises, from a transient | at most 1 | 1.2538 uA | ff_lowv_hot | printed; its row holds at tt only | 2026-12-21 |
+| powerdown | power-down | Supply current in power-down, 500 us after pd rises, from a transient | at most 10 | 1.2538 uA | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| powerdown | power-down | cmp in power-down, after a decision had set it high | at most 100 | 0.078437 mV | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| powerdown | power-down | Supply current in power-down at the typical corner, 500 us after pd rises, from a transient | at most 1 | 0.0031569 uA | ff_highv_cold | printed; its row holds at tt only | 2026-12-21 |
+| powerdown | power-down | Supply current in power-down, 500 us after pd rises, from a transient | at most 10 | 0.0031569 uA | ff_highv_cold | met on the schematic | 2026-12-21 |
+| powerdown | power-down | cmp in power-down, after a decision had set it high | at most 100 | 1.6714e-05 mV | ff_highv_cold | met on the schematic | 2026-12-21 |
+| powerdown | power-down | Supply current in power-down at the typical corner, 500 us after pd rises, from a transient | at most 1 | 0.0025496 uA | ss_rc_low | printed; its row holds at tt only | 2026-12-21 |
+| powerdown | power-down | Supply current in power-down, 500 us after pd rises, from a transient | at most 10 | 0.0025496 uA | ss_rc_low | met on the schematic | 2026-12-21 |
+| powerdown | power-down | cmp in power-down, after a decision had set it high | at most 100 | 3.2751e-06 mV | ss_rc_low | met on the schematic | 2026-12-21 |
+| powerdown | power-down |  |  |  | ff_rc_high | did not run (exit 143) | 2026-12-21 |
+| powerdown | power-down | Supply current in power-down at the typical corner, 500 us after pd rises, from a transient | at most 1 | 0.005818 uA | tt_rc_low | printed; its row holds at tt only | 2026-12-21 |
+| powerdown | power-down | Supply current in power-down, 500 us after pd rises, from a transient | at most 10 | 0.005818 uA | tt_rc_low | met on the schematic | 2026-12-21 |
+| powerdown | power-down | cmp in power-down, after a decision had set it high | at most 100 | 0.00015555 mV | tt_rc_low | met on the schematic | 2026-12-21 |
+| powerdown | power-down | Supply current in power-down at the typical corner, 500 us after pd rises, from a transient | at most 1 | 0.0060888 uA | tt_rc_high | printed; its row holds at tt only | 2026-12-21 |
+| powerdown | power-down | Supply current in power-down, 500 us after pd rises, from a transient | at most 10 | 0.0060888 uA | tt_rc_high | met on the schematic | 2026-12-21 |
+| powerdown | power-down | cmp in power-down, after a decision had set it high | at most 100 | 0.00015555 mV | tt_rc_high | met on the schematic | 2026-12-21 |
