@@ -1,6 +1,6 @@
 # lagless-preamp
 
-lagless-preamp is one channel of a current-sensitive preamplifier and CR-RC^2 shaper for photodiodes and scintillator pads of 10 to 30 pF, as a hard macro on SKY130. A positive charge at `in` moves the preamplifier's output `pre` down by Rf (100 kohm) times the current, and the shaper turns it into a bipolar pulse at `out` that peaks about 53 ns after a short charge. A 5-bit current DAC at the input shifts `pre` by about 4.5 mV a code, and a comparator of `pre` against the tester's `vref` lets the successive-approximation search `trim_sar`, which sits outside the macro, set the code at 27 C.
+lagless-preamp is one channel of a current-sensitive preamplifier and CR-RC^2 shaper for photodiodes and scintillator pads of 10 to 30 pF, as a hard macro on SKY130. A positive charge at `in` moves the preamplifier's output `pre` down by Rf (100 kohm, or 25 kohm in the low-gain range) times the current, and the shaper turns it into a bipolar pulse at `out` that peaks about 53 ns after a short charge. A 5-bit current DAC at the input shifts `pre` by about 4.5 mV a code, and a comparator of `pre` against the tester's `vref` lets the successive-approximation search `trim_sar`, which sits outside the macro, set the code at 27 C.
 
 - PDK: sky130A, 1.8 V devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, res_high_po, cap_mim_m3_1)
 - Supply: 1.7 to 1.95 V, junction temperature -40 to 105 C
@@ -123,7 +123,7 @@ Each shaper peak's distance from the least-squares line over the eight charges o
 
 ## Trim
 
-The DAC sinks code times Ilsb from `in`, so `pre` = V(in) + Rf Ilsb code. Ilsb is n Ut ln K of the bias cell over a res_high_po resistor and a mirror ratio, so the step Rf Ilsb is a ratio of two res_high_po resistors times absolute temperature, and stays near 4.5 mV at every corner while V(in) moves with process.
+The DAC sinks code times Ilsb from `in`, so `pre` = V(in) + Rf Ilsb code. Ilsb is n Ut ln K of the bias cell over a res_high_po resistor and a mirror ratio, so the step Rf Ilsb is a ratio of two res_high_po resistors times absolute temperature, and stays near 4.5 mV at every corner while V(in) moves with process. In the low range Rf falls to a quarter and three more copies of the DAC reference are switched in, so the step stays 4.5 mV and the code found at 27 C in the high range serves both ranges (row range_shift).
 
 The tester trims each part once at 27 C:
 1. Power up and wait at least 10 us, until the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (8.3, 10.4 and 6.6 us from the start of a 2 us supply ramp at tt, ss_cold and ff_hot, power-up bench in the sign-off run at 2ffadd3).
@@ -141,7 +141,13 @@ target 0.6290 V  code 16  pre 0.6290 V  error +0.00 mV  ok
 
 ## Power-up
 
-The bias starts on any supply ramp from 20 ns to 1 ms. From the start of a 2 us ramp, `out` stays within 0.2 mV (1 % of full scale) of its final baseline after 23.7 to 25.9 us over the three corners (row baseline_ready). The baseline's filter, about 500 pF of MOS capacitance behind 1 kohm and the diode, sets this time.
+The bias starts on any supply ramp from 20 ns to 1 ms. The baseline of `out` then settles through the reference filter of the baseline buffer (100 kohm on about 20 pF) and the bias filters of the preamplifier (row baseline_ready, at most 50 us from the start of a 2 us ramp).
+
+## Power-down
+
+With `pd` high every current of the macro stops. The bias core's gates go to their off rails and its start-up stack is cut, every mirror gate and filter node of `preamp_bias` and the shaper is pulled to its off rail by a small switch, and `cmp` is held low. The switches carry no current while `pd` is low. The supply current in power-down is taken from a transient 500 us after `pd` rises, once the last floating gates have drifted to their rails (rows powerdown_current_typical and powerdown_current). Most of what is left at 105 C is the off-current of the wide low-threshold injector and of the DAC's and comparator's short devices (`notes/powerdown-leakage.md`).
+
+On release the bias starts as it does on a supply ramp (row release_startup), and `out` returns to its baseline (row release_baseline). A trim search must wait at least 10 us after the release, as after power-up. The range may be changed at any time, and `pre` settles within a few microseconds (row range_settle).
 
 ## Layout
 
@@ -159,13 +165,13 @@ The DAC's 31 unit sinks and 16 reference units sit in a 7 x 7 common-centroid ar
 
 `model/lagless_channel.va` is a continuous-time Verilog-A model for OpenVAF with the macro's ports:
 - V(in) is held at vin + vin_tc1 dT + vin_tc2 dT^2, with dT from 27 C.
-- The preamplifier's signal is Rf (code Ilsb - I(in)) through the closed loop's zero, the feedback pole Rf Cf and the loop's pair (f_loop, zeta_loop), with a second-order term k2 at `pre`.
-- The shaper is gain times a CR (tau_cr), a Sallen-Key pair (f_shaper, q_shaper) and the output RC (tau_out), about its baseline.
+- The preamplifier's signal is Rf (code Ilsb - I(in)) through the closed loop's zero, the feedback pole Rf Cf and the loop's pair (f_loop, zeta_loop), with a second-order term k2 at `pre`. The low range has its own Rf, Cf, loop pair, zero, k2 and Ilsb (the parameters ending in _low). Both ranges run side by side and `range` selects between them, so a change of range is instant in the model.
+- The shaper is gain times a CR (tau_cr), a Sallen-Key pair (f_shaper, q_shaper) and the output RC (tau_out), about its baseline, the same in both ranges.
 - `out` bends about its baseline as y + k2_out y^2 + k3_out y^3, with y the shaper's linear excursion.
 - The comparator is vdd/2 (1 + tanh((pre - vref - cmp_offset)/cmp_width)), continuous and not clocked.
-- The supply draws the idle current idd.
+- The supply draws the idle current idd, or idd_low in the low range. With `pd` high, `in`, `pre`, `out` and `cmp` go to 0 and the supply draws idd_off, which is left at 0 and not fitted.
 
-The model bench fits every parameter at each corner from AC, operating-point and transient runs of the extracted channel, then runs the model beside the transistors with the same half-scale 1 ns pulse and compares the shaper peak (row model_agreement). k2_out and k3_out come from the shaper peaks of four triangular charges (1/4 to 1 of full scale) at code 16. The comparator's offset is set to 0, not fitted. The closed-loop pair and the curvature are fitted at Cd 20 pF, so the model does not follow a change of Cd.
+The model bench fits every parameter at each corner from AC, operating-point and transient runs of the extracted channel, the low range's from the same AC and operating-point runs with `range` high, then runs the model beside the transistors with the same half-scale 1 ns pulse in each range and compares the shaper peak (rows model_agreement and model_agreement_low). k2_out and k3_out come from the shaper peaks of four triangular charges (1/4 to 1 of full scale) at code 16. The comparator's offset is set to 0, not fitted. The closed-loop pair and the curvature are fitted at Cd 20 pF, so the model does not follow a change of Cd.
 
 The model's INL follows the transistors'. Over the eight charges of the linearity bench (every eighth of the 64 in `model_sweeps.md`) it reads 0.090, 0.133 and 0.189 %FS at tt, ss_cold and ff_hot, against 0.084 to 0.094, 0.129 to 0.148 and 0.185 to 0.189 %FS on transistors at the two ends of the vref range. Over all 64 charges the same curve reads 0.129 to 0.273 %FS, because the least-squares line reaches down to 1/64 of full scale. The model's `pre` carries only the small DC term k2, although at tt about half of the curvature already shows at `pre` in the transistors' transient. The specification's INL row is taken on transistors.
 
