@@ -76,22 +76,24 @@ def compare(folder, card, lowgain):
             f"peak_error{suffix}_pct": 100 * abs(model_peak_mv - peak_mv) / peak_mv}
 
 
+# Figures of each range: parameter, unit and scale. The low range's carry _low ahead of the unit.
+RANGE_FIGURES = (("rf", "kohm", 1e-3), ("rf_op", "kohm", 1e-3), ("cf", "pf", 1e12), ("f_loop", "mhz", 1e-6),
+                 ("zeta_loop", "", 1), ("tau_zero", "ns", 1e9), ("k2", "per_v", 1), ("ilsb", "na", 1e9), ("idd", "ma", 1e3))
+
+
+def range_figures(parameters, suffix=""):
+    return {"_".join(filter(None, (key + suffix, unit))): parameters[key + suffix] * scale for key, unit, scale in RANGE_FIGURES}
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     parameters = fitted(folder)
     card = fit.card(CARD, parameters)
     print(card)
 
-    figures = {
-        "rf_kohm": parameters["rf"] * 1e-3,
-        "rf_op_kohm": parameters["rf_op"] * 1e-3,
+    figures = range_figures(parameters) | {
         "rf_dc_kohm": parameters["rf_dc"] * 1e-3,
         "rf_tc1_ppm_per_k": parameters["rf_tc1"] * 1e6,
-        "cf_pf": parameters["cf"] * 1e12,
-        "f_loop_mhz": parameters["f_loop"] * 1e-6,
-        "zeta_loop": parameters["zeta_loop"],
-        "tau_zero_ns": parameters["tau_zero"] * 1e9,
-        "k2_per_v": parameters["k2"],
         "tau_cr_ns": parameters["tau_cr"] * 1e9,
         "f_shaper_mhz": parameters["f_shaper"] * 1e-6,
         "q_shaper": parameters["q_shaper"],
@@ -104,20 +106,9 @@ def main():
         "vin_v": parameters["vin"],
         "vin_tc1_mv_per_k": parameters["vin_tc1"] * 1e3,
         "vin_tc2_uv_per_k2": parameters["vin_tc2"] * 1e6,
-        "ilsb_na": parameters["ilsb"] * 1e9,
         "ilsb_tc1_ppm_per_k": parameters["ilsb_tc1"] * 1e6,
-        "idd_ma": parameters["idd"] * 1e3,
         "cmp_offset_mv": parameters["cmp_offset"] * 1e3,
-        "rf_low_kohm": parameters["rf_low"] * 1e-3,
-        "rf_op_low_kohm": parameters["rf_op_low"] * 1e-3,
-        "cf_low_pf": parameters["cf_low"] * 1e12,
-        "f_loop_low_mhz": parameters["f_loop_low"] * 1e-6,
-        "zeta_loop_low": parameters["zeta_loop_low"],
-        "tau_zero_low_ns": parameters["tau_zero_low"] * 1e9,
-        "k2_low_per_v": parameters["k2_low"],
-        "ilsb_low_na": parameters["ilsb_low"] * 1e9,
-        "idd_low_ma": parameters["idd_low"] * 1e3,
-    }
+    } | range_figures(parameters, "_low")
     figures |= compare(folder, card, 0) | compare(folder, card, 1)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
