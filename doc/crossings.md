@@ -70,69 +70,69 @@ Each block's shortest bench was run once by `make crossings` (`signoff sim cross
 | headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 262.76 mV | tt_rc_high | met on the schematic | 2026-12-21 |
 | headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 65.149 mV | tt_rc_high | met on the schematic | 2026-12-21 |
 | headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 2.2486 mV | tt_rc_high | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.4674 ns | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.037584 % | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.2539 ns | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.4681 ns | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.037473 % | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.254 ns | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.046915 % | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.927 ns | ss_lowv_cold cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 53.075 ns | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.1913 ns | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.9271 ns | ss_lowv_cold cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 52.175 ns | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.192 ns | ff_lowv_hot | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.039947 % | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.2257 ns | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.049061 % | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.9193 ns | ff_lowv_hot cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 58.025 ns | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.9151 ns | ff_highv_cold | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.2258 ns | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.049166 % | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.9194 ns | ff_lowv_hot cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 57.025 ns | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.9158 ns | ff_highv_cold | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.04039 % | ff_highv_cold | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.9899 ns | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.99 ns | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.050057 % | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.736 ns | ff_highv_cold cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 53.625 ns | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.7294 ns | ss_rc_low | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.7361 ns | ff_highv_cold cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 52.675 ns | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.73 ns | ss_rc_low | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.035742 % | ss_rc_low | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.376 ns | ss_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.3761 ns | ss_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.044449 % | ss_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.4469 ns | ss_rc_low cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 41.425 ns | ss_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.5447 ns | ff_rc_high | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.4471 ns | ss_rc_low cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 40.775 ns | ss_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.5453 ns | ff_rc_high | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.039044 % | ff_rc_high | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.7993 ns | ff_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.7994 ns | ff_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.050413 % | ff_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 4.1933 ns | ff_rc_high cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 70.775 ns | ff_rc_high lowgain=1 | missed on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.3263 ns | tt_rc_low | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 4.1934 ns | ff_rc_high cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 69.525 ns | ff_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.327 ns | tt_rc_low | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.033722 % | tt_rc_low | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.1559 ns | tt_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.1561 ns | tt_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.043454 % | tt_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.3037 ns | tt_rc_low cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 42.075 ns | tt_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.6442 ns | tt_rc_high | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 41.375 ns | tt_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.645 ns | tt_rc_high | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.038535 % | tt_rc_high | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.7692 ns | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.047746 % | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 4.1639 ns | tt_rc_high cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 67.225 ns | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 114.63 deg | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 112.51 deg | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 113.73 deg | ff_highv_cold | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 119.87 deg | ss_rc_low | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 118.04 deg | ff_rc_high | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 120.83 deg | tt_rc_low | met on the schematic | 2026-12-21 |
-| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 117.34 deg | tt_rc_high | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.50091 % | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.38425 % | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.48231 % | ff_highv_cold | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.40755 % | ss_rc_low | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.43875 % | ff_rc_high | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.3624 % | tt_rc_low | met on the schematic | 2026-12-21 |
-| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.51523 % | tt_rc_high | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.013036 %FS | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.04739 %FS | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.021788 %FS | ff_highv_cold | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.0024653 %FS | ss_rc_low | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.087936 %FS | ff_rc_high | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.013479 %FS | tt_rc_low | met on the schematic | 2026-12-21 |
-| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.0568 %FS | tt_rc_high | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.047861 % | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 4.164 ns | tt_rc_high cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 66.025 ns | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 113.41 deg | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 111.28 deg | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 112.54 deg | ff_highv_cold | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 118.6 deg | ss_rc_low | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 116.84 deg | ff_rc_high | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 119.55 deg | tt_rc_low | met on the schematic | 2026-12-21 |
+| shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 116.13 deg | tt_rc_high | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.46416 % | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.35243 % | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.44674 % | ff_highv_cold | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.373 % | ss_rc_low | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.40747 % | ff_rc_high | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.32963 % | tt_rc_low | met on the schematic | 2026-12-21 |
+| shaper_pulse | shaper | Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | at most 5 | 0.48045 % | tt_rc_high | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.01188 %FS | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.04445 %FS | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.019995 %FS | ff_highv_cold | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.0016135 %FS | ss_rc_low | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.081896 %FS | ff_rc_high | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.012426 %FS | tt_rc_low | met on the schematic | 2026-12-21 |
+| shaper_overload | shaper | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | at most 1 | 0.053171 %FS | tt_rc_high | met on the schematic | 2026-12-21 |
 | comparator_offset | comparator | offset_mv = -0.12731 |  |  | ss_lowv_cold | printed; its rows hold at the sign-off corners only | 2026-12-21 |
 | comparator_offset | comparator | offset_mv = 0.00028869 |  |  | ff_lowv_hot | printed; its rows hold at the sign-off corners only | 2026-12-21 |
 | comparator_offset | comparator | offset_mv = 2.7365e-05 |  |  | ff_highv_cold | printed; its rows hold at the sign-off corners only | 2026-12-21 |
@@ -187,7 +187,9 @@ Each block's shortest bench was run once by `make crossings` (`signoff sim cross
 | powerdown | power-down | Supply current in power-down at the typical corner, 500 us after pd rises, from a transient | at most 1 | 0.0025496 uA | ss_rc_low | printed; its row holds at tt only | 2026-12-21 |
 | powerdown | power-down | Supply current in power-down, 500 us after pd rises, from a transient | at most 10 | 0.0025496 uA | ss_rc_low | met on the schematic | 2026-12-21 |
 | powerdown | power-down | cmp in power-down, after a decision had set it high | at most 100 | 3.2751e-06 mV | ss_rc_low | met on the schematic | 2026-12-21 |
-| powerdown | power-down |  |  |  | ff_rc_high | did not run (exit 143) | 2026-12-21 |
+| powerdown | power-down | Supply current in power-down at the typical corner, 500 us after pd rises, from a transient | at most 1 | 1.5966 uA | ff_rc_high | printed; its row holds at tt only | 2026-12-21 |
+| powerdown | power-down | Supply current in power-down, 500 us after pd rises, from a transient | at most 10 | 1.5966 uA | ff_rc_high | met on the schematic | 2026-12-21 |
+| powerdown | power-down | cmp in power-down, after a decision had set it high | at most 100 | 0.10503 mV | ff_rc_high | met on the schematic | 2026-12-21 |
 | powerdown | power-down | Supply current in power-down at the typical corner, 500 us after pd rises, from a transient | at most 1 | 0.005818 uA | tt_rc_low | printed; its row holds at tt only | 2026-12-21 |
 | powerdown | power-down | Supply current in power-down, 500 us after pd rises, from a transient | at most 10 | 0.005818 uA | tt_rc_low | met on the schematic | 2026-12-21 |
 | powerdown | power-down | cmp in power-down, after a decision had set it high | at most 100 | 0.00015555 mV | tt_rc_low | met on the schematic | 2026-12-21 |
