@@ -89,7 +89,9 @@ foreach end low high
   option temp=$corner_temp
 
   * EIGHT CHARGES
-  tran 0.2n 8.9u
+  * At a 0.5 ns step the sampled peaks of these triangles lie within 4e-5 of those at 0.2 ns, as the
+  * model bench's train of the same shapes showed, in well under half the time.
+  tran 0.5n 8.9u
   wrdata linearity_{$end}.txt v(out) i(vq)
 end
 

@@ -11,6 +11,7 @@ PULSE_FLOOR = 1e-9  # A, smallest peak current taken as a pulse
 PULSE_THRESHOLD = 0.02  # of the largest current, marks a pulse
 RESPONSE_FLOOR = 1e-6  # V, smallest excursion taken as a response, near ngspice's vntol
 BASELINE_SHARE = 0.2  # last part of the quiet gap averaged for a baseline
+RINGING = 5e-9  # s, a region that begins this soon after the last one ends is part of it
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
@@ -65,8 +66,13 @@ def check_time(time, path):
         raise MeasurementError(f"{path}: time does not increase")
 
 
-def pulse_regions(current):
-    """Index ranges [start, stop) in which the current stands out, in the sense of its largest excursion."""
+def pulse_regions(current, time=None):
+    """Index ranges [start, stop) in which the current stands out, in the sense of its largest excursion.
+
+    The trapezoidal rule can ring for a few samples at the end of a pulse's fall and cross the
+    threshold again, so with the time given a region that begins within RINGING of the last one's
+    end is joined to it.
+    """
     largest = current[np.argmax(np.abs(current))]
     if abs(largest) < PULSE_FLOOR:
         raise MeasurementError(f"no input pulse: the largest current is {abs(largest):.3g} A")
@@ -78,7 +84,13 @@ def pulse_regions(current):
     stops = [edge for edge in edges if not active[edge]]
     if active[-1]:
         stops.append(len(current))
-    return list(zip(starts, stops))
+    regions = []
+    for start, stop in zip(starts, stops):
+        if regions and time is not None and time[start] - time[regions[-1][1]] < RINGING:
+            regions[-1] = (regions[-1][0], stop)
+        else:
+            regions.append((start, stop))
+    return regions
 
 
 def baseline(time, values, start, stop):
@@ -107,7 +119,7 @@ def measure_pulses(time, vout, current):
     """Charge (C) and main-lobe peak (V) of every pulse in a record."""
     # Pulses fill a small part of the record, so the median takes out a steady sensor leakage
     current = current - quiet_level(time, current)
-    regions = pulse_regions(current)
+    regions = pulse_regions(current, time)
     charges, peaks = [], []
     for index, (start, stop) in enumerate(regions):
         quiet_start = regions[index - 1][1] if index else 0

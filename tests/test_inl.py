@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lagless import inl
+from lagless import inl, pulse_regions
 
 from helpers import close, write_wrdata
 
@@ -191,3 +191,32 @@ def test_record_named_twice_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert inl.main(["linearity_low.txt", "linearity_low.txt"]) == 1
     assert capsys.readouterr().out == ""
+
+
+# RINGING AFTER A PULSE
+
+def ringing_record(glitch_delay):
+    """Two triangles 1 us apart, with one sample of ringing above the threshold after the first's fall."""
+    time = np.arange(0, 2e-6, 0.2e-9)
+    current = np.zeros_like(time)
+    for start in (0.3e-6, 1.3e-6):
+        current += np.interp(time, [start, start + 2e-9, start + 42e-9], [0, 4e-6, 0], left=0, right=0)
+    current[np.searchsorted(time, 0.3e-6 + 42e-9 + glitch_delay)] = 0.2e-6
+    return time, current
+
+
+def test_ringing_joins_its_pulse():
+    time, current = ringing_record(2e-9)
+    regions = pulse_regions(current, time)
+    assert len(regions) == 2
+    assert time[regions[0][1]] == pytest.approx(0.3e-6 + 44.2e-9, abs=0.3e-9)
+
+
+def test_late_excursion_stays_a_pulse():
+    time, current = ringing_record(100e-9)
+    assert len(pulse_regions(current, time)) == 3
+
+
+def test_without_time_every_crossing_counts():
+    time, current = ringing_record(2e-9)
+    assert len(pulse_regions(current)) == 3

@@ -28,9 +28,22 @@ The load is a low-voltage PMOS cascode, not the bootstrapped current source of t
 
 The preamplifier is split in two cells. The core (`preamp`) holds every device on the signal path and is drawn. Its bias (`preamp_bias`) holds the mirrors, the cascode-gate resistors and the large MOS filter capacitors that keep the reference noise below the shaper's band, and stays schematic.
 
-Follower B drives the shaper, whose CR and two-pole Sallen-Key form one network around a two-stage Miller amplifier, so the CR is not loaded. The specification asks for a single-stage OTA there. At the network's impedance a single stage would need about 17 mS to hold `out` against the current that the preamplifier's edge drives through the Sallen-Key's feedback capacitor, which does not fit in the channel's 1.5 mA, so the second stage was added and reviewed (`doc/design_review.rst`). An RC low-pass behind the loop (1 kohm, 4 pF) takes the amplifier's own edge and its noise above the band off `out`. The 1 ns response peaks 52.6 ns after the pulse at tt. The response at `out` is bipolar, because the CR blocks the area of the current pulse.
+Follower B drives the shaper, whose CR and two-pole Sallen-Key form one network around a two-stage Miller amplifier, so the CR is not loaded. The specification asks for a single-stage OTA there. At the network's impedance a single stage would need about 17 mS to hold `out` against the current that the preamplifier's edge drives through the Sallen-Key's feedback capacitor, which does not fit in the channel's 1.5 mA, so the second stage was added and reviewed (`doc/design_review.rst`). An RC low-pass behind the loop (1 kohm, 4 pF) takes the amplifier's own edge and its noise above the band off `out`. The CR returns its signal current to `base`, which a level-shifted flipped follower (45 uA at tt) holds stiff from a 5 uA diode reference filtered near 50 kHz. The shaper holds 4,000 um2 of MOS capacitors and 13,864 um2 of MIM capacitors, where the passive baseline it replaced needed 56,000 um2 of MOS capacitance (`doc/notes/shaper-baseline-buffer.md`). The 1 ns response peaks 52.6 ns after the pulse at tt. The response at `out` is bipolar, because the CR blocks the area of the current pulse.
 
 The DAC sinks code times 45 nA from `in`, which moves `pre` by 4.5 mV a step, and steers unused units into `pre`. The tester sets `vref` half a step above its target and runs `trim_sar` at 27 C: for each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. A search takes 2.5 us at 10 MHz and must start at least 10 us after the supply comes up, when the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (8.3, 10.4 and 6.6 us from the start of a 2 us ramp at tt, ss_cold and ff_hot, in the power-up bench of that sign-off run). The code is then held on the pins.
+
+## Low-gain range
+
+With `range` high a second feedback branch, Rf2 (33 kohm) in parallel with Cf2 (0.6 pF), is switched in beside Rf and Cf by a 20/0.15 um NMOS on the `pre` side, where the impedance is low. The feedback becomes 25 kohm and 0.8 pF with the same 20 ns, so full scale at `pre` stays 0.2 V and holds four times the charge (228 fC for a 1 ns pulse at Cd 20 pF). Three further changes keep the loop and the trim as they are in the high range:
+- A second compensation capacitor Cc2 (1.6 pF) is switched from `hg` to vss, so the loop crosses over where it does in the high range. A 0.55/8 um NMOS on the sinks' gate drains its plate in the high range, so no charge is left on it by a power-down or an overload (`doc/notes/preamp-cc2-plate-drain.md`).
+- A second sink of about 100 uA beside follower A's is switched in at its source, because `pre` must sink four times the current through Cf and Cf2.
+- Three more copies of the DAC reference are switched in, so a DAC step stays 4.5 mV and the code found at 27 C in the high range holds in both ranges.
+
+None of this draws current in the high range. The shaper is the same in both ranges, so its noise dominates the low range, where the preamplifier's output per electron is a quarter.
+
+## Power-down
+
+With `pd` high every current stops. The bias core's gates are taken to their off rails and its start-up stack is cut, every mirror gate and filter node of `preamp_bias` and the shaper is pulled to its off rail by a small switch, and `cmp` is held low. The switches carry no current while `pd` is low. On release the bias starts as it does on a supply ramp, and a trim search must wait at least 10 us, as after power-up. What the macro still draws in power-down at 105 C is mostly the off-current of the wide low-threshold injector and of the short devices of the DAC and the comparator (`doc/notes/powerdown-leakage.md`).
 
 ## Pins
 
@@ -141,7 +154,7 @@ Longer runs are make targets outside CI:
 | flow/ | the trim search's flow script, its OpenROAD-flow-scripts configuration, SDC and timing script |
 | model/ | the channel's Verilog-A model for OpenVAF |
 | benches/ | ngspice testbenches, the sensor model, the d_cosim harness, the reset testbench and the command benches |
-| lagless/ | ENC integration, INL fit, offset statistics, saturation margins, settling time, the model fit and sweeps, the logic bench's checks, the trim procedure, the flow's report reader and the readers of the datasheet plots' data, with their tests in tests/ |
+| lagless/ | ENC integration, INL fit, offset statistics, saturation margins and the shift of `pre` between the ranges, settling times after power-up and after a change of range, the model fit and sweeps, the logic bench's checks, the trim procedure, the flow's report reader and the readers of the datasheet plots' data, with their tests in tests/ |
 | signoff/ | sign-off configurations (the channel, the preamplifier core, the DAC), locked limits and the list of open items |
 | crossings/ | the crossing corners and their runner |
 | doc/ | datasheet, design review, crossings, model sweeps, notes on design failures, and the plots with their script |
@@ -149,7 +162,10 @@ Longer runs are make targets outside CI:
 ## Departures and limits
 
 - The specification asks for a single-stage OTA around the Sallen-Key. At the network's impedance a single stage would need about 17 mS to hold `out` against the edge current through the Sallen-Key's feedback capacitor, which does not fit in 1.5 mA, so the amplifier has two stages (`doc/design_review.rst`, C1).
-- The shaper's baseline filter uses about 500 pF of MOS capacitance (about 56,000 um2), far more area than the rest of the channel, and sits near 53 kHz instead of the plan's 100 kHz, because the overload recovery at ss_cold needed it (`doc/notes/shaper-baseline-recovery.md`).
+- The baseline buffer's follower and its replica (`xmbf`, `xmbr`) have their bodies tied to their sources, so the drawn shaper must put them in isolated p-wells over deep n-well. With the body effect the reference stack left its current source under 0.1 V at ss_cold.
+- The baseline buffer takes its current from the beta multiplier, so it runs at about 30 uA at ss_cold rather than the 40 uA the plan asked for. It held regulation through the tenfold overload there (`doc/notes/shaper-baseline-buffer.md`).
+- Cc2 is about 2.3 times the gain node's extracted capacitance rather than three times, because 28 um a side matched the two ranges' crossover on the extracted core (`doc/notes/preamp-cc2-size.md`).
+- The shaper's peaking time spans about 41 to 70 ns over the crossings of the passives. At ff, 1.95 V, 105 C with res and cap high it is 69.5 ns against 70 ns, and the CR's time constant at ff_hot bounds any shorter network (`doc/notes/shaper-peaking-crossing.md`).
 - The comparator is clocked only for the trim at 27 C. At ss, -40 C it stops deciding above about 0.66 V.
-- The model's comparator offset is set to 0, and its closed-loop pair and its curvature at `out` are fitted at Cd 20 pF and code 16 only. At tt about half of the curvature already shows at `pre` in the transistors' transient, but the model lumps it all at `out`, so the model's `pre` is linear apart from its small DC term.
+- The model's power-down current is left at 0 and its change of range is instant. The model's comparator offset is set to 0, and its closed-loop pair and its curvature at `out` are fitted at Cd 20 pF and code 16 only. At tt about half of the curvature already shows at `pre` in the transistors' transient, but the model lumps it all at `out`, so the model's `pre` is linear apart from its small DC term.
 - The trim search's hold slack at the fast corner is 0.092 ns, met with little to spare.
