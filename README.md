@@ -85,7 +85,7 @@ The project's own rows hold what the reviews found. The preamplifier's signal pa
 
 ![response at out, extracted against schematic](doc/plots/response.png)
 
-The response at `out` is bipolar and negative first (solid extracted, dashed schematic, from `make datasheet-plots`, listed in `doc/plots/datasheet_runs.md`). The datasheet has the noise spectrum, ENC against Cd, the INL, `pre` against temperature on the model and the trim transfer.
+The response at `out` is bipolar and negative first (solid extracted, dashed schematic, from `make datasheet-plots` on commit 8bb190e, listed in `doc/plots/datasheet_runs.md`). That run predates the baseline buffer and the low range, so the curves show the earlier shaper in the high range. The datasheet has the noise spectrum, ENC against Cd, the INL, `pre` against temperature on the model and the trim transfer.
 
 ## Behavioural model
 

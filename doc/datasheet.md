@@ -95,7 +95,7 @@ Every value above comes from the `signoff run` of each configuration in signoff/
 
 ## Typical curves
 
-The curves come from one `make datasheet-plots` run, whose commands, commit, date and figures are listed in `plots/datasheet_runs.md`. Solid lines are on the extracted core and DAC, dashed lines on the schematic. Every curve is at Cd 20 pF unless it sweeps Cd.
+The curves come from one `make datasheet-plots` run, whose commands, commit, date and figures are listed in `plots/datasheet_runs.md`. That run was made on commit 8bb190e, before the baseline buffer, the low-gain range and power-down, so the curves show the high range of the earlier shaper with its passive baseline. Its noise spectrum was taken from 1 kHz, and its peaking time was about 1 ns shorter than the present 52.9 ns at tt (pulse bench). Solid lines are on the extracted core and DAC, dashed lines on the schematic. Every curve is at Cd 20 pF unless it sweeps Cd.
 
 The response at `out` is bipolar and negative first. The 1 ns pulse is scaled to half scale and the triangle is at full scale.
 
