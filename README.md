@@ -115,10 +115,10 @@ Two cells are drawn, each by one klayout.db script under `layout/`, which `make 
 
 | Cell | Area | Extracted wiring | Row on the cell alone |
 |---|---|---|---|
-| preamp (core) | 4980 um2 | 645 fF | loop phase margin at Cd 30 pF, 77.4 to 78.6 deg |
+| preamp (core) | 8615 um2 | 836 fF | loop phase margin at Cd 30 pF, 77.7 to 78.6 deg; in the low range at Cd 10 pF, 83.5 to 84.9 deg |
 | trimdac | 13291 um2 | 1015 fF | step 44.6 to 45.3 nA, DNL at most 0.010 LSB (0.135 LSB over 16 mismatch samples) |
 
-The preamplifier core has the input device as one row of 30 fingers with a grounded dummy at each end inside a guard ring, the followers side by side, Rf as four res_high_po segments in series, and Cf and Cc as MIM capacitors.
+The preamplifier core has the input device as one row of 30 fingers with a grounded dummy at each end inside a guard ring, the followers side by side, Rf as four res_high_po segments in series, and Cf and Cc as MIM capacitors. The low range adds Cc2 with its switch and plate drain in a column on the left, the second sink beside the followers' sinks, Rf2 as four more segments and Cf2 as three MIM units above Rf (`doc/notes/preamp-low-range-layout.md`). The picture below was drawn before the low range and has not been redrawn.
 
 ![preamplifier core](doc/plots/preamp_layout.png)
 

@@ -4,7 +4,7 @@ lagless-preamp is one channel of a current-sensitive preamplifier and CR-RC^2 sh
 
 - PDK: sky130A, 1.8 V devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, res_high_po, cap_mim_m3_1)
 - Supply: 1.7 to 1.95 V, junction temperature -40 to 105 C
-- Drawn and extracted: the preamplifier core (4980 um2) and the trim DAC (13291 um2). The bias cells, the shaper and the comparator are schematic.
+- Drawn and extracted: the preamplifier core (8615 um2) and the trim DAC (13291 um2). The bias cells, the shaper and the comparator are schematic.
 - Views: SPICE subcircuits under `cells/`, klayout.db layout scripts under `layout/`, the Verilog-A model `model/lagless_channel.va`, the trim search `rtl/trim_sar.sv`
 
 ## Block diagram
@@ -56,41 +56,64 @@ Each row holds at every listed corner. A row with a range in the Typ column has 
 <!-- rows: written by doc/datasheet_rows.py -->
 | Parameter | Min | Typ (tt) | Max | Unit | Limit | Corners | Source |
 |---|---|---|---|---|---|---|---|
-| ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | 1876 | 2025 | 2223 | e | at most 4000 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Stretch: ENC at the typical corner | 2025 | 2025 | 2025 | e | at most 2500 (stretch) | tt | extracted core and DAC, rest schematic |
-| Preamplifier loop phase margin, Cd 10 to 30 pF | 75.8 | 76.42 to 81.43 | 82.35 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | 2001 | 2159 | 2352 | e | at most 4000 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Stretch: ENC at the typical corner | 2159 | 2159 | 2159 | e | at most 2500 (stretch) | tt | extracted core and DAC, rest schematic |
+| Preamplifier loop phase margin, Cd 10 to 30 pF | 76.11 | 76.61 to 81.46 | 82.29 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
 | Bias current after a supply ramp from zero, over its operating-point value | 1 | 1 | 1 |  | 0.95 to 1.05 | tt, ss_cold, ff_hot | extracted trimdac, rest schematic |
-| Shaper amplifier loop phase margin | 109.7 | 115.9 | 115.9 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | 5.044 | 5.791 | 6.916 | ns | at most 25 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | 0.03385 | 0.0345 | 0.03679 | % | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Shaper-peak INL over eight charges, full scale moving the preamplifier output 0.2 V | 0.08414 | 0.08414 to 0.09383 | 0.1894 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier output after trim at 27 C, from target, comparator offset included | 0.0498 | 0.1318 to 3.988 | 4.131 | mV | at most 12 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier output at -40 and 105 C with the 27 C code held, from its 27 C value | 10.47 | 15.25 to 28.44 | 34.52 | mV | at most 150 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Idle supply current | 1.46 | 1.46 | 1.46 | mA | at most 1.5 | tt | extracted core and DAC, rest schematic |
-| Stretch: supply rejection at 1 MHz at the preamplifier output | 34.28 | 37.79 | 41.8 | dB | at least 30 (stretch) | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Whole channel from power-up, trimmed: shaper peaking time at typical | 52.6 | 52.6 | 52.6 | ns | 45 to 55 | tt | extracted core and DAC, rest schematic |
-| Whole channel from power-up, trimmed: shaper peaking time | 43.6 | 52.6 | 64.1 | ns | 30 to 70 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Verilog-A model against the transistors, shaper peak | 1.133 | 1.253 | 1.262 | % | at most 3 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
+| Shaper amplifier loop phase margin | 110.8 | 117.2 | 117.2 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | 5.261 | 6.015 | 7.159 | ns | at most 25 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | 0.0366 | 0.03709 | 0.03943 | % | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Shaper-peak INL over eight charges, full scale moving the preamplifier output 0.2 V | 0.04689 | 0.04689 to 0.06151 | 0.1744 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier output after trim at 27 C, from target, comparator offset included | 0.001 | 0.001 to 4.39 | 4.39 | mV | at most 12 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier output at -40 and 105 C with the 27 C code held, from its 27 C value | 10.36 | 15.98 to 29.42 | 34.7 | mV | at most 150 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Idle supply current | 1.479 | 1.479 | 1.479 | mA | at most 1.5 | tt | extracted core and DAC, rest schematic |
+| Stretch: supply rejection at 1 MHz at out, the channel output | 32.96 | 35.24 | 36.36 | dB | at least 30 (stretch) | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Whole channel from power-up, trimmed: shaper peaking time at typical | 53.1 | 53.1 | 53.1 | ns | 45 to 55 | tt | extracted core and DAC, rest schematic |
+| Whole channel from power-up, trimmed: shaper peaking time | 43.6 | 53.1 | 64.6 | ns | 30 to 70 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Verilog-A model against the transistors, shaper peak | 0.01229 | 0.01229 | 0.06818 | % | at most 3 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
 | Trim search self-checking bench and reset test, failed checks | 0 | 0 | 0 |  | at most 0 | tt | Icarus and the model |
 | Trim search outputs unknown after reset in Icarus | 0 | 0 | 0 |  | at most 0 | tt | Icarus and the model |
 | Trim search worst setup slack, slow corner | 77.91 | 77.91 | 77.91 | ns | at least 0 | tt | routed layout |
 | Trim search worst hold slack, fast corner | 0.092 | 0.092 | 0.092 | ns | at least 0 | tt | routed layout |
 | Trim search detailed-route violations | 0 | 0 | 0 |  | at most 0 | tt | routed layout |
 | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | 43.01 | 59.55 | 79.5 | mV | at least 20 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | 98.49 | 324.8 | 324.8 | mV | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | 23.74 | 24.45 | 25.88 | us | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Comparator input offset sigma, from ramps both ways over clocked decisions (sigma of 16 samples) |  | 1.203 |  | mV | at most 1.5 | tt | schematic |
-| Largest excursion of pre over one comparator decision, channel at code 16 | 0.3543 | 0.5979 | 0.8294 | mV | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | 0.3323 | 0.487 | 0.6331 | % | at most 5 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Shaper's own share of the output noise power at Cd 20 pF and mid-code | 35.91 | 41.96 | 48.04 | % | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | 0.3303 | 0.4865 | 0.7398 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Shaper's CR time constant, fitted from the AC run of pre to out: 77 ns at tt, res and MIM spread with a margin for the baseline filter | 59.17 | 77.46 | 96.48 | ns | 50 to 110 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
-| Core loop phase margin at Cd 30 pF, the lowest over the sensor range | 77.38 | 77.77 | 78.58 | deg | at least 50 | tt, ss_cold, ff_hot | preamp alone, extracted |
+| Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | 95.34 | 250.2 | 250.2 | mV | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | 24.71 | 26.52 | 29.12 | us | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Comparator input offset sigma, from ramps both ways over clocked decisions (sigma of 16 samples) |  | 1.2031 |  | mV | at most 1.5 | tt | schematic |
+| Largest excursion of pre over one comparator decision, channel at code 16 | 0.3537 | 0.5922 | 0.8121 | mV | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | 0.2721 | 0.4118 | 0.5437 | % | at most 5 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Shaper's own share of the output noise power at Cd 20 pF and mid-code | 35.22 | 40.47 | 45.7 | % | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | 0.01971 | 0.02861 | 0.02861 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Shaper's CR time constant, fitted from the AC run of pre to out: 67 ns at tt, res and MIM spread with a margin for the baseline buffer | 52.15 | 67.44 | 82.75 | ns | 50 to 110 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
+| Phase margin of the buffer that drives the shaper's baseline, loop opened at its shunt device's gm | 79 | 79.79 | 80.51 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | 42.57 | 59.23 | 79.16 | mV | at least 20 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | 1.845 | 2.106 | 2.925 | mV | at most 12 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | 1.978 | 2.08 | 2.236 | us | at most 5 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Low range: Verilog-A model against the transistors, shaper peak | 0.8732 | 0.9831 | 1.106 | % | at most 3 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
+| Supply current in power-down at the typical corner, 500 us after pd rises, from a transient | 0.00595 | 0.00595 | 0.00595 | uA | at most 1 | tt | extracted core and DAC, rest schematic |
+| Supply current in power-down, 500 us after pd rises, from a transient | 0.002723 | 0.00595 | 1.599 | uA | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| cmp in power-down, after a decision had set it high | 3.275e-06 | 0.0001555 | 0.105 | mV | at most 100 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Bias current 20 us after pd is released, over its operating-point value | 1 | 1 | 1 |  | 0.95 to 1.05 | tt, ss_cold, ff_hot | extracted trimdac, rest schematic |
+| Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | 23.06 | 24.82 | 27.34 | us | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Core loop phase margin at Cd 30 pF, the lowest over the sensor range | 77.67 | 77.96 | 78.6 | deg | at least 50 | tt, ss_cold, ff_hot | preamp alone, extracted |
 | Worst differential nonlinearity over the 32 codes, iout at 0.4 V and dump at 0.6 V, 720 nA reference | 0.006653 | 0.008171 | 0.01007 | LSB | at most 0.5 | tt, ss_cold, ff_hot | trimdac alone, extracted |
 | Worst differential nonlinearity with unit mismatch, 16 samples | 0.03238 | 0.03238 to 0.1354 | 0.1354 | LSB | at most 0.5 | tt | trimdac alone, extracted |
 | DAC step from code 0 to 31, iout at 0.4 V and dump at 0.6 V, 720 nA reference | 44.6 | 44.94 | 45.26 | nA | 40 to 50 | tt, ss_cold, ff_hot | trimdac alone, extracted |
 
-Every value above comes from the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 2ffadd3 on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
+In the low range (`range` high):
+
+| Parameter | Min | Typ (tt) | Max | Unit | Limit | Corners | Source |
+|---|---|---|---|---|---|---|---|
+| Preamplifier loop phase margin, Cd 10 to 30 pF | 75.6 | 76.31 to 83.79 | 84.38 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | 5.198 | 5.979 | 7.11 | ns | at most 25 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | 0.04632 | 0.04654 | 0.04785 | % | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | 3.332 | 3.743 | 4.386 | ns | at most 25 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | 43.67 | 53.02 | 64.92 | ns | 30 to 70 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Shaper-peak INL over eight charges, full scale moving the preamplifier output 0.2 V (332 fC triangle) | 0.03165 | 0.03165 to 0.03664 | 0.1981 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | 6406 | 6618 | 6756 | e | at most 8000 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Core loop phase margin in the low range at Cd 10 pF, where Cf2 moves the crossover most | 83.5 | 84.35 | 84.92 | deg | at least 50 | tt, ss_cold, ff_hot | preamp alone, extracted |
+
+Every value above comes from the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit a7854d6 on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
 <!-- end of rows -->
 
 ## Typical curves
@@ -178,31 +201,42 @@ The model's INL follows the transistors'. Over the eight charges of the linearit
 <!-- model card: written by doc/datasheet_rows.py -->
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Rf at 27 C (kohm) | 102 | 115.6 | 88.46 |
-| Rf temperature coefficient (ppm/K) | 514.8 | 514.8 | 514.7 |
-| Cf (pF) | 0.2162 | 0.2428 | 0.1929 |
-| closed-loop pair (MHz) | 17.07 | 13.98 | 20.08 |
-| closed-loop damping | 0.9885 | 0.9905 | 0.9643 |
-| closed-loop zero (ns) | 17.73 | 21.7 | 14.4 |
-| second-order term of pre (1/V) | -8.864e-06 | -7.884e-05 | 0.0001308 |
+| Rf at 27 C (kohm) | 102 | 115.7 | 88.49 |
+| Rf temperature coefficient (ppm/K) | 514.7 | 514.8 | 514.7 |
+| Cf (pF) | 0.2207 | 0.2474 | 0.1976 |
+| closed-loop pair (MHz) | 16.38 | 13.48 | 19.19 |
+| closed-loop damping | 0.9766 | 0.9805 | 0.9522 |
+| closed-loop zero (ns) | 17.96 | 21.93 | 14.64 |
+| second-order term of pre (1/V) | -8.859e-06 | -7.884e-05 | 0.0001308 |
 | V(in) at 27 C (V) | 0.5572 | 0.5724 | 0.5443 |
 | V(in) temperature coefficient (mV/K) | -0.4192 | -0.4323 | -0.4021 |
 | DAC step at 27 C (nA) | 44.94 | 39.36 | 53.22 |
 | DAC step temperature coefficient (ppm/K) | 2203 | 2252 | 2141 |
-| CR time constant (ns) | 77.46 | 96.48 | 59.17 |
-| Sallen-Key pair (MHz) | 6.736 | 5.457 | 8.269 |
-| Sallen-Key Q | 0.7647 | 0.7709 | 0.7866 |
-| output RC (ns) | 9.42 | 11.43 | 7.935 |
-| shaper gain | 0.3153 | 0.3103 | 0.3398 |
-| baseline of out (V) | 0.7988 | 0.7884 | 0.8333 |
-| second-order term of out (1/V) | -0.1753 | -0.225 | -0.4113 |
-| third-order term of out (1/V^2) | 2.389 | 5.574 | 2.483 |
-| idle supply current (mA) | 1.46 | 0.9967 | 2.136 |
-| shaper peak, transistors, half scale (mV) | 10.14 | 8.942 | 12.07 |
-| shaper peak, model, half scale (mV) | 10.01 | 8.829 | 11.93 |
-| model against transistors (%) | 1.253 | 1.262 | 1.133 |
+| CR time constant (ns) | 67.44 | 82.75 | 52.15 |
+| Sallen-Key pair (MHz) | 6.897 | 5.588 | 8.398 |
+| Sallen-Key Q | 0.714 | 0.7139 | 0.7447 |
+| output RC (ns) | 10.71 | 13.14 | 8.787 |
+| shaper gain | 0.3641 | 0.362 | 0.3903 |
+| baseline of out (V) | 0.7845 | 0.7679 | 0.8296 |
+| second-order term of out (1/V) | -0.0318 | -0.002884 | -0.3628 |
+| third-order term of out (1/V^2) | 2.565 | 5.914 | 2.027 |
+| idle supply current (mA) | 1.479 | 1.01 | 2.164 |
+| shaper peak, transistors, half scale (mV) | 10.58 | 9.329 | 12.63 |
+| shaper peak, model, half scale (mV) | 10.58 | 9.335 | 12.64 |
+| model against transistors (%) | 0.01229 | 0.06818 | 0.05462 |
+| low range: Rf at 27 C (kohm) | 26.1 | 29.64 | 22.63 |
+| low range: Cf (pF) | 0.8576 | 0.9622 | 0.7573 |
+| low range: closed-loop pair (MHz) | 15.16 | 12.51 | 17.98 |
+| low range: closed-loop damping | 1.039 | 1.042 | 1.005 |
+| low range: closed-loop zero (ns) | 21.51 | 26.06 | 17.49 |
+| low range: second-order term of pre (1/V) | 0.002729 | 0.006433 | 0.001953 |
+| low range: DAC step at 27 C (nA) | 179.5 | 157.5 | 212.4 |
+| low range: idle supply current (mA) | 1.584 | 1.087 | 2.307 |
+| low range: shaper peak, transistors, half scale (mV) | 10.85 | 9.556 | 13.11 |
+| low range: shaper peak, model, half scale (mV) | 10.96 | 9.662 | 13.23 |
+| low range: model against transistors (%) | 0.9831 | 1.106 | 0.8732 |
 
-Fitted by the model bench in the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 2ffadd3 on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
+Fitted by the model bench in the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit a7854d6 on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
 <!-- end of model card -->
 
 ## Trim search logic
