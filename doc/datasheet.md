@@ -118,7 +118,7 @@ Every value above comes from the `signoff run` of each configuration in signoff/
 
 ## Typical curves
 
-The curves come from one `make datasheet-plots` run, whose commands, commit, date and figures are listed in `plots/datasheet_runs.md`. That run was made on commit 8bb190e, before the baseline buffer, the low-gain range and power-down, so the curves show the high range of the earlier shaper with its passive baseline. Its noise spectrum was taken from 1 kHz, and its peaking time was about 1 ns shorter than the present 52.9 ns at tt (pulse bench). Solid lines are on the extracted core and DAC, dashed lines on the schematic. Every curve is at Cd 20 pF unless it sweeps Cd.
+The curves come from one `make datasheet-plots` run, whose commands, commit, date and figures are listed in `plots/datasheet_runs.md`. That run was made on commit 8bb190e, before the baseline buffer, the low-gain range and power-down, so the curves show the high range of the earlier shaper with its passive baseline. Its noise spectrum was taken from 1 kHz, and its peaking time at tt was 52.6 ns against the present 53.1 ns (channel bench). Solid lines are on the extracted core and DAC, dashed lines on the schematic. Every curve is at Cd 20 pF unless it sweeps Cd.
 
 The response at `out` is bipolar and negative first. The 1 ns pulse is scaled to half scale and the triangle is at full scale.
 
@@ -149,7 +149,7 @@ Each shaper peak's distance from the least-squares line over the eight charges o
 The DAC sinks code times Ilsb from `in`, so `pre` = V(in) + Rf Ilsb code. Ilsb is n Ut ln K of the bias cell over a res_high_po resistor and a mirror ratio, so the step Rf Ilsb is a ratio of two res_high_po resistors times absolute temperature, and stays near 4.5 mV at every corner while V(in) moves with process. In the low range Rf falls to a quarter and three more copies of the DAC reference are switched in, so the step stays 4.5 mV and the code found at 27 C in the high range serves both ranges (row range_shift).
 
 The tester trims each part once at 27 C:
-1. Power up and wait at least 10 us, until the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (8.3, 10.4 and 6.6 us from the start of a 2 us supply ramp at tt, ss_cold and ff_hot, power-up bench in the sign-off run at 2ffadd3).
+1. Power up and wait at least 10 us, until the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (8.4, 10.5 and 6.8 us from the start of a 2 us supply ramp at tt, ss_cold and ff_hot, and 6.6, 8.7 and 5.0 us from the release of `pd`, power-up bench in the sign-off run at a7854d6).
 2. Set `vref` half a step (2.25 mV) above the target, so that the search ends on the code nearest the target.
 3. Raise `start` of `trim_sar`. For each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. The search takes 25 clocks, 2.5 us at 10 MHz.
 4. Read the code when `done` rises, and hold it on the trim pins.
@@ -243,6 +243,6 @@ Fitted by the model bench in the `signoff run` of each configuration in signoff/
 
 `trim_sar` is synthesisable SystemVerilog with an asynchronous active-low reset that sets every output. Its testbench starts it from unknown state in Icarus, resets it, and runs 34 searches against a comparator in the testbench, counting any unknown output on every clock after reset. The `sar_bench` bench then runs it through d_cosim against the model in ngspice over 32 targets across the vref range and one beyond each end, and checks each code against the model's own nearest code, that `done` rises once a search and that the code then holds.
 
-It goes through the kit's stock OpenROAD flow on sky130hd at 10 MHz (`flow/run.sh`, `make flow`), with setup timed at the slow Liberty corner and hold at the fast one, each with a 5 % derate. In the sign-off run at 2ffadd3 it routed with no violation on a 60 x 60 um die, in 1002 um2 of cells (119 with the taps), with 77.9 ns of setup slack and 0.092 ns of hold slack.
+It goes through the kit's stock OpenROAD flow on sky130hd at 10 MHz (`flow/run.sh`, `make flow`), with setup timed at the slow Liberty corner and hold at the fast one, each with a 5 % derate. In the sign-off run at a7854d6 it routed with no violation on a 60 x 60 um die, in 1002 um2 of cells (119 with the taps), with 77.9 ns of setup slack and 0.092 ns of hold slack.
 
 ![routed trim search](plots/trim_sar_routed.png)
