@@ -119,7 +119,7 @@ def pulse_trace(time, vout, current):
     """Time from the start of the largest pulse (s), out from its own baseline (V) and the pulse's charge (C),
     over the stretch from mid-gap before the pulse to the next pulse."""
     charges, _ = measure_pulses(time, vout, current)
-    regions = pulse_regions(current - quiet_level(time, current))
+    regions = pulse_regions(current - quiet_level(time, current), time)
     index = int(np.argmax(np.abs(charges)))
     start, _ = regions[index]
     quiet_start = regions[index - 1][1] if index else 0
