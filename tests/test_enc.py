@@ -62,6 +62,31 @@ def test_flicker_noise():
     assert enc.noise_power(FREQUENCY, density) == close(FLICKER / 4, rel=5e-3)
 
 
+# LOW BAND
+
+
+@pytest.mark.parametrize("points", [181, 64])
+def test_flicker_share_below_corner(points):
+    # Density squared K/f from 1 Hz to 1 GHz holds K ln(f) of power, so 5/9 of it lies below 100 kHz
+    frequency = np.logspace(0, 9, points)
+    density = np.sqrt(FLICKER / frequency)
+    share = enc.power_below(frequency, density, 1e5) / enc.noise_power(frequency, density)
+    assert share == close(5 / 9, rel=1e-6)
+
+
+def test_white_share_below_corner():
+    frequency = np.logspace(0, 9, 181)
+    density = np.full_like(frequency, WHITE)
+    share = enc.power_below(frequency, density, 1e5) / enc.noise_power(frequency, density)
+    assert share == close((1e5 - 1) / (1e9 - 1), rel=1e-6)
+
+
+def test_corner_outside_spectrum_fails():
+    frequency = np.logspace(6, 9, 61)
+    with pytest.raises(enc.MeasurementError):
+        enc.power_below(frequency, np.full_like(frequency, WHITE), 1e5)
+
+
 def test_noise_needs_rising_frequency():
     with pytest.raises(enc.MeasurementError):
         enc.noise_power(FREQUENCY[::-1], np.ones_like(FREQUENCY))
@@ -133,7 +158,7 @@ def test_enc_without_shaper_share(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, with_shaper=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert enc.main() == 0
-    assert set(figures(capsys.readouterr().out)) == {"enc_e", "peak_nv_per_e", "noise_uv"}
+    assert set(figures(capsys.readouterr().out)) == {"enc_e", "peak_nv_per_e", "noise_uv", "lf_share_pct"}
 
 
 def test_module_entry(tmp_path):
@@ -218,6 +243,53 @@ def test_enc_share_from_raw(tmp_path, monkeypatch, capsys, part, share):
     found = figures(capsys.readouterr().out)
     powers = {"white": WHITE**2 / (32 * TAU), "flicker": FLICKER / 4}
     assert found["shaper_share_pct"] == close(100 * powers[share] / sum(powers.values()), rel=5e-3)
+
+
+def write_blocks(folder, drop_bias=False):
+    """White in the shaper, 1/f in the preamplifier, and the bias cell's output device to the shaper, named xshp."""
+    white = np.sqrt(WHITE**2 * shaper_power_gain(FREQUENCY))
+    flicker = np.sqrt(FLICKER / FREQUENCY * shaper_power_gain(FREQUENCY))
+    bias = np.sqrt(3) * white
+    columns = {"frequency": FREQUENCY,
+               "onoise.m.xdut.xpre.xm1.msky130_fd_pr__nfet_01v8_lvt": flicker,
+               "onoise.m.xdut.xpre.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf": flicker,
+               "onoise_r.xdut.xshp.xr2.rbody": white,
+               "onoise_r.xdut.xshp.xr2.rbody_thermal": white,
+               "onoise.m.xdut.xbias.xshp.msky130_fd_pr__pfet_01v8": bias,
+               "onoise.m.xdut.xbias.xshp.msky130_fd_pr__pfet_01v8.id": bias,
+               "onoise_spectrum": np.sqrt(white**2 + flicker**2 + bias**2)}
+    if drop_bias:
+        del columns["onoise.m.xdut.xbias.xshp.msky130_fd_pr__pfet_01v8"]
+        del columns["onoise.m.xdut.xbias.xshp.msky130_fd_pr__pfet_01v8.id"]
+    write_raw(folder / "noise_parts.raw", columns)
+    write_wrdata(folder / "noise.txt", FREQUENCY, columns["onoise_spectrum"])
+    time, vout, current = response_record(57e-15)
+    write_wrdata(folder / "response.txt", time, vout, current)
+    return {"xshp": WHITE**2 / (32 * TAU), "xpre": FLICKER / 4, "xbias": 3 * WHITE**2 / (32 * TAU)}
+
+
+def test_budget_by_block(tmp_path, monkeypatch, capsys):
+    powers = write_blocks(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert enc.main(["--part", "xshp", "--budget"]) == 0
+    found = figures(capsys.readouterr().out)
+    total = sum(powers.values())
+    for block, power in powers.items():
+        assert found[f"share_{block}_pct"] == close(100 * power / total, rel=5e-3)
+    assert found["shaper_share_pct"] == close(100 * powers["xshp"] / total, rel=5e-3)
+
+
+def test_budget_that_does_not_close_fails(tmp_path, monkeypatch, capsys):
+    write_blocks(tmp_path, drop_bias=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert enc.main(["--budget"]) == 1
+    assert "add up" in capsys.readouterr().err
+
+
+def test_budget_without_raw_fails(tmp_path, monkeypatch):
+    write_run(tmp_path, with_shaper=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert enc.main(["--budget"]) == 1
 
 
 def test_enc_part_without_raw_fails(tmp_path, monkeypatch):
