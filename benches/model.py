@@ -3,6 +3,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from lagless import MeasurementError  # noqa: E402
@@ -11,6 +13,7 @@ from lagless import fit, ngspice  # noqa: E402
 # Every measure of these decks feeds the fit, so a failed one voids the run
 STRICT = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed", re.I | re.M)
 CARD = "lagless_fit"
+CHARGE_RATIO = 4  # low-range charge over high-range charge in model_pulse.sp
 
 
 class BenchError(Exception):
@@ -23,7 +26,7 @@ def simulate(deck, folder, name, lowgain, extra=""):
     return ngspice.simulate(ngspice.compose(ROOT / deck, corner=True, lines=lines), folder, name, STRICT)
 
 
-def block_runs(folder, lowgain):
+def block_runs(folder, lowgain, shared=None):
     """Preamplifier, DAC and supply parameters of one range, and the shaper's from its AC run."""
     suffix = "_low" if lowgain else ""
     simulate("benches/model_ac.sp", folder, f"model_ac{suffix}", lowgain)
@@ -31,6 +34,12 @@ def block_runs(folder, lowgain):
     parameters = fit.fit_feedback(frequency, record["in"], record["pre"], record["pin"])
     parameters |= fit.fit_preamp(frequency, record["pre"], parameters["rf"], parameters["cf"])
     shaper = fit.fit_shaper(frequency, record["pre"], record["out"])
+
+    # out's peak per charge on the transistors over the model's, with the high range's shaper
+    s = 2j * np.pi * frequency
+    loop = [parameters[key] for key in ("rf", "cf", "f_loop", "zeta_loop", "tau_zero")]
+    modelled = fit.transimpedance(s, *loop) * fit.shaper(s, **(shared or shaper))
+    parameters["peak_gain"] = fit.peak_gain(frequency, record["out"], modelled)
 
     printed = simulate("benches/model_op.sp", folder, f"model_op{suffix}", lowgain)
     static = fit.fit_static(fit.read_points(printed))
@@ -53,9 +62,12 @@ def fitted(folder):
     simulate("benches/model_train.sp", folder, "model_train", 0)
     parameters |= fit.read_train(folder / "model_train.txt")
 
-    # The shaper and the temperature coefficients are shared, the low range's loop, Rf, Cf and DAC are its own
-    low, _ = block_runs(folder, 1)
+    # The shaper and the temperature coefficients are shared, the low range's loop, Rf, Cf and DAC are its own.
+    # Follower A's second sink moves hg, so follower B and out see a slightly other gain in the low
+    # range: its gain is the shared one scaled by the ranges' peak gains against the model.
+    low, _ = block_runs(folder, 1, shaper)
     parameters |= {f"{key}_low": low[key] for key in fit.LOW_RANGE}
+    parameters["gain_low"] = parameters["gain"] * low["peak_gain"] / parameters["peak_gain"]
     parameters["idd_low"] = low["idd"]
     parameters["rf_op_low"] = low["rf_op"]
 
@@ -74,6 +86,14 @@ def compare(folder, card, lowgain):
     return {f"peak{suffix}_mv": peak_mv, f"model_peak{suffix}_mv": model_peak_mv, f"peak{suffix}_ns": peak_ns,
             f"model_peak{suffix}_ns": model_peak_ns,
             f"peak_error{suffix}_pct": 100 * abs(model_peak_mv - peak_mv) / peak_mv}
+
+
+def gain_ratios(figures):
+    """High-range peak per charge over the low range's, transistors and model."""
+    ratio = CHARGE_RATIO * figures["peak_mv"] / figures["peak_low_mv"]
+    model_ratio = CHARGE_RATIO * figures["model_peak_mv"] / figures["model_peak_low_mv"]
+    return {"gain_ratio": ratio, "model_gain_ratio": model_ratio,
+            "gain_ratio_error_pct": 100 * abs(model_ratio - ratio) / ratio}
 
 
 # Figures of each range: parameter, unit and scale. The low range's carry _low ahead of the unit.
@@ -99,6 +119,7 @@ def main():
         "q_shaper": parameters["q_shaper"],
         "tau_out_ns": parameters["tau_out"] * 1e9,
         "gain": parameters["gain"],
+        "gain_low": parameters["gain_low"],
         "baseline_v": parameters["baseline"],
         "k2_out_per_v": parameters["k2_out"],
         "k3_out_per_v2": parameters["k3_out"],
@@ -110,6 +131,7 @@ def main():
         "cmp_offset_mv": parameters["cmp_offset"] * 1e3,
     } | range_figures(parameters, "_low")
     figures |= compare(folder, card, 0) | compare(folder, card, 1)
+    figures |= gain_ratios(figures)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print("cmp_offset: set to 0 for the nominal sample, not fitted; the trim rows carry the comparator's offset")

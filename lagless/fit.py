@@ -2,6 +2,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import trapezoid
 from scipy.optimize import least_squares
 
 from lagless import MeasurementError, check_time, measure_pulses, read_wrdata
@@ -21,6 +22,7 @@ TOP_CODE = 31
 TRAIN_PULSES = 4
 CURVE_TOLERANCE = 2e-4  # of the full-scale peak, worst distance of a peak from the cubic
 CURVE_LIMIT = 0.1  # of the full-scale peak, largest share of the second- and third-order terms
+PEAK_TIMES = np.arange(0, 200.25e-9, 0.25e-9)  # s after an impulse, searched for out's peak
 POINT = re.compile(r"^point\s+(.*)$", re.M)
 
 
@@ -188,6 +190,27 @@ def fit_shaper(frequency, pre, out):
     return dict(zip(names, checked(ordered_poles(*values), names)))
 
 
+def impulse_responses(frequency, response, times):
+    """Impulse responses at the times from a one-sided frequency response (per unit charge), by the
+    trapezoid rule on a linear frequency axis."""
+    rotation = np.exp(2j * np.pi * np.outer(times, frequency))
+    return 2 * trapezoid((response[None, :] * rotation).real, frequency, axis=1)
+
+
+def peak_gain(frequency, measured, modelled, times=PEAK_TIMES):
+    """Measured over modelled impulse response at the time of the measured one's largest excursion."""
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise FitError("a response for the peak gain holds a non-finite value")
+    if np.any(np.diff(frequency) <= 0):
+        raise FitError("the frequencies for the peak gain do not increase")
+    actual = impulse_responses(frequency, measured, times)
+    at = int(np.argmax(np.abs(actual)))
+    expected = impulse_responses(frequency, modelled, times[at:at + 1])[0]
+    if at in (0, len(times) - 1) or abs(expected) < 1e-3 * abs(actual[at]):
+        raise FitError(f"out's impulse response has no peak the model can match ({1e9 * times[at]:.3g} ns)")
+    return float(actual[at] / expected)
+
+
 def ordered_poles(gain, tau_cr, f_shaper, q_shaper, tau_out):
     """The same response with the slowest real pole as the CR and the fastest as the output RC.
 
@@ -318,7 +341,7 @@ def read_train(path, pulses=TRAIN_PULSES):
 # MODEL CARD
 LOW_RANGE = ("rf", "cf", "f_loop", "zeta_loop", "tau_zero", "k2", "ilsb")
 CARD_ORDER = ("vin", "vin_tc1", "vin_tc2", "rf", "rf_tc1", "cf", "f_loop", "zeta_loop", "tau_zero", "k2",
-              "ilsb", "ilsb_tc1", "tau_cr", "f_shaper", "q_shaper", "tau_out", "gain", "baseline",
+              "ilsb", "ilsb_tc1", "tau_cr", "f_shaper", "q_shaper", "tau_out", "gain", "gain_low", "baseline",
               "k2_out", "k3_out", "cmp_offset", "idd", *(f"{key}_low" for key in LOW_RANGE), "idd_low")
 
 

@@ -11,6 +11,9 @@ STILL = 0.25  # share of the tolerance the final value may move over the span be
 RANGE_TOLERANCE = 1e-3  # V at pre
 RANGE_WINDOW = 7e-6  # s after each change of range, the changes being 8 us apart
 RANGE_SPAN = 1.5e-6  # s averaged for pre's final value in each window
+CHANGE_WINDOW = 15e-6  # s after each change of range in which out is judged
+CHANGE_SPAN = 2e-6  # s averaged for out's final baseline in each window
+CHANGE_RECORDS = ("mid", "top")  # code 16, and the highest code the trim reaches
 
 
 def ready_time(time, values, tolerance=TOLERANCE, span=FINAL_SPAN):
@@ -63,6 +66,34 @@ def measure_range(folder):
     return figures | {"settle_us": 1e6 * max(times)}
 
 
+def excursions(time, values, events, window=CHANGE_WINDOW, span=CHANGE_SPAN):
+    """For each event, the signed largest distance of the values from their mean at the window's end."""
+    found = []
+    for event in events:
+        chosen = (time >= event) & (time <= event + window)
+        final = float(np.mean(values[chosen & (time >= event + window - span)]))
+        distance = values[chosen] - final
+        found.append(float(distance[np.argmax(np.abs(distance))]))
+    return found
+
+
+def measure_change(folder):
+    figures = {}
+    for record in CHANGE_RECORDS:
+        time, (out, pre, level) = read_wrdata(folder / f"range_change_{record}.txt", (3,))
+        events = changes(time, level)
+        if len(events) != 2:
+            raise MeasurementError(f"range_change_{record}.txt holds {len(events)} changes of range, expected two")
+        settled = settle_times(time, out, events, CHANGE_WINDOW, TOLERANCE, CHANGE_SPAN)
+        moved = excursions(time, pre, events)
+        for index, (ready, excursion) in enumerate(zip(settled, moved), 1):
+            figures[f"out_settle_{record}_{index}_us"] = 1e6 * ready
+            figures[f"pre_excursion_{record}_{index}_mv"] = 1e3 * excursion
+    settle = [value for name, value in figures.items() if name.startswith("out_settle")]
+    excursion = [value for name, value in figures.items() if name.startswith("pre_excursion")]
+    return figures | {"out_settle_us": max(settle), "pre_excursion_mv": max(map(abs, excursion))}
+
+
 def measure(folder):
     time, (out, pre) = read_wrdata(folder / "powerup.txt", (2,))
     ready, final = ready_time(time, out)
@@ -72,9 +103,11 @@ def measure(folder):
 
 def main(arguments=()):
     parser = argparse.ArgumentParser(prog="lagless.settle")
-    parser.add_argument("--range", action="store_true", help="pre after each change of range, from range_settle.txt")
+    chosen = parser.add_mutually_exclusive_group()
+    chosen.add_argument("--range", action="store_true", help="pre after each change of range, from range_settle.txt")
+    chosen.add_argument("--change", action="store_true", help="out and pre after each change of range, from range_change_*.txt")
     options = parser.parse_args(arguments)
-    return run(measure_range if options.range else measure, "lagless.settle")
+    return run(measure_range if options.range else measure_change if options.change else measure, "lagless.settle")
 
 
 if __name__ == "__main__":

@@ -39,6 +39,7 @@ module lagless_channel(in, out, pre, vref, trim4, trim3, trim2, trim1, trim0, cl
   parameter real q_shaper = 0.5 from (0:inf);
   parameter real tau_out = 0 from [0:inf);         // RC low-pass behind the loop
   parameter real gain = 1.0;                       // out over pre, in the band
+  parameter real gain_low = 1.0;                   // the same in the low range
   parameter real baseline = 0.8;
   parameter real k2_out = 0;                       // out's second-order term about the baseline, 1/V
   parameter real k3_out = 0;                       // out's third-order term about the baseline, 1/V^2
@@ -96,7 +97,7 @@ module lagless_channel(in, out, pre, vref, trim4, trim3, trim2, trim1, trim0, cl
     I(filter_rate) <+ ddt(V(filter_rate)) / w_shaper + V(filter_rate) / q_shaper + V(filter)
                       - (preamp - V(blocked));
     I(smooth) <+ V(smooth) - V(filter) + ddt(tau_out * V(smooth));
-    shaped = gain * V(smooth);
+    shaped = ((1 - low) * gain + low * gain_low) * V(smooth);
     V(out, vss) <+ on * (baseline + shaped + k2_out * shaped * shaped + k3_out * shaped * shaped * shaped);
 
     // Comparator, continuous, held low in power-down

@@ -372,3 +372,45 @@ def test_card_with_nan_fails():
 def test_missing_card_fails():
     with pytest.raises(fit.FitError, match="no lagless_channel card"):
         fit.read_card("rf_kohm = 100\n")
+
+
+# PEAK GAIN
+PEAK_FREQUENCY = np.logspace(4, 9, 101)
+PEAK_SHAPER = {"gain": 0.36, "tau_cr": 67e-9, "f_shaper": 6.9e6, "q_shaper": 0.71, "tau_out": 10.7e-9}
+
+
+def peak_response(scale=1.0):
+    s = 2j * np.pi * PEAK_FREQUENCY
+    return scale * fit.transimpedance(s, 100e3, 0.2e-12, 16e6, 0.98, 18e-9) * fit.shaper(s, **PEAK_SHAPER)
+
+
+def test_impulse_response_of_a_pole():
+    # 1/(1 + s tau) has the impulse response exp(-t/tau)/tau
+    tau = 50e-9
+    frequency = np.linspace(0, 20e9, 400001)
+    found = fit.impulse_responses(frequency, 1 / (1 + 2j * np.pi * frequency * tau), np.array([50e-9, 100e-9]))
+    assert found == pytest.approx(np.exp([-1, -2]) / tau, rel=2e-3)
+
+
+@pytest.mark.parametrize("scale", [1.02, 0.5, -1.0])
+def test_peak_gain_comes_back(scale):
+    assert fit.peak_gain(PEAK_FREQUENCY, peak_response(scale), peak_response()) == pytest.approx(scale, rel=1e-9)
+
+
+def test_peak_gain_is_taken_at_the_peak():
+    # A measured response twice the model's but a tenth slower still reads near 2 at its own peak
+    s = 2j * np.pi * PEAK_FREQUENCY
+    slower = 2 * fit.transimpedance(s, 100e3, 0.2e-12, 16e6, 0.98, 18e-9) * fit.shaper(s, **(PEAK_SHAPER | {"tau_cr": 73.7e-9}))
+    assert 1.9 < fit.peak_gain(PEAK_FREQUENCY, slower, peak_response()) < 2.3
+
+
+def test_peak_gain_with_nan_fails():
+    measured = peak_response()
+    measured[40] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.peak_gain(PEAK_FREQUENCY, measured, peak_response())
+
+
+def test_peak_gain_without_a_peak_fails():
+    with pytest.raises(fit.FitError):
+        fit.peak_gain(PEAK_FREQUENCY, peak_response(), np.zeros_like(PEAK_FREQUENCY, dtype=complex))
