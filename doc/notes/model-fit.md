@@ -72,3 +72,9 @@ The figures come from `signoff sim signoff/lagless.toml model --corner CORNER`, 
 ## Stale model build
 
 ngspice takes an OSDI card's unknown parameter with no error, so a `build/lagless_channel.osdi` built before k2_out and k3_out existed ran the model bench without them: `signoff sim signoff/lagless.toml model --corner tt`, started by hand without `make model`, printed 1.45 % against 1.25 % with the current build. Every make target that runs signoff builds the model first, and a bench run by hand needs `make model` after any change to `model/lagless_channel.va`.
+
+## Gain of the low range at out
+
+With one shaper gain for both ranges, the model's low-range peak read 0.98 % above the transistors' at tt (1.11 % at ss_cold), so the ratio of the ranges' gains read 3.862 on the model against 3.899 on the transistors at tt, an error of 0.96 %. The low range's own AC run shows two causes. Follower A's second sink moves `hg`, so follower B and the shaper see a gain 0.25 % lower than in the high range (fit_shaper on the low range's record: 0.3632 against 0.3641). The DAC's dump is tied to `pre` and its reference node couples `pre` back into the sinks on `in`, so the low range's transimpedance is 0.6 % under Rf Cf's below about 1 MHz, which the closed-loop pair and zero do not hold.
+
+The card now has `gain_low`. The model bench computes, for each range, the impulse response of `out` per charge at its peak from the AC record (the trapezoid rule over a linear frequency axis) and the same from the model's transfer functions with the high range's shaper. `gain_low` is `gain` times the low range's ratio of the two over the high range's, so the high range's model is unchanged. At tt (`signoff sim signoff/lagless.toml model --corner tt`) the low range's ratio is 0.9897, `gain_low` 0.3603 against `gain` 0.3641, the low range's peak error 0.07 % (was 0.98 %), and the gain ratio 3.9026 on the model against 3.8993 on the transistors (0.08 %). The row `model_gain_ratio` holds this error at most 1 %.
