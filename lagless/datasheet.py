@@ -91,13 +91,15 @@ def row_values(path, row):
     return values
 
 
-def sweep(path, row, corners, parameter, settings):
-    """One row's values at every corner and setting of one parameter, as a list for each corner."""
+def sweep(path, row, corners, parameter, settings, fixed=None):
+    """One row's values at every corner and setting of one parameter, as a list for each corner. Points
+    whose other parameters are not exactly those fixed (name to value) are left out."""
+    fixed = fixed or {}
     values = row_values(path, row)
     found = {}
     for (corner, parameters), value in values.items():
         named = dict(parameters)
-        if set(named) != {parameter}:
+        if set(named) != {parameter, *fixed} or any(spice_value(named[key]) != spice_value(wanted) for key, wanted in fixed.items()):
             continue
         found[corner, spice_value(named[parameter])] = value
 

@@ -83,6 +83,18 @@ def test_sweep_missing_point_fails(corners, settings):
         datasheet.sweep(CASES / "datasheet_values.csv", "enc", corners, "cdet", settings)
 
 
+@pytest.mark.parametrize("settings", [["10p", "20p"], ["20p", "10p"]])
+def test_sweep_with_a_fixed_parameter(settings):
+    table = datasheet.sweep(CASES / "datasheet_values.csv", "low_enc", ["tt"], "cdet", settings, {"lowgain": "1"})
+    expected = {"10p": 6120.5, "20p": 6618.14}
+    assert table["tt"] == [expected[setting] for setting in settings]
+
+
+def test_sweep_with_a_fixed_parameter_missing_fails():
+    with pytest.raises(MeasurementError):
+        datasheet.sweep(CASES / "datasheet_values.csv", "low_enc", ["ss_cold"], "cdet", ["10p"], {"lowgain": "1"})
+
+
 def test_sweep_missing_row_fails():
     with pytest.raises(MeasurementError, match="no value"):
         datasheet.sweep(CASES / "datasheet_values.csv", "inl", ["tt"], "cdet", ["10p"])

@@ -24,6 +24,7 @@ from lagless import datasheet  # noqa: E402
 
 CONFIG = "signoff/lagless.toml"
 LIMITS = ROOT / "signoff/lagless.limits.toml"
+PROJECT = ROOT / CONFIG
 OUT = Path("build/datasheet")
 PLOTS = Path("doc/plots")
 RECORD = OUT / "runs.json"
@@ -34,6 +35,7 @@ COLOURS = {"tt": "0.15", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 CAPACITANCES = ["10p", "15p", "20p", "25p", "30p"]
 NOMINAL_CD = "20p"
 HALF_SCALE = 28.5e-15  # C, 1 ns pulse
+LOW_RANGE_CHARGE = 4  # the low range's full scale over the high range's
 VREF_RANGE = (0.604, 0.654)  # V
 SIZE = (6, 3.5)  # in
 DPI = 100
@@ -60,19 +62,20 @@ class Run:
 RUNS = {
     "linearity": Run("linearity", "linearity"),
     "linearity_schematic": Run("linearity_schematic", "linearity", ["--schematic"]),
-    "noise_cd": Run("noise_cd", "noise", ["--at", "cdet=" + ",".join(CAPACITANCES)], len(CORNERS) * len(CAPACITANCES), True),
+    "noise_cd": Run("noise_cd", "noise", ["--at", "cdet=" + ",".join(CAPACITANCES)], 2 * len(CORNERS) * len(CAPACITANCES), True),
     "noise_schematic": Run("noise_schematic", "noise", ["--schematic"]),
     "trim_transfer": Run("trim_transfer", "trim_transfer", ["--at", "temp=27"]),
 }
 SWEEP_SUFFIX = f"_cdet_{NOMINAL_CD}"
+LOW_SUFFIX = f"_cdet_{NOMINAL_CD}_lowgain_1"
 TRIM_SUFFIX = "_temp_27.0"
 
 
-def limit(row, bound="max"):
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
+def limit(row, bound="max", source=LIMITS):
+    rows = tomllib.loads(source.read_text())["spec"]
     found = [spec[bound] for spec in rows if spec["name"] == row and bound in spec]
     if len(found) != 1:
-        raise MeasurementError(f"{LIMITS} has no {bound} for row {row}")
+        raise MeasurementError(f"{source} has no {bound} for row {row}")
     return found[0]
 
 
@@ -111,13 +114,19 @@ def run_all(cores):
 
 
 def read_all():
-    enc = datasheet.sweep(ROOT / OUT / "noise_cd/spec/values.csv", "enc", CORNERS, "cdet", CAPACITANCES)
+    values = ROOT / OUT / "noise_cd/spec/values.csv"
+    enc = datasheet.sweep(values, "enc", CORNERS, "cdet", CAPACITANCES)
+    low_enc = datasheet.sweep(values, "low_enc", CORNERS, "cdet", CAPACITANCES, {"lowgain": "1"})
     sweep, noise_schematic = RUNS["noise_cd"], RUNS["noise_schematic"]
     linearity, linearity_schematic = RUNS["linearity"], RUNS["linearity_schematic"]
 
-    data = {"enc": enc, "pulse": {}, "triangle": {}, "spectrum": {}, "inl": {}, "transfer": {}, "files": {}}
+    data = {"enc": enc, "low_enc": low_enc, "pulse": {}, "low_pulse": {}, "triangle": {}, "spectrum": {}, "inl": {},
+            "transfer": {}, "files": {}}
     files = data["files"]
     for corner in CORNERS:
+        low_folder = sweep.folder(corner, LOW_SUFFIX)
+        data["low_pulse"][corner] = datasheet.read_response(ROOT / low_folder / "response.txt")
+        files.setdefault("response.png", []).append(str(low_folder / "response.txt"))
         for netlist, noise_folder, linearity_folder in (
             ("extracted", sweep.folder(corner, SWEEP_SUFFIX), linearity.folder(corner)),
             ("schematic", noise_schematic.folder(corner), linearity_schematic.folder(corner)),
@@ -145,7 +154,7 @@ def read_all():
 
 
 def figure(columns=1):
-    fig, axes = plt.subplots(1, columns, figsize=SIZE, dpi=DPI)
+    fig, axes = plt.subplots(1, columns, figsize=(SIZE[0] * (1 + (columns - 1) / 2), SIZE[1]), dpi=DPI)
     return fig, axes
 
 
@@ -170,17 +179,20 @@ def corner_legend(axis, styles=True, **options):
 
 
 def draw_response(data, date):
-    fig, (pulse, triangle) = figure(2)
+    fig, (pulse, low, triangle) = figure(3)
     for corner in CORNERS:
         for netlist, style in (("extracted", "-"), ("schematic", "--")):
             offset, trace, charge = data["pulse"][corner, netlist]
             pulse.plot(offset * 1e9, trace * HALF_SCALE / abs(charge) * 1e3, style, color=COLOURS[corner], linewidth=1)
             offset, trace, charge = data["triangle"][corner, netlist]
             triangle.plot(offset * 1e9, trace * 1e3, style, color=COLOURS[corner], linewidth=1)
+        offset, trace, charge = data["low_pulse"][corner]
+        low.plot(offset * 1e9, trace * LOW_RANGE_CHARGE * HALF_SCALE / abs(charge) * 1e3, color=COLOURS[corner], linewidth=1)
     charge = abs(data["triangle"]["tt", "extracted"][2])
-    pulse.set_title(f"1 ns pulse, scaled to {HALF_SCALE * 1e15:g} fC", fontsize=9)
-    triangle.set_title(f"Triangle 2 ns / 40 ns, {charge * 1e15:.0f} fC (full scale)", fontsize=9)
-    for axis in (pulse, triangle):
+    pulse.set_title(f"High range, 1 ns pulse scaled to {HALF_SCALE * 1e15:g} fC", fontsize=9)
+    low.set_title(f"Low range, 1 ns pulse scaled to {LOW_RANGE_CHARGE * HALF_SCALE * 1e15:g} fC", fontsize=9)
+    triangle.set_title(f"High range, triangle 2 ns / 40 ns, {charge * 1e15:.0f} fC", fontsize=9)
+    for axis in (pulse, low, triangle):
         axis.set_xlim(-20, 400)
         axis.set_xlabel("time from the pulse's start (ns)", fontsize=8)
         axis.set_ylabel("out from baseline (mV)", fontsize=8)
@@ -188,8 +200,8 @@ def draw_response(data, date):
         axis.grid(alpha=0.3)
     corner_legend(triangle, loc="lower right")
     return finish(fig, "Response at out, Cd 20 pF",
-                  f"Noise bench (1 ns) and linearity bench (largest charge, low vref end), run {date} UTC.\n"
-                  "Solid: extracted core and DAC. Dashed: schematic.", "response.png")
+                  f"Noise bench (1 ns, both ranges) and linearity bench (largest charge, low vref end), run {date} UTC.\n"
+                  "Solid: extracted core and DAC. Dashed: schematic. The low range is shown extracted only.", "response.png")
 
 
 def draw_spectrum(data, date):
@@ -211,21 +223,25 @@ def draw_spectrum(data, date):
 
 
 def draw_enc(data, date):
-    fig, axis = figure()
+    fig, (high, low) = figure(2)
     capacitance = [datasheet.spice_value(value) * 1e12 for value in CAPACITANCES]
-    for corner in CORNERS:
-        axis.plot(capacitance, data["enc"][corner], "o-", color=COLOURS[corner], markersize=4, linewidth=1, label=corner)
-    axis.axhline(limit("enc"), color="0.2", linewidth=1)
-    axis.axhline(limit("enc_typical"), color="0.2", linestyle=":", linewidth=1)
-    axis.text(capacitance[0], limit("enc"), f"limit {limit('enc'):g} e", fontsize=7, va="bottom")
-    axis.text(capacitance[0], limit("enc_typical"), f"stretch {limit('enc_typical'):g} e (tt)", fontsize=7, va="bottom")
-    axis.set_ylim(0, 1.12 * limit("enc"))
-    axis.set_xlabel("detector capacitance Cd (pF)", fontsize=8)
-    axis.set_ylabel("ENC (electrons rms)", fontsize=8)
-    axis.tick_params(labelsize=7)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, loc="lower right")
-    return finish(fig, "ENC against Cd, 50 ns peaking, code 16",
+    for axis, key, rows in ((high, "enc", ("enc", "enc_typical")), (low, "low_enc", ("low_enc",))):
+        for corner in CORNERS:
+            axis.plot(capacitance, data[key][corner], "o-", color=COLOURS[corner], markersize=4, linewidth=1, label=corner)
+        for row, style in zip(rows, ("-", ":")):
+            bound = limit(row, source=PROJECT if row == "low_enc" else LIMITS)
+            axis.axhline(bound, color="0.2", linestyle=style, linewidth=1)
+            label = f"stretch {bound:g} e (tt)" if row == "enc_typical" else f"limit {bound:g} e"
+            axis.text(capacitance[0], bound, label, fontsize=7, va="bottom")
+        axis.set_ylim(0, 1.12 * limit(rows[0], source=PROJECT if key == "low_enc" else LIMITS))
+        axis.set_xlabel("detector capacitance Cd (pF)", fontsize=8)
+        axis.set_ylabel("ENC (electrons rms)", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7, loc="lower right")
+    high.set_title("High range", fontsize=9)
+    low.set_title("Low range", fontsize=9)
+    return finish(fig, "ENC against Cd, code 16, from 1 Hz",
                   f"Noise bench with cdet swept, extracted core and DAC, run {date} UTC.", "enc_cd.png")
 
 
@@ -312,6 +328,10 @@ def write_record(records, data, drawn, started, commit):
               "| Cd | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
     for index, capacitance in enumerate(CAPACITANCES):
         lines.append(f"| {capacitance}F | " + " | ".join(f"{enc[corner][index]:.0f}" for corner in CORNERS) + " |")
+    lines += ["", "## ENC (e) in the low range, noise bench, extracted core and DAC", "",
+              "| Cd | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    for index, capacitance in enumerate(CAPACITANCES):
+        lines.append(f"| {capacitance}F | " + " | ".join(f"{data['low_enc'][corner][index]:.0f}" for corner in CORNERS) + " |")
 
     lines += ["", "## Figures read from the data files", "",
               "| Corner | Half-scale peak, extracted (mV) | Half-scale peak, schematic (mV) | Full-scale triangle peak, extracted (mV) "
