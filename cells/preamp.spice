@@ -37,8 +37,11 @@ xcf fb in sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                  
 * LOW RANGE
 * The switch sits on the fb side, where the impedance is low. Off, the branch hangs on in.
 xmfs fb range fl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=42.32 ps=42.32       ; under 100 ohm at pre
-xrf2 fl in vss sky130_fd_pr__res_high_po w=1 l=102.4                                                 ; Rf2 33 kohm, Rf/3
-xcf2a fl in sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                     ; Cf2 three units of Cf
-xcf2b fl in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcf2c fl in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Rf2 sits about 4 % under Rf/3 and Cf2 as much over 3 Cf, because the high range loses more of
+* its charge to Cd through the loop's finite gain. The ratio of the ranges' gains then stays near 4
+* from Cd 10 to 30 pF.
+xrf2 fl in vss sky130_fd_pr__res_high_po w=1 l=98                                                   ; Rf2 32.2 kohm
+xcf2a fl in sky130_fd_pr__cap_mim_m3_1 w=10.22 l=10.22                                               ; Cf2 0.65 pF in three units, Rf2 Cf2 = 20 ns
+xcf2b fl in sky130_fd_pr__cap_mim_m3_1 w=10.22 l=10.22
+xcf2c fl in sky130_fd_pr__cap_mim_m3_1 w=10.22 l=10.22
 .ends

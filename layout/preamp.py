@@ -359,24 +359,27 @@ stack(-3.9, 9.775, MET1, MET3)
 box(MET1, -7.71, 10.42, 1.6, 10.71)
 
 # LOW RANGE: RF2 AND CF2
-# Rf2 as four segments in series like Rf, Cf2 as three units of Cf above it
+# Rf2 as four segments in series like Rf, Cf2 as three units above it, the last one ending under
+# Cf's right edge, where the strap to the feedback switch lands
+RF2_SEGMENT, CF2_SIDE = 24.5, 10.22
 for index in range(4):
-    resistor(25.0, 55.5 + 2.0 * index, 25.6, 1.0, 2)
-box(RPM, 22.72, 55.3, 52.88, 62.7)
+    resistor(25.0, 55.5 + 2.0 * index, RF2_SEGMENT, 1.0, 2)
+rf2_end = 25.0 + RF2_SEGMENT + 1.0
+box(RPM, 22.72, 55.3, rf2_end + 1.28, 62.7)
 box(MET1, 23.5, 56.0, 24.5, 58.0)
-box(MET1, 51.1, 58.0, 52.1, 60.0)
+box(MET1, rf2_end - 0.5, 58.0, rf2_end + 0.5, 60.0)
 box(MET1, 23.5, 60.0, 24.5, 62.0)
-for x in (61.0, 73.0, 85.0):
-    mim(x, 55.5, 10.0)
-box(MET3, 71.2, 55.3, 72.8, 65.7)
-box(MET3, 83.2, 55.3, 84.8, 65.7)
-box(MET4, 70.7, 60.0, 73.3, 61.0)
-box(MET4, 82.7, 60.0, 85.3, 61.0)
+units = [95.0 - CF2_SIDE - index * (CF2_SIDE + 2.0) for index in (2, 1, 0)]
+for x in units:
+    mim(x, 55.5, CF2_SIDE)
+for left, right in zip(units, units[1:]):
+    box(MET3, left + CF2_SIDE + 0.2, 55.3, right - 0.2, 55.7 + CF2_SIDE)
+    box(MET4, left + CF2_SIDE - 0.3, 60.0, right + 0.3, 61.0)
 box(MET3, 94.7, 53.2, 95.2, 55.3)
-stack(51.6, 56.0, MET1, MET3)
-box(MET3, 51.3, 55.7, 60.8, 56.3)
-stack(51.6, 62.0, MET1, MET4)
-box(MET4, 51.3, 61.7, 61.3, 62.3)
+stack(rf2_end, 56.0, MET1, MET3)
+box(MET3, rf2_end - 0.3, 55.7, units[0] - 0.2, 56.3)
+stack(rf2_end, 62.0, MET1, MET4)
+box(MET4, rf2_end - 0.3, 61.7, units[0] + 0.3, 62.3)
 
 # LOW RANGE: FEEDBACK SWITCH
 # Beside Cf, its own substrate tap tied to the ground rail on met3
