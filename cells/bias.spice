@@ -40,11 +40,10 @@ xshp ishp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.5
 * The 720 nA of idac feeds the sixteen reference units of trimdac, which sets Ilsb = 45 nA.
 * Trim this width, not xr, to move the DAC step.
 xdac idac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=18 ad=2.262 as=2.262 pd=16.18 ps=16.18
-* The low range divides the feedback resistance by about 4.1, so three copies of xdac keep the DAC
-* step at 4.5 mV. Each is as much wider than xdac as Rf2 is under Rf/3.
-xdac1 idacl pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8.15 l=18 ad=2.3635 as=2.3635 pd=16.88 ps=16.88
-xdac2 idacl pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8.15 l=18 ad=2.3635 as=2.3635 pd=16.88 ps=16.88
-xdac3 idacl pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8.15 l=18 ad=2.3635 as=2.3635 pd=16.88 ps=16.88
+* The low range divides the feedback resistance by about 4.1, so xdacl adds 3.1 times the current
+* of xdac to keep the DAC step at 4.5 mV. It is short, because long copies (420 um2) sat in triode
+* at vdd in the high range and dumped their channel charge into pgate when the low range came in.
+xdacl idacl pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4.7 l=4 ad=1.363 as=1.363 pd=9.98 ps=9.98
 xdacs idac range idacl vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends
