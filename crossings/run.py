@@ -21,6 +21,8 @@ CORNERS = {
 }
 BENCHES = {
     "startup": ("lagless", "bias"),
+    "powerup": ("lagless", "bias and shaper baseline"),
+    "noise": ("lagless", "channel"),
     "loop": ("lagless", "preamplifier"),
     "headroom": ("lagless", "preamplifier"),
     "pulse": ("lagless", "preamplifier"),
