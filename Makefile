@@ -48,9 +48,11 @@ DATASHEET_CORES ?= 6
 datasheet-plots: rtl layout model
 	$(PYTHON) doc/plots/datasheet.py --cores $(DATASHEET_CORES)
 
-# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+# CROSSINGS="startup pulse" reruns those benches alone and keeps the others' lines.
+CROSSINGS ?=
 crossings: rtl layout model
-	$(PYTHON) crossings/run.py
+	$(PYTHON) crossings/run.py $(CROSSINGS)
 
 # The whole channel at the typical corner: power-up, trim at 27 C, pulses
 sim: rtl layout model
