@@ -29,7 +29,7 @@ xsar clk rst_n start cmp trim4 trim3 trim2 trim1 trim0 clk_cmp done vdd 0 trim_d
 .control
 option temp=27
 save v(target) v(out) v(xdut.pre) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(vdd)
-tran 1n 18u
+tran 1n 18u 0 10n
 let last = length(v(done)) - 1
 let half = v(vdd)[last]/2
 let done_flag = v(done)[last] gt half

@@ -20,7 +20,7 @@ xcode trim4 trim3 trim2 trim1 trim0 clk_cmp vdd 0 code_driver code={code}
 
 .control
 save v(out) v(xdut.pre)
-tran 0.5n 3u 0 0.5n
+tran 0.5n 2.8u 0 0.5n
 meas tran base avg v(out) from=0.5u to=0.99u
 let excursion = abs(v(out) - base)
 meas tran fast_peak max excursion from=1u to=1.6u

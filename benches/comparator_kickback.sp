@@ -27,7 +27,7 @@ cload out 0 2p
 ccmp cmp 0 5f
 
 * The third decision is taken, well after the operating point.
-.tran 0.2n {4*period}
+.tran 0.2n {4*period} 0 1n
 .meas tran pre_idle avg v(xdut.pre) from={3*period - 200n} to={3*period - 150n}
 .meas tran pre_high max v(xdut.pre) from={3*period - 150n} to={4*period - 150n}
 .meas tran pre_low min v(xdut.pre) from={3*period - 150n} to={4*period - 150n}

@@ -89,9 +89,9 @@ foreach end low high
   option temp=$corner_temp
 
   * EIGHT CHARGES
-  * At a 0.5 ns step the sampled peaks of these triangles lie within 4e-5 of those at 0.2 ns, as the
-  * model bench's train of the same shapes showed, in well under half the time.
-  tran 0.5n 8.9u
+  * The triangles' corners are breakpoints, so the step may grow to 2 ns between them. The sampled
+  * peaks then lie within 1.5e-4 of those at a 0.5 ns step, and the INL within 0.003 %FS (tt).
+  tran 0.5n 8.9u 0 2n
   wrdata linearity_{$end}.txt v(out) i(vq)
 end
 

@@ -81,7 +81,8 @@ dc isig 0 $sweep_stop $sweep_step
 wrdata model_dc.txt v(xdut.pre)
 
 * IDLE CURRENT AND BASELINE
-* A failed operating point would leave the comparator's latch undecided, so both come from a transient.
+* A failed operating point would leave the comparator's latch undecided, so both come from a transient,
+* whose steps stay short enough for the latch to fall to one side.
 alter isig dc = 0
 tran 2n 2u
 meas tran idle avg i(vdd) from=1.5u to=2u

@@ -33,7 +33,7 @@ cload_model out_model 0 2p
 
 .control
 save v(out) v(out_model) v(xdut.pre) v(pre_model)
-tran 0.1n 700n
+tran 0.1n 500n 0 0.5n
 meas tran base avg v(out) from=250n to=299n
 meas tran base_model avg v(out_model) from=250n to=299n
 let excursion = abs(v(out) - base)

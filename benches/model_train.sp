@@ -27,10 +27,10 @@ cload out 0 2p
 ccmp cmp 0 5f
 
 .control
-* At a 0.5 ns step the sampled peaks lie within 4e-5 of those at 0.2 ns. The run ends 0.55 us after
-* the last pulse, so that its charge is integrated over as long a window as the others'.
+* With steps of at most 1 ns the sampled peaks lie within 1e-4 of those at 0.5 ns (tt). The run ends
+* 0.55 us after the last pulse, so that its charge is integrated over as long a window as the others'.
 save v(out) i(vq)
-tran 0.5n 3.85u
+tran 0.5n 3.85u 0 1n
 wrdata model_train.txt v(out) i(vq)
 .endc
 .end

@@ -34,7 +34,7 @@ setplot noise2
 let noise_total_uv = onoise_total*1e6
 print noise_total_uv
 save v(out) i(vq)
-tran 0.1n 1u
+tran 0.1n 1u 0 0.5n
 wrdata response.txt v(out) i(vq)
 .endc
 .end

@@ -36,8 +36,9 @@ ccmp cmp 0 5f
 
 .control
 save i(vdd) v(cmp) v(pd)
-tran 1n $&window_stop 0 0.2u
-meas tran cmp_before avg v(cmp) from=1.5u to=1.9u
+tran 1n $&window_stop 0 1u
+* cmp holds its decision by then, and steps of 1 us can leave no sample between 1.5 and 1.9 us
+meas tran cmp_before find v(cmp) at=1.9u
 meas tran idle avg i(vdd) from=$&window_start to=$&window_stop
 meas tran cmp_level avg v(cmp) from=$&window_start to=$&window_stop
 let idd_ua = -idle*1e6

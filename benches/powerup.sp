@@ -34,11 +34,11 @@ cload out 0 2p
 save v(out) v(xdut.pre)
 if release > 0
   let stop = start + 120u
-  tran 5n $&stop $&start 20n uic
+  tran 5n $&stop $&start 100n uic
   let since = time - start
   setscale since
 else
-  tran 5n 120u 0 20n uic
+  tran 5n 120u 0 100n uic
 end
 wrdata powerup.txt v(out) v(xdut.pre)
 .endc

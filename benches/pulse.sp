@@ -28,7 +28,7 @@ ccmp cmp 0 5f
 
 .control
 save v(xdut.pre) v(out)
-tran 0.05n 600n
+tran 0.05n 600n 0 0.5n
 let vp = v(xdut.pre)
 meas tran out_base avg v(out) from=250n to=299n
 let excursion = abs(v(out) - out_base)

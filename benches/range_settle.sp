@@ -32,7 +32,7 @@ ccmp cmp 0 5f
 
 .control
 save v(xdut.pre) v(range)
-tran 2n 80u 0 10n
+tran 2n 80u 0 50n
 wrdata range_settle.txt v(xdut.pre) v(range)
 .endc
 .end

@@ -29,7 +29,7 @@ ccmp cmp 0 5f
 save v(out)
 
 * FULL SCALE AT OUT
-tran 0.2n 500n
+tran 0.2n 500n 0 1n
 meas tran base_fs avg v(out) from=250n to=299n
 meas tran low_fs min v(out) from=300n to=450n
 let full_scale_mv = 1e3*(base_fs - low_fs)
@@ -38,7 +38,7 @@ let full_scale = base_fs - low_fs
 * TENFOLD OVERLOAD
 alterparam qpulse=570f
 reset
-tran 0.5n 2.4u
+tran 0.5n 2.4u 0 2n
 meas tran base_ol avg v(out) from=250n to=299n
 meas tran late avg v(out) from=2.29u to=2.31u
 meas tran low_ol min v(out) from=300n to=600n

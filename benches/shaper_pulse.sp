@@ -26,7 +26,7 @@ ccmp cmp 0 5f
 
 .control
 save v(out) v(xdut.xshp.plus)
-tran 0.1n 700n
+tran 0.1n 500n 0 0.5n
 
 * PEAK
 meas tran base avg v(out) from=250n to=299n

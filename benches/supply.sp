@@ -24,6 +24,8 @@ ccmp cmp 0 5f
 
 .control
 save i(vdd) v(out) v(xdut.pre)
+* The operating point leaves the comparator's output latch balanced, and only steps as short as
+* these let it fall to one side. With steps of 5 or 20 ns it stays balanced and draws about 60 uA more.
 tran 1n 3u
 meas tran idle avg i(vdd) from=2u to=3u
 let idd_ma = -idle*1e3

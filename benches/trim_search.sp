@@ -28,7 +28,9 @@ xsar clk rst_n start cmp trim4 trim3 trim2 trim1 trim0 clk_cmp done vdd 0 trim_d
 
 .control
 save v(target) v(xdut.pre) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(vdd)
-tran 1n 6.4u
+* The clock's edges are breakpoints, and steps of up to 10 ns between them give the codes and
+* errors of a run at 1 ns.
+tran 1n 6.4u 0 10n
 
 * LOW END
 meas tran supply find v(vdd) at=3.1u

@@ -34,7 +34,7 @@ xdac trim4 trim3 trim2 trim1 trim0 in dump vdd 0 iref trimdac
 .control
 save i(vin)
 let stop = period * 32
-tran 10n $&stop 0 20n
+tran 10n $&stop 0 100n
 
 * Mean sink current over the last quarter of each code's period
 let current = vector(32)
