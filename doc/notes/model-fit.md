@@ -69,7 +69,7 @@ The project row `cr_time_constant` holds the fitted tau_cr between 50 and 110 ns
 
 The figures come from `signoff sim signoff/lagless.toml model --corner CORNER`, the fault's in a scratch copy with the patch applied. With the train in the bench, the patch still applies and the fault still misses the row at tt (22.1 ns). The errors of the first forms come from the fits run on the tt bench's AC record.
 
-The row now reads its figure from a bench of its own, `shaper_cr` (`benches/shaper_cr.sp` and `lagless.cr`). It is the model bench's AC run in the high range, cut to the fit's band of 100 kHz to 200 MHz on the same frequency grid, and `lagless.fit.fit_shaper` on the same record format, so both benches fit the same points. At tt both print 67.443 ns. The fault `cr_cap_half` then reruns an AC run of about 8 s at each corner instead of the whole model bench. On a patched copy of the current design `signoff sim signoff/lagless.toml shaper_cr --corner tt` reads 16.2 ns, outside 50 to 110 ns. The model bench still prints `tau_cr_ns` for the card.
+The row now reads its figure from a bench of its own, `shaper_cr` (`benches/shaper_cr.sp` and `lagless.cr`). It is the model bench's AC run in the high range, cut to the fit's band of 100 kHz to 200 MHz on the same frequency grid, and `lagless.fit.fit_shaper` on the same record format, so both benches fit the same points. At tt both print 67.443 ns. The fault `cr_cap_half` then reruns an AC run of about 8 s at each corner instead of the whole model bench. On a patched copy of the current design `signoff sim signoff/lagless.toml shaper_cr --corner CORNER` reads 16.2, 19.5 and 12.9 ns at tt, ss_cold and ff_hot, against 67.4, 82.7 and 52.1 ns without the patch, so the fault misses the row at every corner. The model bench still prints `tau_cr_ns` for the card.
 
 ## Stale model build
 
