@@ -28,6 +28,8 @@ CPU is the user and system time of the whole `signoff sim` command at tt with `-
 
 Each changed bench was run once at tt with the old and the new decks: `signoff sim signoff/lagless.toml BENCH --corner tt -j 1`, the trim bench with `--samples 2` (mismatch samples 1 and 2 of the sign-off run), and `signoff sim signoff/trimdac.toml trimdac_dnl --corner tt --samples 2`. The preamplifier core and the DAC are extracted and the other cells are schematics, as in the sign-off run. A figure passes when it moves by less than a tenth of its margin, which is the distance of the old figure to the nearest limit of its row. The largest move is 1.5 % of its margin (`range_settle`), and the trim searches find the same codes and errors.
 
+The trim (samples 1 and 2) and channel benches were also run at ss_cold in the same way. They found the same codes (8 and 19, and 11), errors within 0.1 uV, drifts to the last digit and the same `peak_ns` (64.604 ns), with 298 s against 188 s and 296 s against 130 s of CPU.
+
 | Bench | Figure (point) | Row | Before | After | Margin | Move over margin |
 |---|---|---|---|---|---|---|
 | trim | code_low (sample 1) |  | 11 | 11 |  |  |
