@@ -50,6 +50,20 @@ MODEL_FIGURES = {
     "model_peak_low_mv": "low range: shaper peak, model, half scale (mV)",
     "peak_error_low_pct": "low range: model against transistors (%)",
 }
+NOISE_BEGIN = "<!-- noise budget: written by doc/datasheet_rows.py -->"
+NOISE_END = "<!-- end of noise budget -->"
+RANGES_BEGIN = "<!-- ranges: written by doc/datasheet_rows.py -->"
+RANGES_END = "<!-- end of ranges -->"
+BLOCKS = {
+    "xpre": "preamplifier core",
+    "xpreb": "preamplifier bias (preamp_bias)",
+    "xbias": "bias core and outputs",
+    "xdac": "trim DAC",
+    "xshp": "shaper (amplifier, network, baseline)",
+    "xcmp": "comparator",
+    "xsen": "sensor series resistance (20 ohm)",
+}
+CHANGES = (("mid", "code 16"), ("top", "top code"))
 CONFIGS = ("lagless", "preamp", "trimdac")
 CORNER_ORDER = ("tt", "ss_cold", "ff_hot")
 SOURCES = {
@@ -197,6 +211,71 @@ def model_lines(folder):
     return lines
 
 
+def printed_figures(path):
+    """Figures a bench or its post printed as name = number."""
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip().isidentifier():
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                raise MeasurementError(f"{path}: {name.strip()} holds {value!r}") from None
+    return figures
+
+
+def noise_lines(folder):
+    """Shares of the output noise power by block, ENC and the share below 100 kHz, in the high range."""
+    printed = {corner: printed_figures(folder / "noise" / corner / "post.log") for corner in CORNER_ORDER}
+    names = [f"share_{block}_pct" for block in BLOCKS] + ["lf_share_pct", "enc_e"]
+    for corner, figures in printed.items():
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise MeasurementError(f"{folder}/noise/{corner}/post.log printed no {', '.join(missing)}")
+    lines = [f"| Block | {' | '.join(CORNER_ORDER)} |", "|---|" + "---|" * len(CORNER_ORDER)]
+    def row(label, name, form):
+        return f"| {label} | {' | '.join(form.format(printed[corner][name]) for corner in CORNER_ORDER)} |"
+
+    lines += [row(label, f"share_{block}_pct", "{:.1f} %") for block, label in BLOCKS.items()]
+    lines += [row("power below 100 kHz", "lf_share_pct", "{:.1f} %"), row("ENC", "enc_e", "{:.0f} e")]
+    return lines
+
+
+def range_lines(folder):
+    """The gain ratio at each Cd and corner, and out and pre after each change of range."""
+    values = read_values(folder).get("gain_ratio")
+    if not values:
+        raise MeasurementError(f"{folder}: no value for the row gain_ratio")
+    ratio = {}
+    for where, value, _ in values:
+        words = where.split()
+        ratio[words[0], words[1].removeprefix("cd=")] = value
+    capacitances = sorted({cd for _, cd in ratio}, key=lambda text: float(text.rstrip("p")))
+    lines = [f"| Cd | {' | '.join(CORNER_ORDER)} |", "|---|" + "---|" * len(CORNER_ORDER)]
+    for cd in capacitances:
+        if any((corner, cd) not in ratio for corner in CORNER_ORDER):
+            raise MeasurementError(f"{folder}: the row gain_ratio lacks a corner at Cd {cd}F")
+        lines.append(f"| {cd}F | {' | '.join(f'{ratio[corner, cd]:.3f}' for corner in CORNER_ORDER)} |")
+
+    lines += ["", "| Corner | Code | To the low range: out settled (us), pre's excursion (mV) "
+                  "| To the high range: out settled (us), pre's excursion (mV) |", "|---|---|---|---|"]
+    for corner in CORNER_ORDER:
+        figures = printed_figures(folder / "range_change" / corner / "post.log")
+        code = printed_figures(folder / "range_change" / corner / "run.log").get("code_top")
+        if code is None:
+            raise MeasurementError(f"{folder}/range_change/{corner}/run.log printed no code_top")
+        for record, label in CHANGES:
+            try:
+                cells = [f"{figures[f'out_settle_{record}_{index}_us']:.2f}, {figures[f'pre_excursion_{record}_{index}_mv']:+.0f}"
+                         for index in (1, 2)]
+            except KeyError as missing:
+                raise MeasurementError(f"{folder}/range_change/{corner}/post.log printed no {missing}") from None
+            lines.append(f"| {corner} | {16 if record == 'mid' else int(code)} | {' | '.join(cells)} |")
+    return lines
+
+
 def replace_between(text, begin, end, lines, document):
     if text.count(begin) != 1 or text.count(end) != 1:
         raise MeasurementError(f"{document} must hold each marker once")
@@ -223,7 +302,13 @@ def main(arguments=None):
     text = replace_between(document.read_text(), BEGIN, END, lines, document)
     card = model_lines(ROOT / options.runs / "lagless" / "spec")
     card += ["", f"Fitted by the model bench in {options.run}."]
-    document.write_text(replace_between(text, MODEL_BEGIN, MODEL_END, card, document))
+    text = replace_between(text, MODEL_BEGIN, MODEL_END, card, document)
+    budget = noise_lines(ROOT / options.runs / "lagless" / "spec")
+    budget += ["", f"Noise bench in {options.run}."]
+    text = replace_between(text, NOISE_BEGIN, NOISE_END, budget, document)
+    ranges = range_lines(ROOT / options.runs / "lagless" / "spec")
+    ranges += ["", f"Gain-ratio and range-change benches in {options.run}."]
+    document.write_text(replace_between(text, RANGES_BEGIN, RANGES_END, ranges, document))
     return 0
 
 

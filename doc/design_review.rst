@@ -295,9 +295,13 @@ whole vref range, and the split's bias paths and start-up (every core bias port 
 Review of the signed-off channel and the second-phase plan
 ==========================================================
 
-The signed-off channel was read as netlists and waveforms and rerun by hand at tt and ss_cold,
-and the plan for its second phase (a low-gain range, power-down, a baseline that fits in a macro)
-was worked by hand against the landed cells. Findings 23 to 28 changed the circuits. Findings 29
+The signed-off channel was read as netlists and waveforms and simulated again with decks of the
+review's own at tt and ss_cold (noise from 1 Hz, overloads, supply steps, a 25 pF sensor behind
+50 ohm). The plan for its second phase (a low-gain range, power-down, a baseline that fits in a
+macro) was checked by calculation from the landed cells' sizes and operating points: the
+followers' currents against the charge through Cf and Cf2, the Rf2 switch's on-resistance, the
+baseline follower's currents during a tenfold overload, the leakage paths in power-down and the
+macro's area from the devices' and capacitors' areas. Findings 23 to 28 changed the circuits. Findings 29
 and 30 concern the drawn macro, and stay open until every block is drawn.
 
 .. list-table::
