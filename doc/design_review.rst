@@ -383,3 +383,105 @@ rather than three times, because 28 um a side matched the two ranges' crossover 
 core (``doc/notes/preamp-cc2-size.md``). The baseline buffer runs at about 30 uA at ss_cold,
 under the plan's 40 uA, because it takes its current from the beta multiplier, and it still held
 regulation through the tenfold overload there.
+
+Review of the modes and the compact baseline, and of the third-phase plan
+=========================================================================
+
+The channel with the low-gain range, power-down and the active baseline (signed off at 97fe96a)
+was run again from a clean clone and driven by decks of the review's own at tt, ss_cold and
+ff_hot: changes of range inside a pulse train, the ranges' gains, overloads in both ranges, and
+the noise parts. The third-phase plan was then checked by calculation from the landed cells: the
+relative noise of the beta multiplier over its I R, the shaper's headroom for a stiffer reference,
+the DAC gate's pole against the settling of a change of range, and the CPU time of the longest
+runs from their step counts. Findings 31 to 40 changed the benches, the bias core, the shaper, the
+low range's feedback branch and the DAC reference copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 31
+     - A clean clone's ``.ci/run`` took 46 min and about 230 CPU-minutes on 8 cores, about
+       2 hours on 2 cores, before any further cell is drawn.
+     - serious
+     - Each long transient has the largest step its waveform needs, and three end where their
+       last measure reads. The CR time constant has a short AC bench of its own
+       (``shaper_cr``), so the fault ``cr_cap_half`` no longer reruns the model bench. The
+       budget is kept bench by bench in ``doc/ci-budget.md``.
+     - CPU and wall time of ``.ci/run`` on a clean clone (``doc/ci-budget.md``).
+   * - 32
+     - 21.7 % of the output noise power at tt lay below 100 kHz, most of it the beta
+       multiplier's 1/f noise carried by ``ishp`` to ``base``.
+     - serious
+     - The beta multiplier is sixteen times its former gate area at the same W/L, and the
+       mirrors on the baseline's path and the reference stack grew. The bias cell's 1/f noise
+       is 0.9 % of the output power at tt (``doc/notes/noise-sources.md``).
+     - ``noise`` bench, rows ``noise_low_band`` (at most 8 %), ``enc_budget_typical`` and
+       ``enc_budget``; fault ``bias_diode_left_small``.
+   * - 33
+     - A change of range moved ``pre`` by up to about 0.2 V for a microsecond, and ``out``
+       needed 7.5 us to return within 1 % of full scale; no row judged ``out``.
+     - minor
+     - The cost is stated as a row on ``out`` at code 16 and at the highest code the trim
+       reaches, with ``pre``'s excursion printed. Its first runs missed 10 us at every corner,
+       because the three long DAC reference copies dumped their triode charge into the bias
+       core's gate when the low range came in. One short copy replaced them
+       (``doc/notes/range-change-bias-kick.md``).
+     - ``range_change`` bench, row ``range_change_settle``; the datasheet's table of the
+       dead time and the excursion.
+   * - 34
+     - The ranges' gain ratio was 3.84 to 3.89 at Cd 20 pF and moved with Cd and corner.
+     - minor
+     - Rf2 is 4.3 % lower and Cf2 4.4 % larger, so the ratio is centred near 4
+       (``doc/notes/preamp-gain-ratio.md``). The model carries the low range's own gain at
+       ``out`` (``doc/notes/model-fit.md``).
+     - ``gain_ratio`` bench, row ``gain_ratio`` at Cd 10, 20 and 30 pF; ``model`` bench, row
+       ``model_gain_ratio``.
+   * - 35
+     - The datasheet's curves and the core's picture showed the design before the baseline
+       buffer and the low range.
+     - minor
+     - ``make datasheet-plots`` was rerun with the low range's response and ENC against Cd,
+       and the layout pictures were drawn again from the built GDS.
+     - ``doc/plots/datasheet_runs.md``.
+   * - 36
+     - A reference for ``base`` that moves less with its current needs 0.25 to 0.35 V of
+       overdrive, which the shaper's headroom does not allow.
+     - serious
+     - The reference diode keeps its current density (now a stack of two 17.5/20 um devices at
+       the W/L of the former 7/16 um), and the cut comes from gate area at the sources.
+     - ``noise`` bench parts; row ``shaper_saturation_margin`` at every corner.
+   * - 37
+     - A filter on the DAC's gate would save about 0.5 % of the output power and stretch the
+       settling after a change of range past 5 us.
+     - serious
+     - No filter on the DAC's gate.
+     - Rows ``range_settle`` and ``range_change_settle``.
+   * - 38
+     - A gain-ratio row of 3.8 to 4.2 would fail at Cd 30 pF and ff_hot (about 3.76) unless the
+       ratio is centred by design.
+     - serious
+     - As finding 34. The low range's DAC copy follows the lower Rf2, so ``range_shift`` did
+       not grow.
+     - Row ``gain_ratio``; row ``range_shift``.
+   * - 39
+     - The noise aim of 1950 e at tt does not close on the bias path and the baseline alone,
+       since the reference filter's kT/C does not fall with gate area.
+     - serious
+     - Besides the sources of finding 32, ``xcbf`` grew from 2,400 to 3,400 um2 and the in-band
+       cut is the output RC (0.5 kohm and 9.8 pF, half the kT/C at ``out``). Halving the
+       Sallen-Key's 2.8 kohm against twice its capacitor lowered the shaper's Q and lost a fifth
+       of the signal (``doc/notes/shaper-sallen-key-impedance.md``).
+     - ``noise`` bench, rows ``enc_budget_typical``, ``enc_budget`` and ``noise_low_band``.
+   * - 40
+     - The trim rows' 48 searches at a 1 ns largest step alone took about 96 CPU-minutes.
+     - serious
+     - The searches take a 10 ns largest step, with the clock's edges as breakpoints; the
+       codes and errors of a fine-step run at tt are unchanged
+       (``doc/notes/transient-steps.md``).
+     - ``trim`` bench, rows ``trim_error`` and ``trim_drift``; ``doc/ci-budget.md``.

@@ -7,9 +7,9 @@ The preamplifier follows the GaAs current-sensitive preamplifier of Camin, Fedya
 ## Block diagram
 
 ```
-              Cf 0.2 pF, Cf2 0.6 pF (mim)        range
+              Cf 0.2 pF, Cf2 0.65 pF (mim)       range
           +------||-------+-------------------o
-          +----/\/\/\-----+ Rf 100 kohm, Rf2 33 kohm (res_high_po), switched in by range
+          +----/\/\/\-----+ Rf 100 kohm, Rf2 32 kohm (res_high_po), switched in by range
           |               |
  in o-----+--[xm1 + 2 cascodes, injector, cascode load, Cc, Cc2]--hg--[follower A, second sink]--+-- pre --> comparator + <-- vref
  (Cd)     |                                                        [follower B]-- preb --> CR + Sallen-Key --> out
@@ -34,10 +34,10 @@ The DAC sinks code times 45 nA from `in`, which moves `pre` by 4.5 mV a step, an
 
 ## Low-gain range
 
-With `range` high a second feedback branch, Rf2 (33 kohm) in parallel with Cf2 (0.6 pF), is switched in beside Rf and Cf by a 20/0.15 um NMOS on the `pre` side, where the impedance is low. The feedback becomes 25 kohm and 0.8 pF with the same 20 ns, so full scale at `pre` stays 0.2 V and holds four times the charge (228 fC for a 1 ns pulse at Cd 20 pF). Three further changes keep the loop and the trim as they are in the high range:
+With `range` high a second feedback branch, Rf2 (32.2 kohm) in parallel with Cf2 (0.645 pF), is switched in beside Rf and Cf by a 20/0.15 um NMOS on the `pre` side, where the impedance is low. The feedback becomes 24.4 kohm and 0.85 pF with the same 20 ns, so full scale at `pre` stays 0.2 V and holds four times the charge (228 fC for a 1 ns pulse at Cd 20 pF). Three further changes keep the loop and the trim as they are in the high range:
 - A second compensation capacitor Cc2 (1.6 pF) is switched from `hg` to vss, so the loop crosses over where it does in the high range. A 0.55/8 um NMOS on the sinks' gate drains its plate in the high range, so no charge is left on it by a power-down or an overload (`doc/notes/preamp-cc2-plate-drain.md`).
 - A second sink of about 100 uA beside follower A's is switched in at its source, because `pre` must sink four times the current through Cf and Cf2.
-- Three more copies of the DAC reference are switched in, so a DAC step stays 4.5 mV and the code found at 27 C in the high range holds in both ranges.
+- A copy of the DAC reference with 3.1 times its current is switched in, so a DAC step stays 4.5 mV and the code found at 27 C in the high range holds in both ranges. The copy is one short device, because long copies left in triode in the high range dumped their channel charge into the bias core's gate at each change of range, and `base` took 11 us to recover (`doc/notes/range-change-bias-kick.md`).
 
 None of this draws current in the high range. The shaper is the same in both ranges, so its noise dominates the low range, where the preamplifier's output per electron is a quarter.
 
