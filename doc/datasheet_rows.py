@@ -31,6 +31,7 @@ MODEL_FIGURES = {
     "q_shaper": "Sallen-Key Q",
     "tau_out_ns": "output RC (ns)",
     "gain": "shaper gain",
+    "gain_low": "shaper gain in the low range",
     "baseline_v": "baseline of out (V)",
     "k2_out_per_v": "second-order term of out (1/V)",
     "k3_out_per_v2": "third-order term of out (1/V^2)",
@@ -49,6 +50,9 @@ MODEL_FIGURES = {
     "peak_low_mv": "low range: shaper peak, transistors, half scale (mV)",
     "model_peak_low_mv": "low range: shaper peak, model, half scale (mV)",
     "peak_error_low_pct": "low range: model against transistors (%)",
+    "gain_ratio": "gain ratio of the ranges, transistors",
+    "model_gain_ratio": "gain ratio of the ranges, model",
+    "gain_ratio_error_pct": "gain ratio, model against transistors (%)",
 }
 NOISE_BEGIN = "<!-- noise budget: written by doc/datasheet_rows.py -->"
 NOISE_END = "<!-- end of noise budget -->"

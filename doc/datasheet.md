@@ -1,6 +1,6 @@
 # lagless-preamp
 
-lagless-preamp is one channel of a current-sensitive preamplifier and CR-RC^2 shaper for photodiodes and scintillator pads of 10 to 30 pF, as a hard macro on SKY130. A positive charge at `in` moves the preamplifier's output `pre` down by Rf (100 kohm, or 25 kohm in the low-gain range) times the current, and the shaper turns it into a bipolar pulse at `out` that peaks about 53 ns after a short charge. A 5-bit current DAC at the input shifts `pre` by about 4.5 mV a code, and a comparator of `pre` against the tester's `vref` lets the successive-approximation search `trim_sar`, which sits outside the macro, set the code at 27 C.
+lagless-preamp is one channel of a current-sensitive preamplifier and CR-RC^2 shaper for photodiodes and scintillator pads of 10 to 30 pF, as a hard macro on SKY130. A positive charge at `in` moves the preamplifier's output `pre` down by Rf (100 kohm, or 24.4 kohm in the low-gain range) times the current, and the shaper turns it into a bipolar pulse at `out` that peaks about 53 ns after a short charge. A 5-bit current DAC at the input shifts `pre` by about 4.5 mV a code, and a comparator of `pre` against the tester's `vref` lets the successive-approximation search `trim_sar`, which sits outside the macro, set the code at 27 C.
 
 - PDK: sky130A, 1.8 V devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, res_high_po, cap_mim_m3_1)
 - Supply: 1.7 to 1.95 V, junction temperature -40 to 105 C
@@ -30,7 +30,7 @@ lagless-preamp is one channel of a current-sensitive preamplifier and CR-RC^2 sh
 | trim4 to trim0 | digital in | 0 or vdd | DAC code, trim4 is the MSB |
 | clk_cmp | digital in | 0 or vdd | comparator clock, the rising edge decides; clocked only for the trim at 27 C |
 | cmp | digital out | 0 or vdd | high when `pre` is above `vref` after the last rising edge; low in power-down |
-| range | digital in | 0 or vdd | gain range: low selects the high gain (Rf 100 kohm), high the low gain (Rf 25 kohm, four times the charge) |
+| range | digital in | 0 or vdd | gain range: low selects the high gain (Rf 100 kohm), high the low gain (Rf 24.4 kohm, four times the charge) |
 | pd | digital in | 0 or vdd | power-down when high; must be driven |
 | vdd | supply | 1.7 to 1.95 V | |
 | vss | ground | 0 V | |
@@ -144,9 +144,27 @@ Each shaper peak's distance from the least-squares line over the eight charges o
 
 ![trim transfer](plots/trim_transfer.png)
 
+## Noise budget
+
+The ENC is taken from `.noise` of the whole channel at `out` from 1 Hz, at Cd 20 pF and code 16, over the peak per electron of the same channel's 1 ns response (`lagless.enc`). The noise bench also sums every generator of each block in power and prints its share of the output noise power, and the share of the power that lies below 100 kHz, where the CR does not shape it and whatever moves `base` reaches `out` with unit gain. The bias core's devices are large for their 1/f noise, which becomes a relative noise of every current the core sets (`notes/noise-sources.md`).
+
+<!-- noise budget: written by doc/datasheet_rows.py -->
+<!-- end of noise budget -->
+
+The preamplifier core (its input device, injector and load) and the shaper's amplifier and network lead the budget. The DAC's share is its units' own current noise into `in`.
+
+## Gain ranges
+
+The high range's feedback is Rf (100 kohm) with Cf (0.2 pF), and the low range adds Rf2 (32.2 kohm) with Cf2 (0.645 pF), both with Rf Cf near 20 ns. Rf over Rf in parallel with Rf2 is 4.1 rather than 4, because the high range loses a few percent more of its charge to Cd through the loop's finite gain, and that loss grows with Cd and is largest at ff_hot. The ratio of the gains at `out` (the high range's shaper peak per charge over the low range's, half-scale 1 ns pulses) is:
+
+<!-- ranges: written by doc/datasheet_rows.py -->
+<!-- end of ranges -->
+
+A change of range is a slow-control setting and has a dead time. Rf switches at once, while the DAC's reference node follows the fourfold step of its current over about a microsecond, so `pre` sits near the other range's operating point for that time, about 3 Rf Ilsb code away. The second table gives the time until `out` stays within 1 % of full scale (0.2 mV) of its baseline after each change (row range_change_settle, at most 10 us) and `pre`'s largest excursion, at code 16 and at the code that a search finds at 27 C at the top of the vref range. Measurements must wait for that time after a change of range.
+
 ## Trim
 
-The DAC sinks code times Ilsb from `in`, so `pre` = V(in) + Rf Ilsb code. Ilsb is n Ut ln K of the bias cell over a res_high_po resistor and a mirror ratio, so the step Rf Ilsb is a ratio of two res_high_po resistors times absolute temperature, and stays near 4.5 mV at every corner while V(in) moves with process. In the low range Rf falls to a quarter and three more copies of the DAC reference are switched in, so the step stays 4.5 mV and the code found at 27 C in the high range serves both ranges (row range_shift).
+The DAC sinks code times Ilsb from `in`, so `pre` = V(in) + Rf Ilsb code. Ilsb is n Ut ln K of the bias cell over a res_high_po resistor and a mirror ratio, so the step Rf Ilsb is a ratio of two res_high_po resistors times absolute temperature, and stays near 4.5 mV at every corner while V(in) moves with process. In the low range Rf falls to about a quarter and a copy of the DAC reference with 3.1 times its current is switched in, so the step stays 4.5 mV and the code found at 27 C in the high range serves both ranges (row range_shift).
 
 The tester trims each part once at 27 C:
 1. Power up and wait at least 10 us, until the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (8.4, 10.5 and 6.8 us from the start of a 2 us supply ramp at tt, ss_cold and ff_hot, and 6.6, 8.7 and 5.0 us from the release of `pd`, power-up bench in the sign-off run at a7854d6).
@@ -189,12 +207,12 @@ The DAC's 31 unit sinks and 16 reference units sit in a 7 x 7 common-centroid ar
 `model/lagless_channel.va` is a continuous-time Verilog-A model for OpenVAF with the macro's ports:
 - V(in) is held at vin + vin_tc1 dT + vin_tc2 dT^2, with dT from 27 C.
 - The preamplifier's signal is Rf (code Ilsb - I(in)) through the closed loop's zero, the feedback pole Rf Cf and the loop's pair (f_loop, zeta_loop), with a second-order term k2 at `pre`. The low range has its own Rf, Cf, loop pair, zero, k2 and Ilsb (the parameters ending in _low). Both ranges run side by side and `range` selects between them, so a change of range is instant in the model.
-- The shaper is gain times a CR (tau_cr), a Sallen-Key pair (f_shaper, q_shaper) and the output RC (tau_out), about its baseline, the same in both ranges.
+- The shaper is gain times a CR (tau_cr), a Sallen-Key pair (f_shaper, q_shaper) and the output RC (tau_out), about its baseline. The filter is the same in both ranges, and the low range has its own gain, gain_low, because follower A's second sink moves `hg` and so the gain that follower B passes on.
 - `out` bends about its baseline as y + k2_out y^2 + k3_out y^3, with y the shaper's linear excursion.
 - The comparator is vdd/2 (1 + tanh((pre - vref - cmp_offset)/cmp_width)), continuous and not clocked.
 - The supply draws the idle current idd, or idd_low in the low range. With `pd` high, `in`, `pre`, `out` and `cmp` go to 0 and the supply draws idd_off, which is left at 0 and not fitted.
 
-The model bench fits every parameter at each corner from AC, operating-point and transient runs of the extracted channel, the low range's from the same AC and operating-point runs with `range` high, then runs the model beside the transistors with the same half-scale 1 ns pulse in each range and compares the shaper peak (rows model_agreement and model_agreement_low). k2_out and k3_out come from the shaper peaks of four triangular charges (1/4 to 1 of full scale) at code 16. The comparator's offset is set to 0, not fitted. The closed-loop pair and the curvature are fitted at Cd 20 pF, so the model does not follow a change of Cd.
+The model bench fits every parameter at each corner from AC, operating-point and transient runs of the extracted channel, the low range's from the same AC and operating-point runs with `range` high, then runs the model beside the transistors with the same half-scale 1 ns pulse in each range and compares the shaper peak (rows model_agreement and model_agreement_low) and the ratio of the two ranges' gains (row model_gain_ratio). gain_low is gain scaled by the two ranges' ratios of the transistors' to the model's impulse response at `out`'s peak, each computed from its AC run (`notes/model-fit.md`). k2_out and k3_out come from the shaper peaks of four triangular charges (1/4 to 1 of full scale) at code 16. The comparator's offset is set to 0, not fitted. The closed-loop pair and the curvature are fitted at Cd 20 pF, so the model does not follow a change of Cd.
 
 The model's INL follows the transistors'. Over the eight charges of the linearity bench (every eighth of the 64 in `model_sweeps.md`) it reads 0.090, 0.133 and 0.189 %FS at tt, ss_cold and ff_hot, against 0.084 to 0.094, 0.129 to 0.148 and 0.185 to 0.189 %FS on transistors at the two ends of the vref range. Over all 64 charges the same curve reads 0.129 to 0.273 %FS, because the least-squares line reaches down to 1/64 of full scale. The model's `pre` carries only the small DC term k2, although at tt about half of the curvature already shows at `pre` in the transistors' transient. The specification's INL row is taken on transistors.
 

@@ -8,7 +8,7 @@ The figures come from `signoff sim signoff/lagless.toml gain_ratio --corner CORN
 
 ## Fix
 
-Rf2 is 98 um long (32.2 kohm, 4.3 % lower) and each Cf2 unit is 10.22 um a side (0.645 pF in all, 4.4 % more), so Rf2 Cf2 stays at 20.8 ns on the schematic. In the layout the four Rf2 segments are 24.5 um long and the three units keep a 2 um gap, with the last one still ending under Cf's right edge, where the strap to the feedback switch lands. The three DAC reference copies in the bias cell are 8.15 um wide instead of 7.8 um, so the DAC step in the low range follows the lower feedback resistance.
+Rf2 is 98 um long (32.2 kohm, 4.3 % lower) and each Cf2 unit is 10.22 um a side (0.645 pF in all, 4.4 % more), so Rf2 Cf2 stays at 20.8 ns on the schematic. In the layout the four Rf2 segments are 24.5 um long and the three units keep a 2 um gap, with the last one still ending under Cf's right edge, where the strap to the feedback switch lands. The three DAC reference copies in the bias cell are 8.15 um wide instead of 7.8 um, so the DAC step in the low range follows the lower feedback resistance. Those three copies were later replaced by one short device of the same current, because they kicked the bias core at each change of range (`range-change-bias-kick.md`).
 
 | Corner | Cd | Before | After |
 |---|---|---|---|
