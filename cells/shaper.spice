@@ -37,7 +37,7 @@ xcbp vdd bpgate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 nf=8 ad=11.6 as=11.6 p
 * saturated at ss_cold and its pair at ff_hot. xmbr runs at xmbf's current density, so the
 * follower's Vgs cancels. The filter corner is near 60 kHz, below the band, and sets the
 * baseline's settling after power-up. The xmbd pair keeps the W/L and current of one 7/16
-* device, so base moves by less than 8 mV with the larger gate.
+* device, so base moves by less than 5 mV with the larger gate.
 xmbl bref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=69.14 l=16 nf=8 ad=10.03 as=10.03 pd=71.46 ps=71.46     ; 5 uA, long for its 1/f noise
 xmbr bref bref bdiode bdiode sky130_fd_pr__nfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; a ninth of xmbf's W/L, long for 1/f
 xmbda bdiode bdiode bstack vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 nf=1 ad=5.075 as=5.075 pd=35.58 ps=35.58 ; as one 17.5/40 for 1/f, W/L of 7/16

@@ -49,21 +49,23 @@ The total fell from 132.8 to 120.0 uV rms at `out` at tt, with the peak at 61.5 
 
 ## Other rows
 
-Every row below was run with `signoff sim signoff/lagless.toml BENCH --corner CORNER` at tt, ss_cold and ff_hot on the cells as committed (schematic bias and shaper, extracted core and DAC), and each is met. The column before is tt in the sign-off run at a7854d6, whose cells are those of 97fe96a.
+Every row below was run on the cells as committed with `signoff sim signoff/lagless.toml BENCH --corner CORNER` (schematic bias and shaper, extracted core and DAC), and each is met. The figures before are reruns of the same run folders with the cells of 97fe96a.
 
-| Row | tt before | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| peaking time, pulse bench (ns) | 53.1 | 53.5 | 65.5 | 44.3 |
-| shaper_phase_margin (deg) | 117.2 | 90.2 | 88.5 | 93.1 |
-| baseline_phase_margin (deg) | 79.8 | 79.8 | 80.5 | 79.0 |
-| shaper_saturation_margin (mV) | 250.2 | 248.8 | 134.3 | 107.2 |
-| shaper_feedthrough (%) | 0.41 | 0.33 | 0.42 | 0.24 |
-| overload_recovery (%FS) | 0.029 | 0.029 | 0.027 | 0.019 |
-| supply_rejection at 1 MHz (dB) | 35.2 | 33.9 | 32.2 | 33.9 |
-| baseline_ready (us) | 26.5 | 35.4 | 38.1 | 33.2 |
-| release_baseline (us) | 24.8 | 33.7 | 36.4 | 31.6 |
-| startup and release_startup | 1.000 | 1.000 | 1.000 | 1.000 |
+| Row | tt before | tt | ss_cold before | ss_cold | ff_hot before | ff_hot |
+|---|---|---|---|---|---|---|
+| peaking time, pulse bench (ns) | 52.9 | 53.5 | 64.7 | 65.5 | 43.8 | 44.3 |
+| shaper_phase_margin (deg) | 117.2 | 90.2 | 110.8 | 88.5 | 116.1 | 93.1 |
+| baseline_phase_margin (deg) | 79.8 | 79.8 | 80.5 | 80.5 | 79.0 | 79.0 |
+| shaper_saturation_margin (mV) | 250.2 | 248.8 | 142.5 | 134.3 | 95.3 | 107.2 |
+| shaper_feedthrough (%) | 0.41 | 0.33 | 0.54 | 0.42 | 0.27 | 0.24 |
+| overload_recovery (%FS) | 0.029 | 0.029 | 0.026 | 0.027 | 0.020 | 0.019 |
+| supply_rejection at 1 MHz (dB) | 35.2 | 33.9 | 33.0 | 32.2 | 36.4 | 33.9 |
+| idle supply current (mA) | 1.479 | 1.480 | 1.010 | 1.019 | 2.163 | 2.137 |
+| baseline_ready (us) | 26.5 | 35.4 | 29.1 | 38.1 | 24.7 | 33.2 |
+| release_baseline (us) | 24.8 | 33.7 | 27.3 | 36.4 | 23.1 | 31.6 |
+| `pre` within 1 mV after the ramp (us) | 8.4 | 7.5 | 10.5 | 7.8 | 6.8 | 7.2 |
+| startup and release_startup | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 
-The linearity bench at tt gives 0.041 to 0.055 %FS (inl, 0.047 to 0.062 before) and 0.026 to 0.031 %FS (low_inl), and the model bench at tt a CR time constant of 65.9 ns (67.4 before). Neither ran at the other corners.
+The supply current is judged at tt only. The linearity bench at tt gives 0.041 to 0.055 %FS (inl, 0.047 to 0.062 before) and 0.026 to 0.031 %FS (low_inl), and the model bench at tt a CR time constant of 65.9 ns (67.4 before). Neither ran at the other corners.
 
-The shaper's loop crosses over at 73 MHz at tt (119 MHz before). At ff_hot it fell from 131 to 106 MHz with the output RC, whose lower resistor puts more of `xcf` on `drive`, and to 77 MHz with the larger mirror `xm3` and `xm4`. The baseline settles about 9 us later after power-up than before, because `xcbf` grew. The supply draws 1.480 mA at tt (1.479 mA before).
+The shaper's loop crosses over at 73 MHz at tt (119 MHz before). At ff_hot it was 131 MHz with the first cut of the bias core and mirrors, 106 MHz with the output RC, whose lower resistor puts more of `xcf` on `drive`, and 76 MHz with the larger mirror `xm3` and `xm4`. The baseline settles about 9 us later after power-up than before, because `xcbf` grew. The tail's margin at ss_cold fell by 8 mV because the PMOS copies of `xmb2` are narrower, and the pair's margin at ff_hot rose by 12 mV with the baseline 4.5 mV higher there (0.834 against 0.830 V at `out`).
