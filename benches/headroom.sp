@@ -18,5 +18,8 @@ vpd pd 0 0
 cdet in 0 20p
 isig 0 in dc 0
 xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp range pd vdd 0 channel
+* Each operating point starts near the bias core's running state, which reaches the same
+* solution in about a third of the time that gmin stepping from zero takes
+.nodeset v(xdut.xbias.ngate)=0.5 v(xdut.xbias.pgate)=0.54
 cload out 0 2p
 .end

@@ -24,6 +24,9 @@ xsen pad 0 sensor cd=20p
 itrain 0 pad pwl(0 0 1.0u 0 {1.0u+2n} {1*qfull/8/21n} {1.0u+42n} 0 2.0u 0 {2.0u+2n} {2*qfull/8/21n} {2.0u+42n} 0 3.0u 0 {3.0u+2n} {3*qfull/8/21n} {3.0u+42n} 0 4.0u 0 {4.0u+2n} {4*qfull/8/21n} {4.0u+42n} 0 5.0u 0 {5.0u+2n} {5*qfull/8/21n} {5.0u+42n} 0 6.0u 0 {6.0u+2n} {6*qfull/8/21n} {6.0u+42n} 0 7.0u 0 {7.0u+2n} {7*qfull/8/21n} {7.0u+42n} 0 8.0u 0 {8.0u+2n} {8*qfull/8/21n} {8.0u+42n} 0)
 vq pad in 0
 xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp range pd vdd 0 channel
+* Each operating point starts near the bias core's running state, which reaches the same
+* solution in about a third of the time that gmin stepping from zero takes
+.nodeset v(xdut.xbias.ngate)=0.5 v(xdut.xbias.pgate)=0.54
 cload out 0 2p
 ccmp cmp 0 5f
 

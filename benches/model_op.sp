@@ -21,6 +21,9 @@ vpd pd 0 0
 * No sensor: its dark current reaches tens of nA at 105 C and would read as a DAC step.
 isig 0 in dc 0
 xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp range pd vdd 0 channel
+* Each operating point starts near the bias core's running state, which reaches the same
+* solution in about a third of the time that gmin stepping from zero takes
+.nodeset v(xdut.xbias.ngate)=0.5 v(xdut.xbias.pgate)=0.54
 cin in 0 20p
 cload out 0 2p
 ccmp cmp 0 5f

@@ -25,6 +25,9 @@ xrange range_drive 0 0 vdd vdd range sky130_fd_sc_hd__buf_2
 xsen pad 0 sensor cd=20p
 vq pad in 0
 xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp range pd vdd 0 channel
+* Each operating point starts near the bias core's running state, which reaches the same
+* solution in about a third of the time that gmin stepping from zero takes
+.nodeset v(xdut.xbias.ngate)=0.5 v(xdut.xbias.pgate)=0.54
 cload out 0 2p
 ccmp cmp 0 5f
 

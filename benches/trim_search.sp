@@ -9,6 +9,9 @@ trim search at 27 C from the operating point, at both ends of the vref range
 
 * CHANNEL
 xdut in out vref trim4 trim3 trim2 trim1 trim0 clk_cmp cmp range pd vdd 0 channel
+* Each operating point starts near the bias core's running state, which reaches the same
+* solution in about a third of the time that gmin stepping from zero takes
+.nodeset v(xdut.xbias.ngate)=0.5 v(xdut.xbias.pgate)=0.54
 vrange range 0 0
 vpd pd 0 0
 xsen in 0 sensor cd=20p

@@ -242,7 +242,11 @@ def noise_lines(folder):
     def row(label, name, form):
         return f"| {label} | {' | '.join(form.format(printed[corner][name]) for corner in CORNER_ORDER)} |"
 
-    lines += [row(label, f"share_{block}_pct", "{:.1f} %") for block, label in BLOCKS.items()]
+    def share(label, name):
+        cells = [f"{printed[corner][name]:.1f} %" if printed[corner][name] >= 0.05 else "under 0.1 %" for corner in CORNER_ORDER]
+        return f"| {label} | {' | '.join(cells)} |"
+
+    lines += [share(label, f"share_{block}_pct") for block, label in BLOCKS.items()]
     lines += [row("power below 100 kHz", "lf_share_pct", "{:.1f} %"), row("ENC", "enc_e", "{:.0f} e")]
     return lines
 

@@ -56,64 +56,70 @@ Each row holds at every listed corner. A row with a range in the Typ column has 
 <!-- rows: written by doc/datasheet_rows.py -->
 | Parameter | Min | Typ (tt) | Max | Unit | Limit | Corners | Source |
 |---|---|---|---|---|---|---|---|
-| ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | 2001 | 2159 | 2352 | e | at most 4000 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Stretch: ENC at the typical corner | 2159 | 2159 | 2159 | e | at most 2500 (stretch) | tt | extracted core and DAC, rest schematic |
-| Preamplifier loop phase margin, Cd 10 to 30 pF | 76.11 | 76.61 to 81.46 | 82.29 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | 1750 | 1921 | 2140 | e | at most 4000 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Stretch: ENC at the typical corner | 1921 | 1921 | 1921 | e | at most 2500 (stretch) | tt | extracted core and DAC, rest schematic |
+| Preamplifier loop phase margin, Cd 10 to 30 pF | 76.29 | 76.61 to 81.46 | 82.18 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
 | Bias current after a supply ramp from zero, over its operating-point value | 1 | 1 | 1 |  | 0.95 to 1.05 | tt, ss_cold, ff_hot | extracted trimdac, rest schematic |
-| Shaper amplifier loop phase margin | 110.8 | 117.2 | 117.2 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | 5.261 | 6.015 | 7.159 | ns | at most 25 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | 0.0366 | 0.03709 | 0.03943 | % | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Shaper-peak INL over eight charges, full scale moving the preamplifier output 0.2 V | 0.04689 | 0.04689 to 0.06151 | 0.1744 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier output after trim at 27 C, from target, comparator offset included | 0.001 | 0.001 to 4.39 | 4.39 | mV | at most 12 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier output at -40 and 105 C with the 27 C code held, from its 27 C value | 10.36 | 15.98 to 29.42 | 34.7 | mV | at most 150 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Idle supply current | 1.479 | 1.479 | 1.479 | mA | at most 1.5 | tt | extracted core and DAC, rest schematic |
-| Stretch: supply rejection at 1 MHz at out, the channel output | 32.96 | 35.24 | 36.36 | dB | at least 30 (stretch) | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Whole channel from power-up, trimmed: shaper peaking time at typical | 53.1 | 53.1 | 53.1 | ns | 45 to 55 | tt | extracted core and DAC, rest schematic |
-| Whole channel from power-up, trimmed: shaper peaking time | 43.6 | 53.1 | 64.6 | ns | 30 to 70 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Verilog-A model against the transistors, shaper peak | 0.01229 | 0.01229 | 0.06818 | % | at most 3 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
+| Shaper amplifier loop phase margin | 88.49 | 90.24 | 93.1 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | 5.298 | 6.025 | 7.102 | ns | at most 25 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | 0.03563 | 0.03719 | 0.03866 | % | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Shaper-peak INL over eight charges, full scale moving the preamplifier output 0.2 V | 0.03781 | 0.03781 to 0.05439 | 0.1396 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier output after trim at 27 C, from target, comparator offset included | 0.0285 | 0.0572 to 2.806 | 4.611 | mV | at most 12 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier output at -40 and 105 C with the 27 C code held, from its 27 C value | 7.41 | 12.4 to 27.02 | 34.03 | mV | at most 150 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Idle supply current | 1.48 | 1.48 | 1.48 | mA | at most 1.5 | tt | extracted core and DAC, rest schematic |
+| Stretch: supply rejection at 1 MHz at out, the channel output | 32.04 | 33.75 | 33.75 | dB | at least 30 (stretch) | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Whole channel from power-up, trimmed: shaper peaking time at typical | 53.6 | 53.6 | 53.6 | ns | 45 to 55 | tt | extracted core and DAC, rest schematic |
+| Whole channel from power-up, trimmed: shaper peaking time | 44.1 | 53.6 | 65.6 | ns | 30 to 70 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Verilog-A model against the transistors, shaper peak | 0.3438 | 0.4132 | 0.4132 | % | at most 3 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
 | Trim search self-checking bench and reset test, failed checks | 0 | 0 | 0 |  | at most 0 | tt | Icarus and the model |
 | Trim search outputs unknown after reset in Icarus | 0 | 0 | 0 |  | at most 0 | tt | Icarus and the model |
 | Trim search worst setup slack, slow corner | 77.91 | 77.91 | 77.91 | ns | at least 0 | tt | routed layout |
 | Trim search worst hold slack, fast corner | 0.092 | 0.092 | 0.092 | ns | at least 0 | tt | routed layout |
 | Trim search detailed-route violations | 0 | 0 | 0 |  | at most 0 | tt | routed layout |
-| Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | 43.01 | 59.55 | 79.5 | mV | at least 20 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | 95.34 | 250.2 | 250.2 | mV | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | 24.71 | 26.52 | 29.12 | us | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | 43.72 | 59.55 | 78.32 | mV | at least 20 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | 107.2 | 248.8 | 248.8 | mV | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | 33.7 | 35.66 | 38.43 | us | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
 | Comparator input offset sigma, from ramps both ways over clocked decisions (sigma of 16 samples) |  | 1.2031 |  | mV | at most 1.5 | tt | schematic |
-| Largest excursion of pre over one comparator decision, channel at code 16 | 0.3537 | 0.5922 | 0.8121 | mV | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | 0.2721 | 0.4118 | 0.5437 | % | at most 5 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Shaper's own share of the output noise power at Cd 20 pF and mid-code | 35.22 | 40.47 | 45.7 | % | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | 0.01971 | 0.02861 | 0.02861 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Shaper's CR time constant, fitted from the AC run of pre to out: 67 ns at tt, res and MIM spread with a margin for the baseline buffer | 52.15 | 67.44 | 82.75 | ns | 50 to 110 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
-| Phase margin of the buffer that drives the shaper's baseline, loop opened at its shunt device's gm | 79 | 79.79 | 80.51 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | 42.57 | 59.23 | 79.16 | mV | at least 20 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | 1.845 | 2.106 | 2.925 | mV | at most 12 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | 1.978 | 2.08 | 2.236 | us | at most 5 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Low range: Verilog-A model against the transistors, shaper peak | 0.8732 | 0.9831 | 1.106 | % | at most 3 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
-| Supply current in power-down at the typical corner, 500 us after pd rises, from a transient | 0.00595 | 0.00595 | 0.00595 | uA | at most 1 | tt | extracted core and DAC, rest schematic |
-| Supply current in power-down, 500 us after pd rises, from a transient | 0.002723 | 0.00595 | 1.599 | uA | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Largest excursion of pre over one comparator decision, channel at code 16 | 0.3393 | 0.5928 | 0.812 | mV | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | 0.2211 | 0.3215 | 0.4194 | % | at most 5 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Shaper's own share of the output noise power at Cd 20 pF and mid-code | 35.43 | 41.56 | 47.99 | % | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | 0.01921 | 0.02818 | 0.02818 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Shaper's CR time constant, fitted from the AC run of pre to out: 67 ns at tt, res and MIM spread with a margin for the baseline buffer | 50.96 | 65.89 | 80.89 | ns | 50 to 110 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Phase margin of the buffer that drives the shaper's baseline, loop opened at its shunt device's gm | 79.01 | 79.75 | 80.45 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| ENC at the typical corner against the noise budget of the sources, Cd 20 pF, code 16, from .noise from 1 Hz | 1921 | 1921 | 1921 | e | at most 2000 | tt | extracted core and DAC, rest schematic |
+| ENC at Cd 20 pF, code 16, from .noise from 1 Hz, against the noise budget of the sources | 1750 | 1921 | 2140 | e | at most 2250 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | 5.391 | 6.745 | 7.759 | % | at most 8 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | 43.31 | 59.24 | 77.99 | mV | at least 20 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | 0.571 | 0.6981 | 1.276 | mV | at most 12 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | 2.368 | 2.595 | 2.847 | us | at most 5 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Time for out to come within 1 % of full scale (0.2 mV) of its final baseline after range changes either way, at code 16 and at the code an offset-free search finds at 27 C at the top of the vref range | 2.404 | 2.434 | 2.55 | us | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| High-range shaper peak per charge over the low range's, half-scale 1 ns pulses, Cd 10 to 30 pF | 3.94 | 4.002 to 4.057 | 4.062 |  | 3.8 to 4.2 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Low range: Verilog-A model against the transistors, shaper peak | 0.3813 | 0.5094 | 0.5618 | % | at most 3 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
+| Ratio of the ranges' gains (high-range peak per charge over the low range's, half-scale 1 ns pulses, Cd 20 pF), Verilog-A model against the transistors | 0.03763 | 0.09668 | 0.1606 | % | at most 1 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
+| Supply current in power-down at the typical corner, 500 us after pd rises, from a transient | 0.005988 | 0.005988 | 0.005988 | uA | at most 1 | tt | extracted core and DAC, rest schematic |
+| Supply current in power-down, 500 us after pd rises, from a transient | 0.002739 | 0.005988 | 1.601 | uA | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
 | cmp in power-down, after a decision had set it high | 3.275e-06 | 0.0001555 | 0.105 | mV | at most 100 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
 | Bias current 20 us after pd is released, over its operating-point value | 1 | 1 | 1 |  | 0.95 to 1.05 | tt, ss_cold, ff_hot | extracted trimdac, rest schematic |
-| Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | 23.06 | 24.82 | 27.34 | us | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Core loop phase margin at Cd 30 pF, the lowest over the sensor range | 77.67 | 77.96 | 78.6 | deg | at least 50 | tt, ss_cold, ff_hot | preamp alone, extracted |
-| Worst differential nonlinearity over the 32 codes, iout at 0.4 V and dump at 0.6 V, 720 nA reference | 0.006653 | 0.008171 | 0.01007 | LSB | at most 0.5 | tt, ss_cold, ff_hot | trimdac alone, extracted |
-| Worst differential nonlinearity with unit mismatch, 16 samples | 0.03238 | 0.03238 to 0.1354 | 0.1354 | LSB | at most 0.5 | tt | trimdac alone, extracted |
+| Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | 32.3 | 33.94 | 36.71 | us | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Core loop phase margin at Cd 30 pF, the lowest over the sensor range | 77.84 | 77.96 | 78.44 | deg | at least 50 | tt, ss_cold, ff_hot | preamp alone, extracted |
+| Worst differential nonlinearity over the 32 codes, iout at 0.4 V and dump at 0.6 V, 720 nA reference | 0.007064 | 0.008399 | 0.01046 | LSB | at most 0.5 | tt, ss_cold, ff_hot | trimdac alone, extracted |
+| Worst differential nonlinearity with unit mismatch, 16 samples | 0.03268 | 0.03268 to 0.1357 | 0.1357 | LSB | at most 0.5 | tt | trimdac alone, extracted |
 | DAC step from code 0 to 31, iout at 0.4 V and dump at 0.6 V, 720 nA reference | 44.6 | 44.94 | 45.26 | nA | 40 to 50 | tt, ss_cold, ff_hot | trimdac alone, extracted |
 
 In the low range (`range` high):
 
 | Parameter | Min | Typ (tt) | Max | Unit | Limit | Corners | Source |
 |---|---|---|---|---|---|---|---|
-| Preamplifier loop phase margin, Cd 10 to 30 pF | 75.6 | 76.31 to 83.79 | 84.38 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | 5.198 | 5.979 | 7.11 | ns | at most 25 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | 0.04632 | 0.04654 | 0.04785 | % | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | 3.332 | 3.743 | 4.386 | ns | at most 25 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | 43.67 | 53.02 | 64.92 | ns | 30 to 70 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Shaper-peak INL over eight charges, full scale moving the preamplifier output 0.2 V (332 fC triangle) | 0.03165 | 0.03165 to 0.03664 | 0.1981 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | 6406 | 6618 | 6756 | e | at most 8000 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Core loop phase margin in the low range at Cd 10 pF, where Cf2 moves the crossover most | 83.5 | 84.35 | 84.92 | deg | at least 50 | tt, ss_cold, ff_hot | preamp alone, extracted |
+| Preamplifier loop phase margin, Cd 10 to 30 pF | 76.32 | 76.9 to 84.07 | 84.57 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | 5.126 | 5.846 | 6.904 | ns | at most 25 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | 0.04393 | 0.04532 | 0.04704 | % | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | 3.29 | 3.661 | 4.247 | ns | at most 25 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | 44.1 | 53.6 | 65.6 | ns | 30 to 70 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Shaper-peak INL over eight charges, full scale moving the preamplifier output 0.2 V (332 fC triangle) | 0.02519 | 0.02519 to 0.03001 | 0.1525 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | 5347 | 5541 | 5726 | e | at most 8000 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Core loop phase margin in the low range at Cd 10 pF, where Cf2 moves the crossover most | 83.82 | 84.62 | 85.11 | deg | at least 50 | tt, ss_cold, ff_hot | preamp alone, extracted |
 
-Every value above comes from the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit a7854d6 on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
+Every value above comes from the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 6743e75 on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
 <!-- end of rows -->
 
 ## Typical curves
@@ -149,6 +155,19 @@ Each shaper peak's distance from the least-squares line over the eight charges o
 The ENC is taken from `.noise` of the whole channel at `out` from 1 Hz, at Cd 20 pF and code 16, over the peak per electron of the same channel's 1 ns response (`lagless.enc`). The noise bench also sums every generator of each block in power and prints its share of the output noise power, and the share of the power that lies below 100 kHz, where the CR does not shape it and whatever moves `base` reaches `out` with unit gain. The bias core's devices are large for their 1/f noise, which becomes a relative noise of every current the core sets (`notes/noise-sources.md`).
 
 <!-- noise budget: written by doc/datasheet_rows.py -->
+| Block | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| preamplifier core | 35.8 % | 30.1 % | 41.6 % |
+| preamplifier bias (preamp_bias) | 2.5 % | 3.2 % | 2.0 % |
+| bias core and outputs | 3.8 % | 4.1 % | 3.3 % |
+| trim DAC | 12.1 % | 11.4 % | 12.3 % |
+| shaper (amplifier, network, baseline) | 41.6 % | 48.0 % | 35.4 % |
+| comparator | under 0.1 % | under 0.1 % | under 0.1 % |
+| sensor series resistance (20 ohm) | 4.2 % | 3.2 % | 5.3 % |
+| power below 100 kHz | 6.7 % | 7.8 % | 5.4 % |
+| ENC | 1921 e | 1750 e | 2140 e |
+
+Noise bench in the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 6743e75 on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
 <!-- end of noise budget -->
 
 The preamplifier core (its input device, injector and load) and the shaper's amplifier and network lead the budget. The DAC's share is its units' own current noise into `in`.
@@ -158,6 +177,22 @@ The preamplifier core (its input device, injector and load) and the shaper's amp
 The high range's feedback is Rf (100 kohm) with Cf (0.2 pF), and the low range adds Rf2 (32.2 kohm) with Cf2 (0.645 pF), both with Rf Cf near 20 ns. Rf over Rf in parallel with Rf2 is 4.1 rather than 4, because the high range loses a few percent more of its charge to Cd through the loop's finite gain, and that loss grows with Cd and is largest at ff_hot. The ratio of the gains at `out` (the high range's shaper peak per charge over the low range's, half-scale 1 ns pulses) is:
 
 <!-- ranges: written by doc/datasheet_rows.py -->
+| Cd | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 10pF | 4.057 | 4.062 | 4.025 |
+| 20pF | 4.032 | 4.037 | 3.985 |
+| 30pF | 4.002 | 4.009 | 3.940 |
+
+| Corner | Code | To the low range: out settled (us), pre's excursion (mV) | To the high range: out settled (us), pre's excursion (mV) |
+|---|---|---|---|
+| tt | 16 | 1.19, -62 | 2.26, +209 |
+| tt | 21 | 1.24, -82 | 2.43, +265 |
+| ss_cold | 16 | 1.29, -47 | 2.32, +151 |
+| ss_cold | 18 | 1.32, -53 | 2.40, +164 |
+| ff_hot | 16 | 1.08, -79 | 2.36, +274 |
+| ff_hot | 23 | 1.16, -115 | 2.55, +387 |
+
+Gain-ratio and range-change benches in the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 6743e75 on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
 <!-- end of ranges -->
 
 A change of range is a slow-control setting and has a dead time. Rf switches at once, while the DAC's reference node follows the fourfold step of its current over about a microsecond, so `pre` sits near the other range's operating point for that time, about 3 Rf Ilsb code away. The second table gives the time until `out` stays within 1 % of full scale (0.2 mV) of its baseline after each change (row range_change_settle, at most 10 us) and `pre`'s largest excursion, at code 16 and at the code that a search finds at 27 C at the top of the vref range. Measurements must wait for that time after a change of range.
@@ -219,42 +254,46 @@ The model's INL follows the transistors'. Over the eight charges of the linearit
 <!-- model card: written by doc/datasheet_rows.py -->
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Rf at 27 C (kohm) | 102 | 115.7 | 88.49 |
-| Rf temperature coefficient (ppm/K) | 514.7 | 514.8 | 514.7 |
-| Cf (pF) | 0.2207 | 0.2474 | 0.1976 |
-| closed-loop pair (MHz) | 16.38 | 13.48 | 19.19 |
-| closed-loop damping | 0.9766 | 0.9805 | 0.9522 |
-| closed-loop zero (ns) | 17.96 | 21.93 | 14.64 |
-| second-order term of pre (1/V) | -8.859e-06 | -7.884e-05 | 0.0001308 |
-| V(in) at 27 C (V) | 0.5572 | 0.5724 | 0.5443 |
-| V(in) temperature coefficient (mV/K) | -0.4192 | -0.4323 | -0.4021 |
-| DAC step at 27 C (nA) | 44.94 | 39.36 | 53.22 |
-| DAC step temperature coefficient (ppm/K) | 2203 | 2252 | 2141 |
-| CR time constant (ns) | 67.44 | 82.75 | 52.15 |
-| Sallen-Key pair (MHz) | 6.897 | 5.588 | 8.398 |
-| Sallen-Key Q | 0.714 | 0.7139 | 0.7447 |
-| output RC (ns) | 10.71 | 13.14 | 8.787 |
-| shaper gain | 0.3641 | 0.362 | 0.3903 |
-| baseline of out (V) | 0.7845 | 0.7679 | 0.8296 |
-| second-order term of out (1/V) | -0.0318 | -0.002884 | -0.3628 |
-| third-order term of out (1/V^2) | 2.565 | 5.914 | 2.027 |
-| idle supply current (mA) | 1.479 | 1.01 | 2.164 |
-| shaper peak, transistors, half scale (mV) | 10.58 | 9.329 | 12.63 |
-| shaper peak, model, half scale (mV) | 10.58 | 9.335 | 12.64 |
-| model against transistors (%) | 0.01229 | 0.06818 | 0.05462 |
-| low range: Rf at 27 C (kohm) | 26.1 | 29.64 | 22.63 |
-| low range: Cf (pF) | 0.8576 | 0.9622 | 0.7573 |
-| low range: closed-loop pair (MHz) | 15.16 | 12.51 | 17.98 |
-| low range: closed-loop damping | 1.039 | 1.042 | 1.005 |
-| low range: closed-loop zero (ns) | 21.51 | 26.06 | 17.49 |
-| low range: second-order term of pre (1/V) | 0.002729 | 0.006433 | 0.001953 |
-| low range: DAC step at 27 C (nA) | 179.5 | 157.5 | 212.4 |
-| low range: idle supply current (mA) | 1.584 | 1.087 | 2.307 |
-| low range: shaper peak, transistors, half scale (mV) | 10.85 | 9.556 | 13.11 |
-| low range: shaper peak, model, half scale (mV) | 10.96 | 9.662 | 13.23 |
-| low range: model against transistors (%) | 0.9831 | 1.106 | 0.8732 |
+| Rf at 27 C (kohm) | 102 | 115.6 | 88.5 |
+| Rf temperature coefficient (ppm/K) | 514.7 | 514.9 | 514.5 |
+| Cf (pF) | 0.2207 | 0.2473 | 0.1976 |
+| closed-loop pair (MHz) | 16.37 | 13.56 | 19.09 |
+| closed-loop damping | 0.9767 | 0.9849 | 0.9484 |
+| closed-loop zero (ns) | 17.96 | 21.9 | 14.65 |
+| second-order term of pre (1/V) | -8.894e-06 | -7.622e-05 | 0.0001234 |
+| V(in) at 27 C (V) | 0.5572 | 0.5724 | 0.5442 |
+| V(in) temperature coefficient (mV/K) | -0.4254 | -0.4398 | -0.4223 |
+| DAC step at 27 C (nA) | 44.91 | 39.24 | 54.01 |
+| DAC step temperature coefficient (ppm/K) | 2798 | 2870 | 2388 |
+| CR time constant (ns) | 65.89 | 80.89 | 50.96 |
+| Sallen-Key pair (MHz) | 7.295 | 5.905 | 8.909 |
+| Sallen-Key Q | 0.7174 | 0.7187 | 0.7458 |
+| output RC (ns) | 13.73 | 17.01 | 11.29 |
+| shaper gain | 0.3722 | 0.3699 | 0.3963 |
+| shaper gain in the low range | 0.3683 | 0.3661 | 0.3926 |
+| baseline of out (V) | 0.786 | 0.7641 | 0.8342 |
+| second-order term of out (1/V) | -0.01006 | 0.02123 | -0.2611 |
+| third-order term of out (1/V^2) | 2.536 | 5.523 | 1.791 |
+| idle supply current (mA) | 1.48 | 1.019 | 2.138 |
+| shaper peak, transistors, half scale (mV) | 10.74 | 9.453 | 12.73 |
+| shaper peak, model, half scale (mV) | 10.7 | 9.42 | 12.68 |
+| model against transistors (%) | 0.4132 | 0.3438 | 0.4022 |
+| low range: Rf at 27 C (kohm) | 25.29 | 28.72 | 21.93 |
+| low range: Cf (pF) | 0.8856 | 0.9948 | 0.7821 |
+| low range: closed-loop pair (MHz) | 15.4 | 12.79 | 18.15 |
+| low range: closed-loop damping | 1.055 | 1.062 | 1.017 |
+| low range: closed-loop zero (ns) | 21.52 | 26.03 | 17.52 |
+| low range: second-order term of pre (1/V) | 0.002916 | 0.00665 | 0.002094 |
+| low range: DAC step at 27 C (nA) | 182.7 | 159.8 | 219.3 |
+| low range: idle supply current (mA) | 1.585 | 1.096 | 2.281 |
+| low range: shaper peak, transistors, half scale (mV) | 10.66 | 9.365 | 12.78 |
+| low range: shaper peak, model, half scale (mV) | 10.61 | 9.33 | 12.71 |
+| low range: model against transistors (%) | 0.5094 | 0.3813 | 0.5618 |
+| gain ratio of the ranges, transistors | 4.032 | 4.037 | 3.985 |
+| gain ratio of the ranges, model | 4.036 | 4.039 | 3.991 |
+| gain ratio, model against transistors (%) | 0.09668 | 0.03763 | 0.1606 |
 
-Fitted by the model bench in the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit a7854d6 on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
+Fitted by the model bench in the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 6743e75 on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
 <!-- end of model card -->
 
 ## Trim search logic

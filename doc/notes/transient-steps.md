@@ -86,3 +86,7 @@ The trim (samples 1 and 2) and channel benches were also run at ss_cold in the s
 - **Digital clock for the trim search.** With the clock from an XSPICE source (`d_osc` or `d_source`) in place of the pulse and its bridge, the clock's edges are no breakpoints. The search of sample 1 at tt took 2177 steps against 3180 and 45 s against 57 s, with the same codes and errors within 2 uV. At a largest step of 25 ns, though, the Icarus shim reported time reversals (`Error: time reversal ... in Icarus Shim VPI`), which void a run. The digital clock's events reach Icarus ahead of the analog step that holds them, and when ngspice rejects that step the shim sees the time go back. The pulse clock's events come from its bridge on accepted steps, so it was kept.
 - **Slower clock edges.** 10 ns edges with the same crossing times gave 2957 steps and 4 % less time.
 - **Operating points.** Every operating point of the channel ends in gmin stepping, about 800 Newton iterations and 3 to 4 s at tt, also from the previous point of a DC sweep. Source stepping alone (`gminsteps=0`) needed half the iterations at tt and gave `pre` within 5 nV, but it brings the bias core up from a zero supply, so it would need a check at every corner and crossing that the start-up never stays at zero current. It was not adopted.
+
+## Operating points
+
+Every operating point of the channel went through dynamic gmin stepping from zero, about 4.6 s of a 6 s single-op deck at tt. The decks that solve many operating points (trim_search, trim_held, headroom, model_op, linearity, range_change) now give ngspice a `.nodeset` near the bias core's running state (`ngate` 0.5 V, `pgate` 0.54 V), and the same op took 1.5 s. The solution is the same: with the nodeset, the trim bench (two samples at tt, ss_cold and ff_hot), headroom (three corners), the model bench (tt) and range_change (tt) printed the same codes and figures as the clean-clone sign-off run at 6743e75 to the last printed digit or within 1e-7 mV, and linearity at tt moved one low-range INL end from 0.02519 to 0.02538 %FS (limit 1 %FS). A trim run took 52 to 58 s at tt against 120 to 124 s in that sign-off run, where eight runs shared the cores.
