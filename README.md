@@ -118,7 +118,7 @@ The response at `out` is bipolar and negative first (solid extracted, dashed sch
 
 ## Behavioural model
 
-`model/lagless_channel.va` (`make model`, OpenVAF) holds the channel in continuous time: V(in) with its temperature coefficients, the DAC as code times Ilsb, the preamplifier as Rf over its feedback pole with the closed loop's zero and pair and a second-order term, the shaper as gain times a CR, a Sallen-Key pair and the output RC with a second- and third-order term about its baseline, the comparator as a tanh of `pre - vref`, and the idle current, with `range` and `pd` as the macro's pins. The model bench fits every parameter at each corner from AC, operating-point and transient runs of the extracted channel, including the curvature at `out` from the shaper peaks of four triangular charges, and then runs the model beside the transistors with the same half-scale 1 ns pulse (`doc/notes/model-fit.md`). `make sweeps` fits the model at the three corners and runs the long sweeps on it (`doc/model_sweeps.md`, both ranges): with the code held, `pre` moves at most 21.6 mV from -40 to 105 C. The curvature at `out` carries the channel's large-signal bend, so the model's INL follows the transistors'. Over the eight charges of the linearity testbench it reads 0.055, 0.086 and 0.176 %FS at tt, ss_cold and ff_hot, where the transistors read 0.047 to 0.062, 0.081 to 0.100 and 0.174 %FS at the two ends of the vref range (sign-off run at a7854d6). The low range has its own loop, Rf, Cf and DAC step in the card, fitted from the same block runs with `range` high, and its shaper peak is compared with the transistors' too. The specification's INL row is still taken on transistors.
+`model/lagless_channel.va` (`make model`, OpenVAF) holds the channel in continuous time: V(in) with its temperature coefficients, the DAC as code times Ilsb, the preamplifier as Rf over its feedback pole with the closed loop's zero and pair and a second-order term, the shaper as gain times a CR, a Sallen-Key pair and the output RC with a second- and third-order term about its baseline, the comparator as a tanh of `pre - vref`, and the idle current, with `range` and `pd` as the macro's pins. The model bench fits every parameter at each corner from AC, operating-point and transient runs of the extracted channel, including the curvature at `out` from the shaper peaks of four triangular charges, and then runs the model beside the transistors with the same half-scale 1 ns pulse (`doc/notes/model-fit.md`). `make sweeps` fits the model at the three corners and runs the long sweeps on it (`doc/model_sweeps.md`, both ranges). Those sweeps were made on the cells before the bias core and the shaper grew for their noise and were not run again: with the code held, `pre` moved at most 21.6 mV from -40 to 105 C, and over the eight charges of the linearity testbench the model read 0.055, 0.086 and 0.176 %FS at tt, ss_cold and ff_hot against 0.047 to 0.062, 0.081 to 0.100 and 0.174 %FS on the transistors (sign-off run at a7854d6). The curvature at `out` carries the channel's large-signal bend, so the model's INL follows the transistors'. The low range has its own loop, Rf, Cf, DAC step and gain at `out` in the card, fitted from the same block runs with `range` high, and its shaper peak and the ratio of the two ranges' gains are compared with the transistors' too (0.51 % and 0.10 % at tt in the run above). The specification's INL row is still taken on transistors.
 
 ## Layout
 
@@ -126,10 +126,10 @@ Two cells are drawn, each by one klayout.db script under `layout/`, which `make 
 
 | Cell | Area | Extracted wiring | Row on the cell alone |
 |---|---|---|---|
-| preamp (core) | 8615 um2 | 836 fF | loop phase margin at Cd 30 pF, 77.7 to 78.6 deg; in the low range at Cd 10 pF, 83.5 to 84.9 deg |
+| preamp (core) | 8644 um2 | 838 fF | loop phase margin at Cd 30 pF, 77.8 to 78.4 deg; in the low range at Cd 10 pF, 83.8 to 85.1 deg |
 | trimdac | 13291 um2 | 1015 fF | step 44.6 to 45.3 nA, DNL at most 0.010 LSB (0.135 LSB over 16 mismatch samples) |
 
-The preamplifier core has the input device as one row of 30 fingers with a grounded dummy at each end inside a guard ring, the followers side by side, Rf as four res_high_po segments in series, and Cf and Cc as MIM capacitors. The low range adds Cc2 with its switch and plate drain in a column on the left, the second sink beside the followers' sinks, Rf2 as four more segments and Cf2 as three MIM units above Rf (`doc/notes/preamp-low-range-layout.md`). The picture below was drawn before the low range and has not been redrawn.
+The preamplifier core has the input device as one row of 30 fingers with a grounded dummy at each end inside a guard ring, the followers side by side, Rf as four res_high_po segments in series, and Cf and Cc as MIM capacitors. The low range adds Cc2 with its switch and plate drain in a column on the left, the second sink beside the followers' sinks, Rf2 as four more segments and Cf2 as three MIM units above Rf (`doc/notes/preamp-low-range-layout.md`). The picture below is drawn from the GDS that `make layout` builds from this revision's script.
 
 ![preamplifier core](doc/plots/preamp_layout.png)
 

@@ -4,7 +4,7 @@ lagless-preamp is one channel of a current-sensitive preamplifier and CR-RC^2 sh
 
 - PDK: sky130A, 1.8 V devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, res_high_po, cap_mim_m3_1)
 - Supply: 1.7 to 1.95 V, junction temperature -40 to 105 C
-- Drawn and extracted: the preamplifier core (8615 um2) and the trim DAC (13291 um2). The bias cells, the shaper and the comparator are schematic.
+- Drawn and extracted: the preamplifier core and the trim DAC (areas in the README's layout table). The bias cells, the shaper and the comparator are schematic.
 - Views: SPICE subcircuits under `cells/`, klayout.db layout scripts under `layout/`, the Verilog-A model `model/lagless_channel.va`, the trim search `rtl/trim_sar.sv`
 
 ## Block diagram
@@ -124,9 +124,9 @@ Every value above comes from the `signoff run` of each configuration in signoff/
 
 ## Typical curves
 
-The curves come from one `make datasheet-plots` run, whose commands, commit, date and figures are listed in `plots/datasheet_runs.md`. That run was made on commit 8bb190e, before the baseline buffer, the low-gain range and power-down, so the curves show the high range of the earlier shaper with its passive baseline. Its noise spectrum was taken from 1 kHz, and its peaking time at tt was 52.6 ns against the present 53.1 ns (channel bench). Solid lines are on the extracted core and DAC, dashed lines on the schematic. Every curve is at Cd 20 pF unless it sweeps Cd.
+The curves come from one `make datasheet-plots` run, whose commands, commit, date and figures are listed in `plots/datasheet_runs.md`. Solid lines are on the extracted core and DAC, dashed lines on the schematic. Every curve is at Cd 20 pF and code 16 unless it sweeps Cd or the code, and the noise is taken from 1 Hz.
 
-The response at `out` is bipolar and negative first. The 1 ns pulse is scaled to half scale and the triangle is at full scale.
+The response at `out` is bipolar and negative first. The 1 ns pulses are scaled to half scale of each range and the triangle is at the high range's full scale.
 
 ![response at out](plots/response.png)
 
@@ -134,7 +134,7 @@ The output noise density at `out`, at code 16:
 
 ![output noise density](plots/noise_spectrum.png)
 
-ENC against Cd on the extracted core and DAC. The specification's rows hold at 20 pF, and the curve shows how the series noise grows with the sensor's capacitance.
+ENC against Cd on the extracted core and DAC, in both ranges. The rows hold at 20 pF, and the curves show how the series noise grows with the sensor's capacitance. In the low range the shaper's noise leads, so the curve is flatter.
 
 ![ENC against Cd](plots/enc_cd.png)
 
@@ -202,7 +202,7 @@ A change of range is a slow-control setting and has a dead time. Rf switches at 
 The DAC sinks code times Ilsb from `in`, so `pre` = V(in) + Rf Ilsb code. Ilsb is n Ut ln K of the bias cell over a res_high_po resistor and a mirror ratio, so the step Rf Ilsb is a ratio of two res_high_po resistors times absolute temperature, and stays near 4.5 mV at every corner while V(in) moves with process. In the low range Rf falls to about a quarter and a copy of the DAC reference with 3.1 times its current is switched in, so the step stays 4.5 mV and the code found at 27 C in the high range serves both ranges (row range_shift).
 
 The tester trims each part once at 27 C:
-1. Power up and wait at least 10 us, until the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (8.4, 10.5 and 6.8 us from the start of a 2 us supply ramp at tt, ss_cold and ff_hot, and 6.6, 8.7 and 5.0 us from the release of `pd`, power-up bench in the sign-off run at a7854d6).
+1. Power up and wait at least 10 us, until the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (6.8, 7.1 and 6.7 us from the start of a 2 us supply ramp at tt, ss_cold and ff_hot, and 5.2, 5.6 and 5.3 us from the release of `pd`, power-up bench in the sign-off run at 6743e75).
 2. Set `vref` half a step (2.25 mV) above the target, so that the search ends on the code nearest the target.
 3. Raise `start` of `trim_sar`. For each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. The search takes 25 clocks, 2.5 us at 10 MHz.
 4. Read the code when `done` rises, and hold it on the trim pins.
@@ -223,13 +223,13 @@ The bias starts on any supply ramp from 20 ns to 1 ms. The baseline of `out` the
 
 With `pd` high every current of the macro stops. The bias core's gates go to their off rails and its start-up stack is cut, every mirror gate and filter node of `preamp_bias` and the shaper is pulled to its off rail by a small switch, and `cmp` is held low. The switches carry no current while `pd` is low. The supply current in power-down is taken from a transient 500 us after `pd` rises, once the last floating gates have drifted to their rails (rows powerdown_current_typical and powerdown_current). Most of what is left at 105 C is the off-current of the wide low-threshold injector and of the DAC's and comparator's short devices (`notes/powerdown-leakage.md`).
 
-On release the bias starts as it does on a supply ramp (row release_startup), and `out` returns to its baseline (row release_baseline). A trim search must wait at least 10 us after the release, as after power-up. The range may be changed at any time, and `pre` settles within a few microseconds (row range_settle).
+On release the bias starts as it does on a supply ramp (row release_startup), and `out` returns to its baseline (row release_baseline). A trim search must wait at least 10 us after the release, as after power-up. The range may be changed at any time, with the dead time given under Gain ranges.
 
 ## Layout
 
 The preamplifier core and the DAC are drawn by `layout/preamp.py` and `layout/trimdac.py` with klayout.db, and `make layout` writes their GDS under `build/gds/`. Each is signed off on its own (`signoff/preamp.toml`, `signoff/trimdac.toml`): Magic and KLayout DRC clean, an LVS match in netgen, capacitance extraction, and one row on the cell alone at the three corners. The channel's benches simulate both extracted netlists.
 
-The input device is one row of 30 fingers with a grounded dummy at each end inside a guard ring. Rf is four res_high_po segments in series, and Cf and the compensation capacitor are MIM.
+The input device is one row of 30 fingers with a grounded dummy at each end inside a guard ring. Rf is four res_high_po segments in series, and Cf and the compensation capacitor are MIM. The low range adds Cc2 with its switch and plate drain on the left, Rf2 as four more segments and Cf2 as three MIM units above Rf. The pictures are drawn by `layout/render.py` from the GDS that `make layout` builds.
 
 ![preamplifier core](plots/preamp_layout.png)
 
