@@ -21,12 +21,14 @@ xp2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=16 nf=4 ad=3.48 as=3.48 p
 
 * START-UP
 * The pull-up stack is the only static current once the core runs (about 180 nA at tt).
-* While ngate is low it lets kick rise, and xkick pulls pgate down until xsense takes kick back to about 10 mV.
+* While ngate is low it lets kick rise, and xkick pulls pgate down until xsense takes kick back near vss.
 * Its gates sit on pd, so power-down stops it, and xkickoff holds kick low so that xkick cannot fight xpoff.
 xpull1 vdd pd pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull2 pull1 pd pull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull3 pull2 pd kick vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ sinks 0.7 uA, four times the pull-up
+* xsense has xn1's length, so it sinks half the core's current at every corner. The pull-up is
+* strongest at ff, 1.95 V, -40 C, where the core runs lowest.
+xsense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=56 l=4 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ sinks 1.3 uA at tt, seven times the pull-up
 xkick pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkickoff kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -74,7 +74,7 @@ xcc zc drive sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                           
 * The RC sits outside the loop and cuts the amplifier's noise above the shaper's band. A capacitor
 * on drive would do the same only at the cost of phase margin. The RC's own noise is the kT/C of
 * out, so the capacitor is large and the resistor low for the same 6 ns.
-xro sense out vss sky130_fd_pr__res_high_po w=2 l=2                                                   ; 0.5 kohm
+xro sense out vss sky130_fd_pr__res_high_po w=2.5 l=2                                                 ; 0.4 kohm, peak within 70 ns with passives high at ff, 105 C
 xcfa out vss sky130_fd_pr__cap_mim_m3_1 w=49.25 l=49.25                                             ; 2 x 4.9 pF, 2 pF more outside
 xcfb out vss sky130_fd_pr__cap_mim_m3_1 w=49.25 l=49.25
 
