@@ -18,3 +18,7 @@ The network's three resistors were shortened together by 4 % (`xr1` 10.4 to 10.0
 | `noise` at tt, `enc_e` and `low_enc` | 2176, 6730 e | 2159, 6618 e |
 
 The CR time constant at ff_hot bounds a further shortening, so the crossing keeps only 0.5 ns of margin. The peaking time spans 41 to 70 ns over the crossings of the passives, most of it from the resistors' and capacitors' own spread.
+
+## After the noise cut
+
+The noise cut took the amplifier's crossover down (larger mirror `xm3`, `xm4`) and the output RC to 0.5 kohm on 9.8 pF, and the low range's peak at ff_rc_high came to 70.1 ns on `make crossings` (high range within the row). `xro` is now 0.4 kohm (w = 2.5 um), so the output RC is 4.7 ns instead of 5.9 ns, and the same crossing reads 68.6 ns. The resistors of the network were not shortened again, because the CR time constant at ff_hot (51.0 ns against the row's 50 ns) bounds them. The ENC at tt went from 1921 to 1934 e (noise bench at tt), since the RC now passes a little more of the amplifier's noise above the band.
