@@ -474,7 +474,7 @@ low range's feedback branch and the DAC reference copy.
        since the reference filter's kT/C does not fall with gate area.
      - serious
      - Besides the sources of finding 32, ``xcbf`` grew from 2,400 to 3,400 um2 and the in-band
-       cut is the output RC (0.5 kohm and 9.8 pF, half the kT/C at ``out``). Halving the
+       cut is the output RC (0.4 kohm and 9.8 pF, half the kT/C at ``out``). Halving the
        Sallen-Key's 2.8 kohm against twice its capacitor lowered the shaper's Q and lost a fifth
        of the signal (``doc/notes/shaper-sallen-key-impedance.md``).
      - ``noise`` bench, rows ``enc_budget_typical``, ``enc_budget`` and ``noise_low_band``.

@@ -28,7 +28,7 @@ The load is a low-voltage PMOS cascode, not the bootstrapped current source of t
 
 The preamplifier is split in two cells. The core (`preamp`) holds every device on the signal path and is drawn. Its bias (`preamp_bias`) holds the mirrors, the cascode-gate resistors and the large MOS filter capacitors that keep the reference noise below the shaper's band, and stays schematic.
 
-Follower B drives the shaper, whose CR and two-pole Sallen-Key form one network around a two-stage Miller amplifier, so the CR is not loaded. The specification asks for a single-stage OTA there. At the network's impedance a single stage would need about 17 mS to hold `out` against the current that the preamplifier's edge drives through the Sallen-Key's feedback capacitor, which does not fit in the channel's 1.5 mA, so the second stage was added and reviewed (`doc/design_review.rst`). An RC low-pass behind the loop (0.5 kohm, 9.8 pF) takes the amplifier's own edge and its noise above the band off `out`. The CR returns its signal current to `base`, which a level-shifted flipped follower (45 uA at tt) holds stiff from a 5 uA diode reference filtered near 60 kHz. The shaper holds 5,000 um2 of MOS capacitors and 16,717 um2 of MIM capacitors, where the passive baseline it replaced needed 56,000 um2 of MOS capacitance (`doc/notes/shaper-baseline-buffer.md`). The 1 ns response peaks 53.6 ns after the pulse at tt. The response at `out` is bipolar, because the CR blocks the area of the current pulse.
+Follower B drives the shaper, whose CR and two-pole Sallen-Key form one network around a two-stage Miller amplifier, so the CR is not loaded. The specification asks for a single-stage OTA there. At the network's impedance a single stage would need about 17 mS to hold `out` against the current that the preamplifier's edge drives through the Sallen-Key's feedback capacitor, which does not fit in the channel's 1.5 mA, so the second stage was added and reviewed (`doc/design_review.rst`). An RC low-pass behind the loop (0.4 kohm, 9.8 pF) takes the amplifier's own edge and its noise above the band off `out`. The CR returns its signal current to `base`, which a level-shifted flipped follower (45 uA at tt) holds stiff from a 5 uA diode reference filtered near 60 kHz. The shaper holds 5,000 um2 of MOS capacitors and 16,717 um2 of MIM capacitors, where the passive baseline it replaced needed 56,000 um2 of MOS capacitance (`doc/notes/shaper-baseline-buffer.md`). The 1 ns response peaks 53.6 ns after the pulse at tt. The response at `out` is bipolar, because the CR blocks the area of the current pulse.
 
 The beta multiplier's 1/f noise becomes a relative noise of every current it sets, and through `ishp` and the reference stack it moves `base`, which reaches `out` unshaped. Its devices and the mirrors on the baseline's path are therefore large (about 4,800 um2 of gate in the core), so the bias cell gives 3.8 % of the output noise power at tt and 6.7 % of the power lies below 100 kHz, against 16.9 % and 21.7 % before (`doc/notes/noise-sources.md`). The datasheet gives the noise budget by block.
 

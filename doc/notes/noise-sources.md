@@ -69,3 +69,5 @@ Every row below was run on the cells as committed with `signoff sim signoff/lagl
 The supply current is judged at tt only. The linearity bench at tt gives 0.041 to 0.055 %FS (inl, 0.047 to 0.062 before) and 0.026 to 0.031 %FS (low_inl), and the model bench at tt a CR time constant of 65.9 ns (67.4 before). Neither ran at the other corners.
 
 The shaper's loop crosses over at 73 MHz at tt (119 MHz before). At ff_hot it was 131 MHz with the first cut of the bias core and mirrors, 106 MHz with the output RC, whose lower resistor puts more of `xcf` on `drive`, and 76 MHz with the larger mirror `xm3` and `xm4`. The baseline settles about 9 us later after power-up than before, because `xcbf` grew. The tail's margin at ss_cold fell by 8 mV because the PMOS copies of `xmb2` are narrower, and the pair's margin at ff_hot rose by 12 mV with the baseline 4.5 mV higher there (0.834 against 0.830 V at `out`).
+
+The output RC later went to 0.4 kohm on the same 9.8 pF, for the peaking time at the fast, hot crossing with high passives (`shaper-peaking-crossing.md`), and the start-up's sense device to 56/4 um (`bias-startup-sense-crossing.md`).
