@@ -51,3 +51,45 @@ The runs of a bench include its faults: `cf_left_out` and `cc2_switch_inverted` 
 
 - The trim rows' 48 searches are half of the run. A run is the 6.4 us search (about 70 %, its operating point included) and the six operating points of its two held codes (about 30 %).
 - Every operating point of the channel ends in gmin stepping, about 800 Newton iterations and 3 to 4 s at tt. Operating points are now about two thirds of the model bench, all of the headroom bench, a third of the linearity bench and a third of a trim run (`doc/notes/transient-steps.md`).
+
+## Measured on a clean clone
+
+Two clean clones beside the project ran `.ci/run` with an empty HOME on 8 cores: at 6743e75, with the steps above, and at 77d7b51, where the decks that solve many operating points also start them near the bias core's running state (`doc/notes/transient-steps.md`) and the start-up's sense device and the output RC had changed. Nothing else ran beside the second. Beside the first, single-bench runs of the design work may have shared the machine in its first minutes.
+
+| Run | Wall time | CPU time (user + system) | Rows' group | Faults' group |
+|---|---|---|---|---|
+| 97fe96a (the review's run) | 46 min 11 s | about 230 min | 1601 s | 930 s |
+| 6743e75 | 23 min 45 s | 139.1 min | 1108 s | 200 s |
+| 77d7b51 | 16 min 48 s | 108.6 min | 766 s | 161 s |
+
+The time of each run in the rows' group is taken from its folder (its command file to its last file written), while eight ran at once, so a run here takes longer than alone at `-j 1`. The sums are the minutes the bench held a core.
+
+| Bench | Runs | Seconds a run, 6743e75 | Seconds a run, 77d7b51 | Minutes, 6743e75 | Minutes, 77d7b51 |
+|---|---|---|---|---|---|
+| trim | 48 | 98 | 65 | 78.3 | 51.6 |
+| model | 3 | 243 | 188 | 12.2 | 9.4 |
+| linearity | 6 | 134 | 91 | 13.4 | 9.1 |
+| channel | 3 | 118 | 88 | 5.9 | 4.4 |
+| headroom | 3 | 73 | 59 | 3.7 | 3.0 |
+| noise | 6 | 40 | 24 | 4.0 | 2.4 |
+| range_change | 3 | 51 | 47 | 2.5 | 2.3 |
+| comparator_offset | 16 | 10 | 8 | 2.7 | 2.0 |
+| sar_flow | 1 | 151 | 119 | 2.5 | 2.0 |
+| pulse | 9 | 16 | 12 | 2.4 | 1.7 |
+| loop | 18 | 9 | 5 | 2.7 | 1.6 |
+| powerup | 6 | 22 | 15 | 2.2 | 1.5 |
+| gain_ratio | 9 | 9 | 8 | 1.4 | 1.2 |
+| supply | 3 | 33 | 24 | 1.7 | 1.2 |
+| range_settle | 3 | 26 | 22 | 1.3 | 1.1 |
+| comparator_kickback | 3 | 25 | 19 | 1.2 | 0.9 |
+| shaper_overload | 3 | 16 | 15 | 0.8 | 0.7 |
+| shaper_pulse | 3 | 13 | 10 | 0.6 | 0.5 |
+| startup | 12 | 4 | 2 | 0.8 | 0.4 |
+| baseline_loop | 3 | 10 | 8 | 0.5 | 0.4 |
+| powerdown | 3 | 11 | 8 | 0.5 | 0.4 |
+| sar_bench | 1 | 27 | 20 | 0.5 | 0.3 |
+| shaper_loop | 3 | 12 | 5 | 0.6 | 0.3 |
+| shaper_cr | 3 | 6 | 5 | 0.3 | 0.3 |
+| **Sum** | | | | **142.7** | **98.9** |
+
+The trim searches are still half of the rows' group. The rest of the whole run's CPU time is the netlist preparation, pytest, the preamplifier and DAC configurations and the faults' patched copies.
