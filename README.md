@@ -1,6 +1,6 @@
 # lagless-preamp
 
-lagless-preamp is a hard analog macro for SKY130 (1.8 V devices, 1.7 to 1.95 V, -40 to 105 C). It holds one channel of a current-sensitive preamplifier and CR-RC^2 shaper for photodiodes and scintillator pads of 10 to 30 pF, with a 5-bit trim of the preamplifier's output operating point and a StrongARM comparator for the trim search. The channel reaches 1921 electrons rms at 20 pF with a 53.6 ns peaking time (extracted preamplifier core and DAC, tt), has a low-gain range that holds four times the charge, and can be powered down. Its datasheet is `doc/datasheet.md`.
+lagless-preamp is a hard analog macro for SKY130 (1.8 V devices, 1.7 to 1.95 V, -40 to 105 C). It holds one channel of a current-sensitive preamplifier and CR-RC^2 shaper for photodiodes and scintillator pads of 10 to 30 pF, with a 5-bit trim of the preamplifier's output operating point and a StrongARM comparator for the trim search. The channel reaches 1934 electrons rms at 20 pF with a 52.1 ns peaking time (extracted preamplifier core and DAC, tt), has a low-gain range that holds four times the charge, and can be powered down. Its datasheet is `doc/datasheet.md`.
 
 The preamplifier follows the GaAs current-sensitive preamplifier of Camin, Fedyakin and Pessina ("Monolithic current-sensitive preamplifier for the Accordion LAr calorimeter", sections 2 and 3): a wide input device with a dual cascode drives a high-impedance gain node, and a source follower closes the loop through a feedback resistor with its capacitor, so a large pulse never saturates an integrator.
 
@@ -28,11 +28,11 @@ The load is a low-voltage PMOS cascode, not the bootstrapped current source of t
 
 The preamplifier is split in two cells. The core (`preamp`) holds every device on the signal path and is drawn. Its bias (`preamp_bias`) holds the mirrors, the cascode-gate resistors and the large MOS filter capacitors that keep the reference noise below the shaper's band, and stays schematic.
 
-Follower B drives the shaper, whose CR and two-pole Sallen-Key form one network around a two-stage Miller amplifier, so the CR is not loaded. The specification asks for a single-stage OTA there. At the network's impedance a single stage would need about 17 mS to hold `out` against the current that the preamplifier's edge drives through the Sallen-Key's feedback capacitor, which does not fit in the channel's 1.5 mA, so the second stage was added and reviewed (`doc/design_review.rst`). An RC low-pass behind the loop (0.4 kohm, 9.8 pF) takes the amplifier's own edge and its noise above the band off `out`. The CR returns its signal current to `base`, which a level-shifted flipped follower (45 uA at tt) holds stiff from a 5 uA diode reference filtered near 60 kHz. The shaper holds 5,000 um2 of MOS capacitors and 16,717 um2 of MIM capacitors, where the passive baseline it replaced needed 56,000 um2 of MOS capacitance (`doc/notes/shaper-baseline-buffer.md`). The 1 ns response peaks 53.6 ns after the pulse at tt. The response at `out` is bipolar, because the CR blocks the area of the current pulse.
+Follower B drives the shaper, whose CR and two-pole Sallen-Key form one network around a two-stage Miller amplifier, so the CR is not loaded. The specification asks for a single-stage OTA there. At the network's impedance a single stage would need about 17 mS to hold `out` against the current that the preamplifier's edge drives through the Sallen-Key's feedback capacitor, which does not fit in the channel's 1.5 mA, so the second stage was added and reviewed (`doc/design_review.rst`). An RC low-pass behind the loop (0.4 kohm, 9.8 pF) takes the amplifier's own edge and its noise above the band off `out`. The CR returns its signal current to `base`, which a level-shifted flipped follower (45 uA at tt) holds stiff from a 5 uA diode reference filtered near 60 kHz. The shaper holds 5,000 um2 of MOS capacitors and 16,717 um2 of MIM capacitors, where the passive baseline it replaced needed 56,000 um2 of MOS capacitance (`doc/notes/shaper-baseline-buffer.md`). The 1 ns response peaks 52.1 ns after the pulse at tt. The response at `out` is bipolar, because the CR blocks the area of the current pulse.
 
-The beta multiplier's 1/f noise becomes a relative noise of every current it sets, and through `ishp` and the reference stack it moves `base`, which reaches `out` unshaped. Its devices and the mirrors on the baseline's path are therefore large (about 4,800 um2 of gate in the core), so the bias cell gives 3.8 % of the output noise power at tt and 6.7 % of the power lies below 100 kHz, against 16.9 % and 21.7 % before (`doc/notes/noise-sources.md`). The datasheet gives the noise budget by block.
+The beta multiplier's 1/f noise becomes a relative noise of every current it sets, and through `ishp` and the reference stack it moves `base`, which reaches `out` unshaped. Its devices and the mirrors on the baseline's path are therefore large (about 4,800 um2 of gate in the core), so the bias cell gives under 4 % of the output noise power at tt and 6.5 % of the power lies below 100 kHz, against 16.9 % and 21.7 % before (`doc/notes/noise-sources.md`). The datasheet gives the noise budget by block.
 
-The DAC sinks code times 45 nA from `in`, which moves `pre` by 4.5 mV a step, and steers unused units into `pre`. The tester sets `vref` half a step above its target and runs `trim_sar` at 27 C: for each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. A search takes 2.5 us at 10 MHz and must start at least 10 us after the supply comes up, when the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (6.8, 7.1 and 6.7 us from the start of a 2 us ramp at tt, ss_cold and ff_hot, in the power-up bench of that sign-off run, and 5.2, 5.6 and 5.3 us from the release of `pd`). The code is then held on the pins.
+The DAC sinks code times 45 nA from `in`, which moves `pre` by 4.5 mV a step, and steers unused units into `pre`. The tester sets `vref` half a step above its target and runs `trim_sar` at 27 C: for each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. A search takes 2.5 us at 10 MHz and must start at least 10 us after the supply comes up, when the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (7.0, 7.4 and 6.8 us from the start of a 2 us ramp at tt, ss_cold and ff_hot, in the power-up bench of that sign-off run, and 5.5, 5.5 and 5.5 us from the release of `pd`). The code is then held on the pins.
 
 ## Low-gain range
 
@@ -43,9 +43,9 @@ With `range` high a second feedback branch, Rf2 (32.2 kohm) in parallel with Cf2
 
 None of this draws current in the high range. The shaper is the same in both ranges, so its noise dominates the low range, where the preamplifier's output per electron is a quarter.
 
-Rf over Rf in parallel with Rf2 is 4.1, a little above four, because the high range loses a few percent more of its charge to Cd through the loop's finite gain. The ratio of the two ranges' gains at `out` is then 3.94 to 4.06 over Cd 10 to 30 pF and the three corners (row gain_ratio), and the model reproduces it within 0.16 % at Cd 20 pF.
+Rf over Rf in parallel with Rf2 is 4.1, a little above four, because the high range loses a few percent more of its charge to Cd through the loop's finite gain. The ratio of the two ranges' gains at `out` is then 3.94 to 4.06 over Cd 10 to 30 pF and the three corners (row gain_ratio), and the model reproduces it within 0.19 % at Cd 20 pF.
 
-A change of range is a slow-control setting with a dead time. Rf switches at once, while the DAC's reference node follows its fourfold step over about a microsecond, so `pre` moves by up to +387 mV (to the high range at the top trim code, ff_hot) and comes back within about a microsecond. `out` is back within 1 % of full scale of its baseline 1.1 to 2.6 us after each change (row range_change_settle, at most 10 us), and `pre` within 1 mV after 2.4 to 2.8 us (row range_settle). The datasheet lists the dead time and the excursion at each corner.
+A change of range is a slow-control setting with a dead time. Rf switches at once, while the DAC's reference node follows its fourfold step over about a microsecond, so `pre` moves by up to about +390 mV (to the high range at the top trim code, ff_hot) and comes back within about a microsecond. `out` is back within 1 % of full scale of its baseline within 2.6 us after each change (row range_change_settle, at most 10 us), and `pre` within 1 mV after 2.4 to 2.8 us (row range_settle). The datasheet lists the dead time and the excursion at each corner.
 
 ## Power-down
 
@@ -69,21 +69,21 @@ Full scale moves `pre` by 0.2 V at tt and Cd 20 pF: 57 fC for a 1 ns pulse and 8
 
 ## Key parameters
 
-All figures come from the `signoff run` of each configuration in `signoff/` that `.ci/run` made on a clean clone at commit 6743e75 on 2026-12-21, with the preamplifier core and the DAC extracted from their layouts and the bias cells, shaper and comparator schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.95 V, 105 C, res and cap low). The trim rows hold 16 mismatch samples at each corner, each searched at 27 C at both ends of the vref range. Every row was met. `doc/datasheet.md` has every row with its minimum, typical and maximum, and `doc/crossings.md` the crossings of these ranges.
+All figures come from the `signoff run` of each configuration in `signoff/` that `.ci/run` made on a clean clone at commit 77d7b51 on 2026-12-21, with the preamplifier core and the DAC extracted from their layouts and the bias cells, shaper and comparator schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.95 V, 105 C, res and cap low). The trim rows hold 16 mismatch samples at each corner, each searched at 27 C at both ends of the vref range. Every row was met. `doc/datasheet.md` has every row with its minimum, typical and maximum, and `doc/crossings.md` the crossings of these ranges.
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| ENC at Cd 20 pF, code 16, from 1 Hz | at most 4000 e (2500 e stretch) | 1921 e | 2140 e (ff_hot) | extracted core and DAC |
+| ENC at Cd 20 pF, code 16, from 1 Hz | at most 4000 e (2500 e stretch) | 1934 e | 2152 e (ff_hot) | extracted core and DAC |
 | Preamplifier phase margin, Cd 10 to 30 pF | at least 50 deg | 76.6 deg | 76.3 deg (ss_cold, 30 pF) | extracted core and DAC |
 | Preamplifier rise time and overshoot, half scale | at most 25 ns, 10 % | 6.0 ns, 0.04 % | 7.1 ns, 0.04 % (ss_cold) | extracted core and DAC |
-| Shaper-peak INL, eight charges | at most 1 %FS | 0.054 % | 0.140 % (ff_hot) | extracted core and DAC |
+| Shaper-peak INL, eight charges | at most 1 %FS | 0.053 % | 0.129 % (ff_hot) | extracted core and DAC |
 | Trim error at 27 C, comparator offset included | at most 12 mV | 2.8 mV | 4.6 mV (ff_hot, sample 5) | extracted core and DAC |
 | Trim drift to -40 and 105 C, code held | at most 150 mV | 27 mV | 34 mV (ss_cold) | extracted core and DAC |
 | Idle supply current | at most 1.5 mA | 1.480 mA | tt only | extracted core and DAC |
 | Supply rejection at `out`, 1 MHz (stretch) | at least 30 dB | 33.7 dB | 32.0 dB (ss_cold) | extracted core and DAC |
-| Peaking time, whole channel trimmed | 45 to 55 ns at tt, 30 to 70 ns | 53.6 ns | 65.6 ns (ss_cold), 44.1 ns (ff_hot) | extracted core and DAC |
-| Shaper amplifier phase margin | at least 50 deg | 90.2 deg | 88.5 deg (ss_cold) | extracted core and DAC, schematic shaper |
-| Model against transistors, shaper peak | at most 3 % | 0.41 % | 0.41 % (tt) | model fitted from the extracted channel |
+| Peaking time, whole channel trimmed | 45 to 55 ns at tt, 30 to 70 ns | 52.1 ns | 64.1 ns (ss_cold), 43.1 ns (ff_hot) | extracted core and DAC |
+| Shaper amplifier phase margin | at least 50 deg | 117.2 deg | 112.4 deg (ss_cold) | extracted core and DAC, schematic shaper |
+| Model against transistors, shaper peak | at most 3 % | 0.29 % | 0.29 % (tt) | model fitted from the extracted channel |
 | Trim search bench, reset test | no failure, no unknown | 0, 0 | | Icarus and the model |
 | Trim search slack at 10 MHz, 5 % derate | at least 0 ns | setup 77.9 ns (slow), hold 0.092 ns (fast) | | routed layout |
 
@@ -91,26 +91,26 @@ The noise budget, the low range and power-down have rows of the project's own, f
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| ENC against the noise budget of the sources | at most 2000 e at tt, 2250 e | 1921 e | 2140 e (ff_hot) | extracted core and DAC |
-| Output noise power below 100 kHz | at most 8 % | 6.7 % | 7.8 % (ss_cold) | extracted core and DAC |
+| ENC against the noise budget of the sources | at most 2000 e at tt, 2250 e | 1934 e | 2152 e (ff_hot) | extracted core and DAC |
+| Output noise power below 100 kHz | at most 8 % | 6.5 % | 7.4 % (ss_cold) | extracted core and DAC |
 | Low range: phase margin, Cd 10 to 30 pF | at least 50 deg | 76.9 deg | 76.3 deg (ss_cold, 30 pF) | extracted core and DAC |
 | Low range: rise time and overshoot, half scale (114 fC) | at most 25 ns, 10 % | 5.8 ns, 0.05 % | 6.9 ns, 0.05 % (ss_cold) | extracted core and DAC |
 | Low range: rise time at full scale (228 fC), Cd 10 pF | at most 25 ns | 3.7 ns | 4.2 ns (ss_cold) | extracted core and DAC |
-| Low range: shaper peaking time | 30 to 70 ns | 53.6 ns | 65.6 ns (ss_cold), 44.1 ns (ff_hot) | extracted core and DAC |
-| Low range: shaper-peak INL, eight charges | at most 1 %FS | 0.030 % | 0.153 % (ff_hot) | extracted core and DAC |
-| Low range: ENC at Cd 20 pF, from 1 Hz | at most 8000 e | 5541 e | 5726 e (ff_hot) | extracted core and DAC |
+| Low range: shaper peaking time | 30 to 70 ns | 52.1 ns | 64.1 ns (ss_cold), 43.1 ns (ff_hot) | extracted core and DAC |
+| Low range: shaper-peak INL, eight charges | at most 1 %FS | 0.027 % | 0.144 % (ff_hot) | extracted core and DAC |
+| Low range: ENC at Cd 20 pF, from 1 Hz | at most 8000 e | 5609 e | 5788 e (ff_hot) | extracted core and DAC |
 | Low range: smallest saturation margin of the signal path | at least 20 mV | 59.2 mV | 43.3 mV (ss_cold) | extracted core and DAC |
 | Ratio of the ranges' gains, Cd 10 to 30 pF | 3.8 to 4.2 | 4.00 to 4.06 | 3.94 (ff_hot, 30 pF) | extracted core and DAC |
 | Shift of `pre` between the ranges at the same code | at most 12 mV | 0.70 mV | 1.28 mV (ff_hot) | extracted core and DAC |
 | `pre` within 1 mV after a change of range | at most 5 us | 2.6 us | 2.8 us (ss_cold) | extracted core and DAC |
 | `out` within 1 % of full scale after a change of range | at most 10 us | 2.4 us | 2.6 us (ff_hot) | extracted core and DAC |
-| Low range: model against transistors, shaper peak | at most 3 % | 0.51 % | 0.56 % (ff_hot) | model fitted from the extracted channel |
-| Gain ratio, model against transistors | at most 1 % | 0.10 % | 0.16 % (ff_hot) | model fitted from the extracted channel |
+| Low range: model against transistors, shaper peak | at most 3 % | 0.37 % | 0.47 % (ff_hot) | model fitted from the extracted channel |
+| Gain ratio, model against transistors | at most 1 % | 0.08 % | 0.19 % (ff_hot) | model fitted from the extracted channel |
 | Supply current in power-down | at most 1 uA at tt, 10 uA | 0.006 uA | 1.60 uA (ff_hot) | extracted core and DAC |
 | Bias current after the release of `pd`, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | extracted DAC, rest schematic |
-| `out` within 1 % of full scale of its baseline after the release of `pd` | at most 50 us | 33.9 us | 36.7 us (ss_cold) | extracted core and DAC |
+| `out` within 1 % of full scale of its baseline after the release of `pd` | at most 50 us | 34.2 us | 37.0 us (ss_cold) | extracted core and DAC |
 
-The project's own rows hold what the reviews found. The preamplifier's signal path keeps at least 43.7 mV above saturation and the shaper's devices 107.2 mV (ss_cold and ff_hot). The comparator's offset sigma is 1.20 mV over 16 samples (1.06 mV over 100 in `make comparator-offset`), and its decision moves `pre` by at most 0.81 mV. The shaper's lead at `out` stays under 0.42 % of the peak, its share of the output noise under 48 %, and `out` is within 0.028 % of full scale of its baseline 2 us after a tenfold overload. The baseline buffer keeps 79.0 to 80.5 degrees of phase margin. From the start of a 2 us supply ramp, `out` settles within 1 % of full scale of its baseline after 33.7 to 38.4 us, later than before because the reference filter's capacitor grew for its kT/C.
+The project's own rows hold what the reviews found. The preamplifier's signal path keeps at least 43.7 mV above saturation and the shaper's devices 107.2 mV (ss_cold and ff_hot). The comparator's offset sigma is 1.20 mV over 16 samples (1.06 mV over 100 in `make comparator-offset`), and its decision moves `pre` by at most 0.81 mV. The shaper's lead at `out` stays under 0.73 % of the peak, its share of the output noise under 49 %, and `out` is within 0.028 % of full scale of its baseline 2 us after a tenfold overload. The baseline buffer keeps 79.0 to 80.5 degrees of phase margin. From the start of a 2 us supply ramp, `out` settles within 1 % of full scale of its baseline after 33.7 to 38.7 us, later than before because the reference filter's capacitor grew for its kT/C.
 
 ![response at out, extracted against schematic](doc/plots/response.png)
 
@@ -118,7 +118,7 @@ The response at `out` is bipolar and negative first (solid extracted, dashed sch
 
 ## Behavioural model
 
-`model/lagless_channel.va` (`make model`, OpenVAF) holds the channel in continuous time: V(in) with its temperature coefficients, the DAC as code times Ilsb, the preamplifier as Rf over its feedback pole with the closed loop's zero and pair and a second-order term, the shaper as gain times a CR, a Sallen-Key pair and the output RC with a second- and third-order term about its baseline, the comparator as a tanh of `pre - vref`, and the idle current, with `range` and `pd` as the macro's pins. The model bench fits every parameter at each corner from AC, operating-point and transient runs of the extracted channel, including the curvature at `out` from the shaper peaks of four triangular charges, and then runs the model beside the transistors with the same half-scale 1 ns pulse (`doc/notes/model-fit.md`). `make sweeps` fits the model at the three corners and runs the long sweeps on it (`doc/model_sweeps.md`, both ranges). Those sweeps were made on the cells before the bias core and the shaper grew for their noise and were not run again: with the code held, `pre` moved at most 21.6 mV from -40 to 105 C, and over the eight charges of the linearity testbench the model read 0.055, 0.086 and 0.176 %FS at tt, ss_cold and ff_hot against 0.047 to 0.062, 0.081 to 0.100 and 0.174 %FS on the transistors (sign-off run at a7854d6). The curvature at `out` carries the channel's large-signal bend, so the model's INL follows the transistors'. The low range has its own loop, Rf, Cf, DAC step and gain at `out` in the card, fitted from the same block runs with `range` high, and its shaper peak and the ratio of the two ranges' gains are compared with the transistors' too (0.51 % and 0.10 % at tt in the run above). The specification's INL row is still taken on transistors.
+`model/lagless_channel.va` (`make model`, OpenVAF) holds the channel in continuous time: V(in) with its temperature coefficients, the DAC as code times Ilsb, the preamplifier as Rf over its feedback pole with the closed loop's zero and pair and a second-order term, the shaper as gain times a CR, a Sallen-Key pair and the output RC with a second- and third-order term about its baseline, the comparator as a tanh of `pre - vref`, and the idle current, with `range` and `pd` as the macro's pins. The model bench fits every parameter at each corner from AC, operating-point and transient runs of the extracted channel, including the curvature at `out` from the shaper peaks of four triangular charges, and then runs the model beside the transistors with the same half-scale 1 ns pulse (`doc/notes/model-fit.md`). `make sweeps` fits the model at the three corners and runs the long sweeps on it (`doc/model_sweeps.md`, both ranges). Those sweeps were made on the cells before the bias core and the shaper grew for their noise and were not run again: with the code held, `pre` moved at most 21.6 mV from -40 to 105 C, and over the eight charges of the linearity testbench the model read 0.055, 0.086 and 0.176 %FS at tt, ss_cold and ff_hot against 0.047 to 0.062, 0.081 to 0.100 and 0.174 %FS on the transistors (sign-off run at a7854d6). The curvature at `out` carries the channel's large-signal bend, so the model's INL follows the transistors'. The low range has its own loop, Rf, Cf, DAC step and gain at `out` in the card, fitted from the same block runs with `range` high, and its shaper peak and the ratio of the two ranges' gains are compared with the transistors' too (0.37 % and 0.08 % at tt in the run above). The specification's INL row is still taken on transistors.
 
 ## Layout
 
