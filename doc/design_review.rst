@@ -413,7 +413,8 @@ low range's feedback branch and the DAC reference copy.
        last measure reads. The CR time constant has a short AC bench of its own
        (``shaper_cr``), so the fault ``cr_cap_half`` no longer reruns the model bench. The
        budget is kept bench by bench in ``doc/ci-budget.md``.
-     - CPU and wall time of ``.ci/run`` on a clean clone (``doc/ci-budget.md``).
+     - CPU and wall time of ``.ci/run`` on a clean clone with an empty HOME on 8 cores:
+       16 min 48 s and 108.6 CPU-minutes at 77d7b51 (``doc/ci-budget.md``).
    * - 32
      - 21.7 % of the output noise power at tt lay below 100 kHz, most of it the beta
        multiplier's 1/f noise carried by ``ishp`` to ``base``.
@@ -481,7 +482,8 @@ low range's feedback branch and the DAC reference copy.
    * - 40
      - The trim rows' 48 searches at a 1 ns largest step alone took about 96 CPU-minutes.
      - serious
-     - The searches take a 10 ns largest step, with the clock's edges as breakpoints; the
-       codes and errors of a fine-step run at tt are unchanged
-       (``doc/notes/transient-steps.md``).
+     - The searches take a 10 ns largest step, with the clock's edges as breakpoints, and
+       their operating points start near the bias core's running state; the codes and errors
+       of the fine-step run at tt are unchanged (``doc/notes/transient-steps.md``). A search
+       run held a core for 65 s in the clean-clone run at 77d7b51.
      - ``trim`` bench, rows ``trim_error`` and ``trim_drift``; ``doc/ci-budget.md``.
