@@ -14,83 +14,83 @@ Each block's shortest bench was run once by `make crossings` (`signoff sim cross
 
 | Bench | Block | Row | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|---|---|
-| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1.0001 | ss_lowv_cold ramp=20n | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | ss_lowv_cold ramp=2u | met on the schematic | 2026-12-21 |
 | startup | bias | Bias current 20 us after pd is released, over its operating-point value | at least 0.95, at most 1.05 | 1 | ss_lowv_cold release=1 | met on the schematic | 2026-12-21 |
-| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | ff_lowv_hot ramp=20n | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 0.99999 | ff_lowv_hot ramp=20n | met on the schematic | 2026-12-21 |
 | startup | bias | Bias current 20 us after pd is released, over its operating-point value | at least 0.95, at most 1.05 | 1 | ff_lowv_hot release=1 | met on the schematic | 2026-12-21 |
-| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1.0445 | ff_highv_cold ramp=2u | met on the schematic | 2026-12-21 |
-| startup | bias | Bias current 20 us after pd is released, over its operating-point value | at least 0.95, at most 1.05 | 1.0395 | ff_highv_cold release=1 | met on the schematic | 2026-12-21 |
-| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | ss_rc_low ramp=20n | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1.0002 | ff_highv_cold ramp=20n | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current 20 us after pd is released, over its operating-point value | at least 0.95, at most 1.05 | 1 | ff_highv_cold release=1 | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | ss_rc_low ramp=2u | met on the schematic | 2026-12-21 |
 | startup | bias | Bias current 20 us after pd is released, over its operating-point value | at least 0.95, at most 1.05 | 1 | ss_rc_low release=1 | met on the schematic | 2026-12-21 |
-| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | ff_rc_high ramp=20n | met on the schematic | 2026-12-21 |
+| startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 0.99999 | ff_rc_high ramp=2u | met on the schematic | 2026-12-21 |
 | startup | bias | Bias current 20 us after pd is released, over its operating-point value | at least 0.95, at most 1.05 | 1 | ff_rc_high release=1 | met on the schematic | 2026-12-21 |
 | startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | tt_rc_low ramp=2u | met on the schematic | 2026-12-21 |
 | startup | bias | Bias current 20 us after pd is released, over its operating-point value | at least 0.95, at most 1.05 | 1 | tt_rc_low release=1 | met on the schematic | 2026-12-21 |
 | startup | bias | Bias current after a supply ramp from zero, over its operating-point value | at least 0.95, at most 1.05 | 1 | tt_rc_high ramp=2u | met on the schematic | 2026-12-21 |
 | startup | bias | Bias current 20 us after pd is released, over its operating-point value | at least 0.95, at most 1.05 | 1 | tt_rc_high release=1 | met on the schematic | 2026-12-21 |
-| powerup | bias and shaper baseline | Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 34.653 us | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| powerup | bias and shaper baseline | Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 32.9 us | ss_lowv_cold release=1 | met on the schematic | 2026-12-21 |
-| powerup | bias and shaper baseline | Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 38.807 us | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| powerup | bias and shaper baseline | Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 37.459 us | ff_lowv_hot release=1 | met on the schematic | 2026-12-21 |
-| powerup | bias and shaper baseline | Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | us |  | not measured | 2026-12-21 |
-| powerup | bias and shaper baseline | Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 119.54 us | ff_highv_cold release=1 | missed on the schematic | 2026-12-21 |
-| powerup | bias and shaper baseline | Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 30.637 us | ss_rc_low | met on the schematic | 2026-12-21 |
-| powerup | bias and shaper baseline | Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 28.882 us | ss_rc_low release=1 | met on the schematic | 2026-12-21 |
-| powerup | bias and shaper baseline | Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 41.849 us | ff_rc_high | met on the schematic | 2026-12-21 |
-| powerup | bias and shaper baseline | Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 39.99 us | ff_rc_high release=1 | met on the schematic | 2026-12-21 |
-| powerup | bias and shaper baseline | Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 32.195 us | tt_rc_low | met on the schematic | 2026-12-21 |
-| powerup | bias and shaper baseline | Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 31.022 us | tt_rc_low release=1 | met on the schematic | 2026-12-21 |
-| powerup | bias and shaper baseline | Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 39.465 us | tt_rc_high | met on the schematic | 2026-12-21 |
-| powerup | bias and shaper baseline | Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 37.795 us | tt_rc_high release=1 | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | at most 4000 | 1712.9 e | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| noise | channel | Stretch: ENC at the typical corner | at most 2500 | 1712.9 e | ss_lowv_cold | printed; its row holds at tt only | 2026-12-21 |
-| noise | channel | Shaper's own share of the output noise power at Cd 20 pF and mid-code | at most 50 | 43.07 % | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at the typical corner against the noise budget of the sources, Cd 20 pF, code 16, from .noise from 1 Hz | at most 2000 | 1712.9 e | ss_lowv_cold | printed; its row holds at tt only | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, code 16, from .noise from 1 Hz, against the noise budget of the sources | at most 2250 | 1712.9 e | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| noise | channel | Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | at most 8 | 6.473 % | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | at most 8000 | 4980.3 e | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | at most 4000 | 2160.2 e | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| noise | channel | Stretch: ENC at the typical corner | at most 2500 | 2160.2 e | ff_lowv_hot | printed; its row holds at tt only | 2026-12-21 |
-| noise | channel | Shaper's own share of the output noise power at Cd 20 pF and mid-code | at most 50 | 40.281 % | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at the typical corner against the noise budget of the sources, Cd 20 pF, code 16, from .noise from 1 Hz | at most 2000 | 2160.2 e | ff_lowv_hot | printed; its row holds at tt only | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, code 16, from .noise from 1 Hz, against the noise budget of the sources | at most 2250 | 2160.2 e | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| noise | channel | Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | at most 8 | 6.1304 % | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | at most 8000 | 6107.7 e | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | at most 4000 | 2708.6 e | ff_highv_cold | met on the schematic | 2026-12-21 |
-| noise | channel | Stretch: ENC at the typical corner | at most 2500 | 2708.6 e | ff_highv_cold | printed; its row holds at tt only | 2026-12-21 |
-| noise | channel | Shaper's own share of the output noise power at Cd 20 pF and mid-code | at most 50 | 15.836 % | ff_highv_cold | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at the typical corner against the noise budget of the sources, Cd 20 pF, code 16, from .noise from 1 Hz | at most 2000 | 2708.6 e | ff_highv_cold | printed; its row holds at tt only | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, code 16, from .noise from 1 Hz, against the noise budget of the sources | at most 2250 | 2708.6 e | ff_highv_cold | missed on the schematic | 2026-12-21 |
-| noise | channel | Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | at most 8 | 62.467 % | ff_highv_cold | missed on the schematic | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | at most 8000 | 9947.4 e | ff_highv_cold lowgain=1 | missed on the schematic | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | at most 4000 | 1701.9 e | ss_rc_low | met on the schematic | 2026-12-21 |
-| noise | channel | Stretch: ENC at the typical corner | at most 2500 | 1701.9 e | ss_rc_low | printed; its row holds at tt only | 2026-12-21 |
-| noise | channel | Shaper's own share of the output noise power at Cd 20 pF and mid-code | at most 50 | 37.488 % | ss_rc_low | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at the typical corner against the noise budget of the sources, Cd 20 pF, code 16, from .noise from 1 Hz | at most 2000 | 1701.9 e | ss_rc_low | printed; its row holds at tt only | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, code 16, from .noise from 1 Hz, against the noise budget of the sources | at most 2250 | 1701.9 e | ss_rc_low | met on the schematic | 2026-12-21 |
-| noise | channel | Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | at most 8 | 5.1928 % | ss_rc_low | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | at most 8000 | 4642 e | ss_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | at most 4000 | 2178.3 e | ff_rc_high | met on the schematic | 2026-12-21 |
-| noise | channel | Stretch: ENC at the typical corner | at most 2500 | 2178.3 e | ff_rc_high | printed; its row holds at tt only | 2026-12-21 |
-| noise | channel | Shaper's own share of the output noise power at Cd 20 pF and mid-code | at most 50 | 44.998 % | ff_rc_high | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at the typical corner against the noise budget of the sources, Cd 20 pF, code 16, from .noise from 1 Hz | at most 2000 | 2178.3 e | ff_rc_high | printed; its row holds at tt only | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, code 16, from .noise from 1 Hz, against the noise budget of the sources | at most 2250 | 2178.3 e | ff_rc_high | met on the schematic | 2026-12-21 |
-| noise | channel | Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | at most 8 | 7.8829 % | ff_rc_high | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | at most 8000 | 6506.4 e | ff_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | at most 4000 | 1912.8 e | tt_rc_low | met on the schematic | 2026-12-21 |
-| noise | channel | Stretch: ENC at the typical corner | at most 2500 | 1912.8 e | tt_rc_low | printed; its row holds at tt only | 2026-12-21 |
-| noise | channel | Shaper's own share of the output noise power at Cd 20 pF and mid-code | at most 50 | 36.116 % | tt_rc_low | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at the typical corner against the noise budget of the sources, Cd 20 pF, code 16, from .noise from 1 Hz | at most 2000 | 1912.8 e | tt_rc_low | printed; its row holds at tt only | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, code 16, from .noise from 1 Hz, against the noise budget of the sources | at most 2250 | 1912.8 e | tt_rc_low | met on the schematic | 2026-12-21 |
-| noise | channel | Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | at most 8 | 5.4715 % | tt_rc_low | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | at most 8000 | 5181.8 e | tt_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | at most 4000 | 1956.6 e | tt_rc_high | met on the schematic | 2026-12-21 |
-| noise | channel | Stretch: ENC at the typical corner | at most 2500 | 1956.6 e | tt_rc_high | printed; its row holds at tt only | 2026-12-21 |
-| noise | channel | Shaper's own share of the output noise power at Cd 20 pF and mid-code | at most 50 | 46.265 % | tt_rc_high | met on the schematic | 2026-12-21 |
-| noise | channel | ENC at the typical corner against the noise budget of the sources, Cd 20 pF, code 16, from .noise from 1 Hz | at most 2000 | 1956.6 e | tt_rc_high | printed; its row holds at tt only | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, code 16, from .noise from 1 Hz, against the noise budget of the sources | at most 2250 | 1956.6 e | tt_rc_high | met on the schematic | 2026-12-21 |
-| noise | channel | Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | at most 8 | 8.0271 % | tt_rc_high | missed on the schematic | 2026-12-21 |
-| noise | channel | ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | at most 8000 | 5926.9 e | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
+| powerup | bias and shaper baseline | Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 34.942 us | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| powerup | bias and shaper baseline | Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 33.272 us | ss_lowv_cold release=1 | met on the schematic | 2026-12-21 |
+| powerup | bias and shaper baseline | Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 38.733 us | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| powerup | bias and shaper baseline | Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 37.19 us | ff_lowv_hot release=1 | met on the schematic | 2026-12-21 |
+| powerup | bias and shaper baseline | Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 35.038 us | ff_highv_cold | met on the schematic | 2026-12-21 |
+| powerup | bias and shaper baseline | Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 33.312 us | ff_highv_cold release=1 | met on the schematic | 2026-12-21 |
+| powerup | bias and shaper baseline | Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 30.925 us | ss_rc_low | met on the schematic | 2026-12-21 |
+| powerup | bias and shaper baseline | Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 29.226 us | ss_rc_low release=1 | met on the schematic | 2026-12-21 |
+| powerup | bias and shaper baseline | Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 41.946 us | ff_rc_high | met on the schematic | 2026-12-21 |
+| powerup | bias and shaper baseline | Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 40.354 us | ff_rc_high release=1 | met on the schematic | 2026-12-21 |
+| powerup | bias and shaper baseline | Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 32.119 us | tt_rc_low | met on the schematic | 2026-12-21 |
+| powerup | bias and shaper baseline | Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 30.185 us | tt_rc_low release=1 | met on the schematic | 2026-12-21 |
+| powerup | bias and shaper baseline | Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 39.645 us | tt_rc_high | met on the schematic | 2026-12-21 |
+| powerup | bias and shaper baseline | Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | at most 50 | 38.059 us | tt_rc_high release=1 | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | at most 4000 | 1723.9 e | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| noise | channel | Stretch: ENC at the typical corner | at most 2500 | 1723.9 e | ss_lowv_cold | printed; its row holds at tt only | 2026-12-21 |
+| noise | channel | Shaper's own share of the output noise power at Cd 20 pF and mid-code | at most 50 | 43.886 % | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at the typical corner against the noise budget of the sources, Cd 20 pF, code 16, from .noise from 1 Hz | at most 2000 | 1723.9 e | ss_lowv_cold | printed; its row holds at tt only | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, code 16, from .noise from 1 Hz, against the noise budget of the sources | at most 2250 | 1723.9 e | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| noise | channel | Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | at most 8 | 6.1861 % | ss_lowv_cold | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | at most 8000 | 5039.3 e | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | at most 4000 | 2172.3 e | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| noise | channel | Stretch: ENC at the typical corner | at most 2500 | 2172.3 e | ff_lowv_hot | printed; its row holds at tt only | 2026-12-21 |
+| noise | channel | Shaper's own share of the output noise power at Cd 20 pF and mid-code | at most 50 | 41.034 % | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at the typical corner against the noise budget of the sources, Cd 20 pF, code 16, from .noise from 1 Hz | at most 2000 | 2172.3 e | ff_lowv_hot | printed; its row holds at tt only | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, code 16, from .noise from 1 Hz, against the noise budget of the sources | at most 2250 | 2172.3 e | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| noise | channel | Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | at most 8 | 5.8832 % | ff_lowv_hot | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | at most 8000 | 6173.1 e | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | at most 4000 | 1698.3 e | ff_highv_cold | met on the schematic | 2026-12-21 |
+| noise | channel | Stretch: ENC at the typical corner | at most 2500 | 1698.3 e | ff_highv_cold | printed; its row holds at tt only | 2026-12-21 |
+| noise | channel | Shaper's own share of the output noise power at Cd 20 pF and mid-code | at most 50 | 45.043 % | ff_highv_cold | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at the typical corner against the noise budget of the sources, Cd 20 pF, code 16, from .noise from 1 Hz | at most 2000 | 1698.3 e | ff_highv_cold | printed; its row holds at tt only | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, code 16, from .noise from 1 Hz, against the noise budget of the sources | at most 2250 | 1698.3 e | ff_highv_cold | met on the schematic | 2026-12-21 |
+| noise | channel | Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | at most 8 | 6.401 % | ff_highv_cold | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | at most 8000 | 4973.3 e | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | at most 4000 | 1711.7 e | ss_rc_low | met on the schematic | 2026-12-21 |
+| noise | channel | Stretch: ENC at the typical corner | at most 2500 | 1711.7 e | ss_rc_low | printed; its row holds at tt only | 2026-12-21 |
+| noise | channel | Shaper's own share of the output noise power at Cd 20 pF and mid-code | at most 50 | 38.249 % | ss_rc_low | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at the typical corner against the noise budget of the sources, Cd 20 pF, code 16, from .noise from 1 Hz | at most 2000 | 1711.7 e | ss_rc_low | printed; its row holds at tt only | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, code 16, from .noise from 1 Hz, against the noise budget of the sources | at most 2250 | 1711.7 e | ss_rc_low | met on the schematic | 2026-12-21 |
+| noise | channel | Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | at most 8 | 4.9606 % | ss_rc_low | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | at most 8000 | 4695.4 e | ss_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | at most 4000 | 2192.9 e | ff_rc_high | met on the schematic | 2026-12-21 |
+| noise | channel | Stretch: ENC at the typical corner | at most 2500 | 2192.9 e | ff_rc_high | printed; its row holds at tt only | 2026-12-21 |
+| noise | channel | Shaper's own share of the output noise power at Cd 20 pF and mid-code | at most 50 | 45.863 % | ff_rc_high | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at the typical corner against the noise budget of the sources, Cd 20 pF, code 16, from .noise from 1 Hz | at most 2000 | 2192.9 e | ff_rc_high | printed; its row holds at tt only | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, code 16, from .noise from 1 Hz, against the noise budget of the sources | at most 2250 | 2192.9 e | ff_rc_high | met on the schematic | 2026-12-21 |
+| noise | channel | Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | at most 8 | 7.5582 % | ff_rc_high | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | at most 8000 | 6583.9 e | ff_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | at most 4000 | 1924 e | tt_rc_low | met on the schematic | 2026-12-21 |
+| noise | channel | Stretch: ENC at the typical corner | at most 2500 | 1924 e | tt_rc_low | printed; its row holds at tt only | 2026-12-21 |
+| noise | channel | Shaper's own share of the output noise power at Cd 20 pF and mid-code | at most 50 | 36.881 % | tt_rc_low | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at the typical corner against the noise budget of the sources, Cd 20 pF, code 16, from .noise from 1 Hz | at most 2000 | 1924 e | tt_rc_low | printed; its row holds at tt only | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, code 16, from .noise from 1 Hz, against the noise budget of the sources | at most 2250 | 1924 e | tt_rc_low | met on the schematic | 2026-12-21 |
+| noise | channel | Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | at most 8 | 5.2295 % | tt_rc_low | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | at most 8000 | 5242.4 e | tt_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | at most 4000 | 1970.5 e | tt_rc_high | met on the schematic | 2026-12-21 |
+| noise | channel | Stretch: ENC at the typical corner | at most 2500 | 1970.5 e | tt_rc_high | printed; its row holds at tt only | 2026-12-21 |
+| noise | channel | Shaper's own share of the output noise power at Cd 20 pF and mid-code | at most 50 | 47.155 % | tt_rc_high | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at the typical corner against the noise budget of the sources, Cd 20 pF, code 16, from .noise from 1 Hz | at most 2000 | 1970.5 e | tt_rc_high | printed; its row holds at tt only | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, code 16, from .noise from 1 Hz, against the noise budget of the sources | at most 2250 | 1970.5 e | tt_rc_high | met on the schematic | 2026-12-21 |
+| noise | channel | Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | at most 8 | 7.6792 % | tt_rc_high | met on the schematic | 2026-12-21 |
+| noise | channel | ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | at most 8000 | 6000.9 e | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
 | loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 73.726 deg | ss_lowv_cold cd=30p | met on the schematic | 2026-12-21 |
 | loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 73.575 deg | ss_lowv_cold cd=30p lowgain=1 | met on the schematic | 2026-12-21 |
 | loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.845 deg | ff_lowv_hot cd=30p | met on the schematic | 2026-12-21 |
@@ -138,43 +138,43 @@ Each block's shortest bench was run once by `make crossings` (`signoff sim cross
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.106 ns | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.0429 % | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.8313 ns | ss_lowv_cold cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 52.604 ns | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 51.604 ns | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.1942 ns | ff_lowv_hot | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.042704 % | ff_lowv_hot | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.1002 ns | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.050053 % | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.05016 % | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.8327 ns | ff_lowv_hot cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 57.104 ns | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.1169 ns | ff_highv_cold | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.046907 % | ff_highv_cold | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.0944 ns | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.052444 % | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.1115 ns | ff_highv_cold cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 51.104 ns | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 56.104 ns | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.8655 ns | ff_highv_cold | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.037607 % | ff_highv_cold | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.8049 ns | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.046522 % | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.6109 ns | ff_highv_cold cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 51.604 ns | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.7391 ns | ss_rc_low | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.032855 % | ss_rc_low | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.2778 ns | ss_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.040457 % | ss_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.3933 ns | ss_rc_low cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 41.104 ns | ss_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 40.604 ns | ss_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.5526 ns | ff_rc_high | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.042822 % | ff_rc_high | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.042704 % | ff_rc_high | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.646 ns | ff_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.051555 % | ff_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 4.0934 ns | ff_rc_high cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 70.104 ns | ff_rc_high lowgain=1 | missed on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.3528 ns | tt_rc_low | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 68.604 ns | ff_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.3527 ns | tt_rc_low | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.033743 % | tt_rc_low | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.0747 ns | tt_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.042098 % | tt_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.2545 ns | tt_rc_low cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 41.604 ns | tt_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 41.104 ns | tt_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.6201 ns | tt_rc_high | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.038853 % | tt_rc_high | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.5945 ns | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.046647 % | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
 | pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 4.0438 ns | tt_rc_high cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 66.604 ns | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 65.104 ns | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
 | shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 113.41 deg | ss_lowv_cold | met on the schematic | 2026-12-21 |
 | shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 111.28 deg | ff_lowv_hot | met on the schematic | 2026-12-21 |
 | shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 112.54 deg | ff_highv_cold | met on the schematic | 2026-12-21 |
