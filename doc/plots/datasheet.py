@@ -58,12 +58,14 @@ class Run:
 
 
 # The Cd sweep holds the extracted 20 pF point, so the response and the spectrum come from it too.
+# Both noise runs judge every row at every corner they run, also the rows bound at tt alone, so
+# they may exit 1 and are judged by the files they leave.
 # The trim transfer deck sets 27 C itself, which signoff accepts only in a run held at 27 C.
 RUNS = {
     "linearity": Run("linearity", "linearity"),
     "linearity_schematic": Run("linearity_schematic", "linearity", ["--schematic"]),
     "noise_cd": Run("noise_cd", "noise", ["--at", "cdet=" + ",".join(CAPACITANCES)], 2 * len(CORNERS) * len(CAPACITANCES), True),
-    "noise_schematic": Run("noise_schematic", "noise", ["--schematic"]),
+    "noise_schematic": Run("noise_schematic", "noise", ["--schematic"], misses_allowed=True),
     "trim_transfer": Run("trim_transfer", "trim_transfer", ["--at", "temp=27"]),
 }
 SWEEP_SUFFIX = f"_cdet_{NOMINAL_CD}"
@@ -154,7 +156,7 @@ def read_all():
 
 
 def figure(columns=1):
-    fig, axes = plt.subplots(1, columns, figsize=(SIZE[0] * (1 + (columns - 1) / 2), SIZE[1]), dpi=DPI)
+    fig, axes = plt.subplots(1, columns, figsize=(SIZE[0] * (1 + 0.35 * (columns - 1)), SIZE[1]), dpi=DPI)
     return fig, axes
 
 
@@ -391,8 +393,8 @@ def main(arguments=None):
         started, commit = now.strftime("%a %b %d %H:%M:%S UTC %Y"), commit_name()
         records = run_all(options.cores)
         (ROOT / RECORD).write_text(json.dumps({"started": started, "commit": commit, "runs": records}, indent=1))
-    # The Cd sweep exits 1 when a row misses away from its own Cd or corner, which is expected, so it
-    # is judged by every point having printed its ENC
+    # The noise runs exit 1 when a row misses away from its own Cd or corner, which is expected, so
+    # they are judged by every point having printed its ENC and left its files
     failed = datasheet.run_failures(records, {name for name, run in RUNS.items() if run.misses_allowed}, RUNS)
     if failed:
         print("datasheet: runs failed, nothing drawn:\n  " + "\n  ".join(failed), file=sys.stderr)

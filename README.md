@@ -114,7 +114,7 @@ The project's own rows hold what the reviews found. The preamplifier's signal pa
 
 ![response at out, extracted against schematic](doc/plots/response.png)
 
-The response at `out` is bipolar and negative first (solid extracted, dashed schematic, from `make datasheet-plots` on commit 8bb190e, listed in `doc/plots/datasheet_runs.md`). That run predates the baseline buffer and the low range, so the curves show the earlier shaper in the high range. The datasheet has the noise spectrum, ENC against Cd, the INL, `pre` against temperature on the model and the trim transfer.
+The response at `out` is bipolar and negative first, in both ranges (solid extracted, dashed schematic, from `make datasheet-plots` on commit 903823d, whose cells are those of the sign-off run above, listed in `doc/plots/datasheet_runs.md`). The datasheet has the noise spectrum, ENC against Cd in both ranges, the INL, `pre` against temperature on the model and the trim transfer. The temperature curve is from `make sweeps` on the cells before the noise cut and was not drawn again.
 
 ## Behavioural model
 

@@ -142,7 +142,7 @@ Each shaper peak's distance from the least-squares line over the eight charges o
 
 ![shaper-peak INL](plots/inl.png)
 
-`pre` against temperature with the code held, on the model with the card fitted at each corner (`make sweeps`, `model_sweeps.md`). The dotted lines are the specification's 150 mV either side of the 27 C value.
+`pre` against temperature with the code held, on the model with the card fitted at each corner (`make sweeps`, `model_sweeps.md`, on the cells before the noise cut; not drawn again). The dotted lines are the specification's 150 mV either side of the 27 C value.
 
 ![pre against temperature](plots/pre_temperature.png)
 
