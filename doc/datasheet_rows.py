@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from lagless import MeasurementError  # noqa: E402
+from lagless.settle import CHANGE_RECORDS  # noqa: E402
 
 BEGIN = "<!-- rows: written by doc/datasheet_rows.py -->"
 END = "<!-- end of rows -->"
@@ -67,7 +68,6 @@ BLOCKS = {
     "xcmp": "comparator",
     "xsen": "sensor series resistance (20 ohm)",
 }
-CHANGES = (("mid", "code 16"), ("top", "top code"))
 CONFIGS = ("lagless", "preamp", "trimdac")
 CORNER_ORDER = ("tt", "ss_cold", "ff_hot")
 SOURCES = {
@@ -198,13 +198,7 @@ def model_lines(folder):
     printed = {}
     for corner in CORNER_ORDER:
         path = folder / "model" / corner / "command.log"
-        if not path.is_file():
-            raise MeasurementError(f"{path} is missing")
-        figures = {}
-        for line in path.read_text().splitlines():
-            name, equals, value = line.partition(" = ")
-            if equals and name.strip() in MODEL_FIGURES:
-                figures[name.strip()] = float(value)
+        figures = printed_figures(path)
         missing = [name for name in MODEL_FIGURES if name not in figures]
         if missing:
             raise MeasurementError(f"{path} printed no {', '.join(missing)}")
@@ -274,7 +268,7 @@ def range_lines(folder):
         code = printed_figures(folder / "range_change" / corner / "run.log").get("code_top")
         if code is None:
             raise MeasurementError(f"{folder}/range_change/{corner}/run.log printed no code_top")
-        for record, label in CHANGES:
+        for record in CHANGE_RECORDS:
             try:
                 cells = [f"{figures[f'out_settle_{record}_{index}_us']:.2f}, {figures[f'pre_excursion_{record}_{index}_mv']:+.0f}"
                          for index in (1, 2)]

@@ -78,20 +78,20 @@ def excursions(time, values, events, window=CHANGE_WINDOW, span=CHANGE_SPAN):
 
 
 def measure_change(folder):
-    figures = {}
+    figures, settled, moved = {}, [], []
     for record in CHANGE_RECORDS:
         time, (out, pre, level) = read_wrdata(folder / f"range_change_{record}.txt", (3,))
         events = changes(time, level)
         if len(events) != 2:
             raise MeasurementError(f"range_change_{record}.txt holds {len(events)} changes of range, expected two")
-        settled = settle_times(time, out, events, CHANGE_WINDOW, TOLERANCE, CHANGE_SPAN)
-        moved = excursions(time, pre, events)
-        for index, (ready, excursion) in enumerate(zip(settled, moved), 1):
-            figures[f"out_settle_{record}_{index}_us"] = 1e6 * ready
-            figures[f"pre_excursion_{record}_{index}_mv"] = 1e3 * excursion
-    settle = [value for name, value in figures.items() if name.startswith("out_settle")]
-    excursion = [value for name, value in figures.items() if name.startswith("pre_excursion")]
-    return figures | {"out_settle_us": max(settle), "pre_excursion_mv": max(map(abs, excursion))}
+        ready = settle_times(time, out, events, CHANGE_WINDOW, TOLERANCE, CHANGE_SPAN)
+        excursion = excursions(time, pre, events)
+        for index, (time_to_settle, distance) in enumerate(zip(ready, excursion), 1):
+            figures[f"out_settle_{record}_{index}_us"] = 1e6 * time_to_settle
+            figures[f"pre_excursion_{record}_{index}_mv"] = 1e3 * distance
+        settled += ready
+        moved += excursion
+    return figures | {"out_settle_us": 1e6 * max(settled), "pre_excursion_mv": 1e3 * max(map(abs, moved))}
 
 
 def measure(folder):
