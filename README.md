@@ -22,7 +22,7 @@ The preamplifier follows the GaAs current-sensitive preamplifier of Camin, Fedya
 
 ## How it works
 
-A positive charge arriving as current into `in` moves `pre` down by Rf times the current, and the feedback pole Rf Cf = 20 ns turns a short pulse into a 20 ns exponential. Most of the 0.8 mA of the input device is injected at its drain by a degenerated PMOS source, so the cascodes and the load carry 0.2 mA and the gain node keeps a high impedance under 1.7 V. The loop crosses over at 18 to 56 MHz with 76.3 to 82.2 degrees of phase margin over Cd 10 to 30 pF and the corners (loop bench on the extracted core and DAC, in the sign-off run named under Key parameters).
+A positive charge arriving as current into `in` moves `pre` down by Rf times the current, and the feedback pole Rf Cf = 20 ns turns a short pulse into a 20 ns exponential. Most of the 0.8 mA of the input device is injected at its drain by a degenerated PMOS source, so the cascodes and the load carry 0.2 mA and the gain node keeps a high impedance under 1.7 V. The loop crosses over at 18 to 55 MHz with 76.3 to 82.2 degrees of phase margin over Cd 10 to 30 pF and the corners (loop bench on the extracted core and DAC, in the sign-off run named under Key parameters).
 
 The load is a low-voltage PMOS cascode, not the bootstrapped current source of the GaAs design. That source needs a follower whose output sits above the gain node, which depletion devices allow and enhancement devices under 1.7 V do not. The cascode holds the load's own Vds constant in the same way and gives 74.7 dB of DC loop gain at tt (69.7 dB at ff_hot), from the same loop bench runs.
 
