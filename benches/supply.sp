@@ -1,6 +1,7 @@
 idle supply current and supply rejection at the shaper output
 .include benches/sensor.inc
 .include cells/channel.spice
+.param lowgain=0
 
 * SUPPLY AND PINS
 vdd vdd 0 dc {vdd} ac 1
@@ -12,7 +13,7 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 vclk clk_cmp 0 0
-vrange range 0 0
+vrange range 0 {lowgain*vdd}
 vpd pd 0 0
 
 * CHANNEL
