@@ -217,19 +217,25 @@ array(MCON, 26.6, 14.9, 27.01, 25.1, 0.17, 0.19)
 box(NWELL, 1.0, 27.5, 91.5, 41.5)
 mp4 = mos(2.0, 29.0, 10.0, 1.0, 24, "p")
 mp5 = mos(35.0, 29.0, 10.0, 0.5, 20, "p")
-minj = mos(53.5, 29.0, 10.0, 1.0, 28, "p", lvt=True)
-tap_strip(1.5, 40.5, 91.0, 40.91, "n")
-box(MET1, 1.5, 40.5, 91.0, 40.91)
-array(MCON, 1.55, 40.5, 90.95, 40.91, 0.17, 0.19)
-array(VIA1, 1.6, 40.5, 90.9, 40.91, 0.15, 0.17)
-vdd_rail = box(MET2, 1.5, 40.3, 91.0, 41.1)
+minj = mos(53.5, 29.0, 10.0, 1.0, 23, "p", lvt=True)
+# The fingers switched off in the low range, with their drains on the injector's
+minjl = mos(83.8, 29.0, 10.0, 1.0, 5, "p", lvt=True)
+box(MET2, 83.4, 37.75, 83.9, 38.75)
+box(PSDM, 83.5, 28.875, 83.8, 39.125)
+box(MET1, 83.1, 39.37, 84.2, 39.66)
+tap_strip(1.5, 40.5, 94.3, 40.91, "n")
+box(MET1, 1.5, 40.5, 94.3, 40.91)
+array(MCON, 1.55, 40.5, 94.25, 40.91, 0.17, 0.19)
+array(VIA1, 1.6, 40.5, 94.2, 40.91, 0.15, 0.17)
+vdd_rail = box(MET2, 1.5, 40.3, 94.3, 41.1)
 
 # PASSIVES
 # Rf runs as four segments in series, a serpentine with both ends on the right beside Cf.
 segments = [resistor(4.0, 43.5 + 2.0 * index, 76.75, 1.0, 2) for index in range(4)]
 box(RPM, 1.72, 43.3, 83.03, 50.7)
-resinj = resistor(82.0, 10.0, 7.5, 5.0, 13)
-box(RPM, 79.72, 9.8, 91.78, 15.2)
+resinj = resistor(82.0, 10.0, 7.5, 4.11, 11)
+resinjl = resistor(85.0, 7.0, 7.5, 0.96, 2)
+box(RPM, 79.72, 6.8, 94.78, 15.2)
 cc_bottom, cc_top = mim(2.0, 14.2, 11.8)
 cf_bottom, cf_top = mim(85.0, 43.0, 10.0)
 
@@ -320,6 +326,21 @@ box(MET1, 2.5, 48.0, 3.5, 50.0)
 box(MET3, 80.7, 12.2, 81.3, 30.05)
 stack(81.0, 12.5, MET1, MET3)
 stack(81.0, 29.75, MET2, MET3)
+
+# LOW RANGE: INJECTOR SWITCH
+# In its own corner of the well, between the supply rail and the far end of the fingers' resistor
+box(NWELL, 91.5, 27.5, 95.0, 41.5)
+minjs = mos(92.4, 29.0, 5.0, 0.15, 2, "p")
+box(MET2, 92.7, 33.0, 93.3, 40.6)
+box(MET3, 84.0, 7.18, 84.6, 30.05)
+stack(84.3, 7.48, MET1, MET3)
+stack(84.3, 29.75, MET2, MET3)
+box(MET3, 92.7, 7.18, 93.3, 30.05)
+stack(93.0, 7.48, MET1, MET3)
+stack(93.0, 29.75, MET2, MET3)
+box(MET1, 93.0, 34.37, 94.6, 34.66)
+stack(94.3, 34.5, MET1, MET4)
+box(MET4, 94.0, 34.2, 101.8, 34.8)
 
 # LOW RANGE: SECOND SINK
 # Beside the followers' sinks, its switch at the source and the switch's drain on the ground rail

@@ -27,7 +27,7 @@ module lagless_channel(in, out, pre, vref, trim4, trim3, trim2, trim1, trim0, cl
   parameter real tau_zero_low = 0 from [0:inf);
   parameter real k2_low = 0;
   parameter real ilsb_low = 180e-9 from (0:inf);
-  parameter real idd_low = 1.56e-3;
+  parameter real idd_low = 1.47e-3;
 
   // DAC
   parameter real ilsb = 45e-9 from (0:inf);
@@ -47,7 +47,7 @@ module lagless_channel(in, out, pre, vref, trim4, trim3, trim2, trim1, trim0, cl
   // COMPARATOR AND SUPPLY
   parameter real cmp_offset = 0;
   parameter real cmp_width = 0.5e-3 from (0:inf);  // tanh scale of pre - vref
-  parameter real idd = 1.4535e-3;
+  parameter real idd = 1.48e-3;
   parameter real idd_off = 0;                      // in power-down
 
   real dt, code, low, on, temperature_rf, temperature_dac, target, target_low, signal, signal_low, preamp, shaped;
