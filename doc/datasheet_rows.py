@@ -14,6 +14,8 @@ from lagless.settle import CHANGE_RECORDS  # noqa: E402
 BEGIN = "<!-- rows: written by doc/datasheet_rows.py -->"
 END = "<!-- end of rows -->"
 MODEL_BEGIN = "<!-- model card: written by doc/datasheet_rows.py -->"
+# Pulses of the benches whose rows do not name them
+PULSES = {"linearity": "triangular pulses, 2 ns rise, 40 ns fall"}
 MODEL_END = "<!-- end of model card -->"
 MODEL_FIGURES = {
     "rf_kohm": "Rf at 27 C (kohm)",
@@ -188,6 +190,8 @@ def table_lines(config, folder, low=False):
         else:
             every = [value for _, value, _ in found]
             cells = [number(min(every)), span(typical) if typical else "", number(max(every))]
+        if bench in PULSES:
+            about += f", {PULSES[bench]}"
         lines.append(f"| {about} | {' | '.join(cells)} | {row.get('unit', '')} | {limit_text(row)} | "
                      f"{', '.join(corners)} | {source_text(bench, folder, config)} |")
     return lines

@@ -487,3 +487,8 @@ low range's feedback branch and the DAC reference copy.
        of the fine-step run at tt are unchanged (``doc/notes/transient-steps.md``). A search
        run held a core for 65 s in the clean-clone run at 77d7b51.
      - ``trim`` bench, rows ``trim_error`` and ``trim_drift``; ``doc/ci-budget.md``.
+   * - 41
+     - The low range drew 1.585 mA at tt: its second sink added 100 uA and nothing gave way.
+     - minor
+     - Five injector fingers switch off there (1.467 mA); ``range_shift`` rises to 9 mV.
+     - Row ``low_supply_current``.

@@ -32,14 +32,15 @@ Follower B drives the shaper, whose CR and two-pole Sallen-Key form one network 
 
 The beta multiplier's 1/f noise becomes a relative noise of every current it sets, and through `ishp` and the reference stack it moves `base`, which reaches `out` unshaped. Its devices and the mirrors on the baseline's path are therefore large (about 4,800 um2 of gate in the core), so the bias cell gives under 4 % of the output noise power at tt and 6.5 % of the power lies below 100 kHz, against 16.9 % and 21.7 % before (`doc/notes/noise-sources.md`). The datasheet gives the noise budget by block.
 
-The DAC sinks code times 45 nA from `in`, which moves `pre` by 4.5 mV a step, and steers unused units into `pre`. The tester sets `vref` half a step above its target and runs `trim_sar` at 27 C: for each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. A search takes 2.5 us at 10 MHz and must start at least 10 us after the supply comes up, when the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (7.0, 7.4 and 6.8 us from the start of a 2 us ramp at tt, ss_cold and ff_hot, in the power-up bench of that sign-off run, and 5.5, 5.5 and 5.5 us from the release of `pd`). The code is then held on the pins.
+The DAC sinks code times 45 nA from `in`, which moves `pre` by 4.5 mV a step, and steers unused units into `pre`. The tester sets `vref` half a step above its target and runs `trim_sar` at 27 C: for each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. A search takes 2.5 us at 10 MHz and must start at least 10 us after the supply comes up, when the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (7.0, 7.4 and 6.8 us from the start of a 2 us ramp at tt, ss_cold and ff_hot, in the power-up bench of that sign-off run, and 5.5, 5.5 and 5.5 us from the release of a `pd` held high since power-up). After a power-down that follows operation `pre` takes longer to settle, and the benches do not time that case. The code is then held on the pins.
 
 ## Low-gain range
 
-With `range` high a second feedback branch, Rf2 (32.2 kohm) in parallel with Cf2 (0.645 pF), is switched in beside Rf and Cf by a 20/0.15 um NMOS on the `pre` side, where the impedance is low. The feedback becomes 24.4 kohm and 0.85 pF with the same 20 ns, so full scale at `pre` stays 0.2 V and holds four times the charge (228 fC for a 1 ns pulse at Cd 20 pF). Three further changes keep the loop and the trim as they are in the high range:
+With `range` high a second feedback branch, Rf2 (32.2 kohm) in parallel with Cf2 (0.645 pF), is switched in beside Rf and Cf by a 20/0.15 um NMOS on the `pre` side, where the impedance is low. The feedback becomes 24.4 kohm and 0.85 pF with the same 20 ns, so full scale at `pre` stays 0.2 V and holds four times the charge (228 fC for a 1 ns pulse at Cd 20 pF). Four further changes keep the loop, the trim and the supply current as they are in the high range:
 - A second compensation capacitor Cc2 (1.6 pF) is switched from `hg` to vss, so the loop crosses over where it does in the high range. A 0.55/8 um NMOS on the sinks' gate drains its plate in the high range, so no charge is left on it by a power-down or an overload (`doc/notes/preamp-cc2-plate-drain.md`).
-- A second sink of about 100 uA beside follower A's is switched in at its source, because `pre` must sink four times the current through Cf and Cf2.
-- A copy of the DAC reference with 3.1 times its current is switched in, so a DAC step stays 4.5 mV and the code found at 27 C in the high range holds in both ranges. The copy is one short device, because long copies left in triode in the high range dumped their channel charge into the bias core's gate at each change of range, and `base` took 11 us to recover (`doc/notes/range-change-bias-kick.md`).
+- A second sink of about 100 uA beside follower A's is switched in at its source, because `pre` must sink four times the current through Cf and Cf2. It also keeps follower A's current swing small against its bias, which holds the low range's INL near the high range's.
+- Five of the injector's 28 fingers are switched off at their supply end, which pays for the second sink. The input device then runs on about 0.68 mA, so V(in), and with it `pre` at the same code, sits 7 to 9 mV lower than in the high range (row range_shift). The shaper's CR blocks that shift, and the shaper's noise leads the low range anyway (`doc/notes/preamp-low-range-current.md`).
+- A copy of the DAC reference with 3.1 times its current is switched in, so a DAC step stays 4.5 mV and the code found at 27 C in the high range serves both ranges. The copy is one short device, because long copies left in triode in the high range dumped their channel charge into the bias core's gate at each change of range, and `base` took 11 us to recover (`doc/notes/range-change-bias-kick.md`).
 
 None of this draws current in the high range. The shaper is the same in both ranges, so its noise dominates the low range, where the preamplifier's output per electron is a quarter.
 
@@ -51,11 +52,13 @@ A change of range is a slow-control setting with a dead time. Rf switches at onc
 
 With `pd` high every current stops. The bias core's gates are taken to their off rails and its start-up stack is cut, every mirror gate and filter node of `preamp_bias` and the shaper is pulled to its off rail by a small switch, and `cmp` is held low. The switches carry no current while `pd` is low. On release the bias starts as it does on a supply ramp, and a trim search must wait at least 10 us, as after power-up. What the macro still draws in power-down at 105 C is mostly the off-current of the wide low-threshold injector and of the short devices of the DAC and the comparator (`doc/notes/powerdown-leakage.md`).
 
+In power-down nothing holds `in`, so a sensor's dark current charges it above vdd, beyond the rating of the 1.8 V input device. Remove the sensor's bias, or hold `in` below vdd from outside, while `pd` is high.
+
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
-| in | analog in | sensor input, current into the pin is positive charge |
+| in | analog in | sensor input, current into the pin is positive charge. Not held in power-down, where it must be kept below vdd from outside |
 | out | analog out | shaper output around its own baseline (about 0.8 V), drives 2 pF; full scale is about 21 mV for the 1 ns pulse at tt |
 | vref | analog in | trim target from the tester, 0.604 to 0.654 V (25 mV either side of `pre` at tt, 27 C, code 16) |
 | trim4 to trim0 | digital in | DAC code, 1.8 V CMOS |
@@ -76,7 +79,7 @@ All figures come from the `signoff run` of each configuration in `signoff/` that
 | ENC at Cd 20 pF, code 16, from 1 Hz | at most 4000 e (2500 e stretch) | 1934 e | 2152 e (ff_hot) | extracted core and DAC |
 | Preamplifier phase margin, Cd 10 to 30 pF | at least 50 deg | 76.6 deg | 76.3 deg (ss_cold, 30 pF) | extracted core and DAC |
 | Preamplifier rise time and overshoot, half scale | at most 25 ns, 10 % | 6.0 ns, 0.04 % | 7.1 ns, 0.04 % (ss_cold) | extracted core and DAC |
-| Shaper-peak INL, eight charges | at most 1 %FS | 0.053 % | 0.129 % (ff_hot) | extracted core and DAC |
+| Shaper-peak INL, eight charges, triangular pulses (2 ns rise, 40 ns fall) | at most 1 %FS | 0.053 % | 0.129 % (ff_hot) | extracted core and DAC |
 | Trim error at 27 C, comparator offset included | at most 12 mV | 2.8 mV | 4.6 mV (ff_hot, sample 5) | extracted core and DAC |
 | Trim drift to -40 and 105 C, code held | at most 150 mV | 27 mV | 34 mV (ss_cold) | extracted core and DAC |
 | Idle supply current | at most 1.5 mA | 1.480 mA | tt only | extracted core and DAC |
@@ -86,6 +89,8 @@ All figures come from the `signoff run` of each configuration in `signoff/` that
 | Model against transistors, shaper peak | at most 3 % | 0.29 % | 0.29 % (tt) | model fitted from the extracted channel |
 | Trim search bench, reset test | no failure, no unknown | 0, 0 | | Icarus and the model |
 | Trim search slack at 10 MHz, 5 % derate | at least 0 ns | setup 77.9 ns (slow), hold 0.092 ns (fast) | | routed layout |
+
+The INL rows are taken with triangular pulses. 1 ns pulses of the same charges give a higher INL, which no bench here measures.
 
 The noise budget, the low range and power-down have rows of the project's own, from the same run.
 
@@ -97,7 +102,7 @@ The noise budget, the low range and power-down have rows of the project's own, f
 | Low range: rise time and overshoot, half scale (114 fC) | at most 25 ns, 10 % | 5.8 ns, 0.05 % | 6.9 ns, 0.05 % (ss_cold) | extracted core and DAC |
 | Low range: rise time at full scale (228 fC), Cd 10 pF | at most 25 ns | 3.7 ns | 4.2 ns (ss_cold) | extracted core and DAC |
 | Low range: shaper peaking time | 30 to 70 ns | 52.1 ns | 64.1 ns (ss_cold), 43.1 ns (ff_hot) | extracted core and DAC |
-| Low range: shaper-peak INL, eight charges | at most 1 %FS | 0.027 % | 0.144 % (ff_hot) | extracted core and DAC |
+| Low range: shaper-peak INL, eight charges, triangular pulses (2 ns rise, 40 ns fall) | at most 1 %FS | 0.027 % | 0.144 % (ff_hot) | extracted core and DAC |
 | Low range: ENC at Cd 20 pF, from 1 Hz | at most 8000 e | 5609 e | 5788 e (ff_hot) | extracted core and DAC |
 | Low range: smallest saturation margin of the signal path | at least 20 mV | 59.2 mV | 43.3 mV (ss_cold) | extracted core and DAC |
 | Ratio of the ranges' gains, Cd 10 to 30 pF | 3.8 to 4.2 | 4.00 to 4.06 | 3.94 (ff_hot, 30 pF) | extracted core and DAC |
@@ -114,7 +119,7 @@ The project's own rows hold what the reviews found. The preamplifier's signal pa
 
 ![response at out, extracted against schematic](doc/plots/response.png)
 
-The response at `out` is bipolar and negative first, in both ranges (solid extracted, dashed schematic, from `make datasheet-plots` on commit 903823d, whose cells are those of the sign-off run above, listed in `doc/plots/datasheet_runs.md`). The datasheet has the noise spectrum, ENC against Cd in both ranges, the INL, `pre` against temperature on the model and the trim transfer. The temperature curve is from `make sweeps` on the cells before the noise cut and was not drawn again.
+The response at `out` is bipolar and negative first, in both ranges (solid extracted, dashed schematic, from `make datasheet-plots` on commit c723cc6, whose cells are those of the sign-off run above, listed in `doc/plots/datasheet_runs.md`). The datasheet has the noise spectrum, ENC against Cd in both ranges, the INL, `pre` against temperature on the model and the trim transfer. The temperature curve is from `make sweeps` on the cells before the noise cut and was not drawn again.
 
 ## Behavioural model
 
@@ -129,7 +134,7 @@ Two cells are drawn, each by one klayout.db script under `layout/`, which `make 
 | preamp (core) | 8644 um2 | 838 fF | loop phase margin at Cd 30 pF, 77.8 to 78.4 deg; in the low range at Cd 10 pF, 83.8 to 85.1 deg |
 | trimdac | 13291 um2 | 1015 fF | step 44.6 to 45.3 nA, DNL at most 0.010 LSB (0.135 LSB over 16 mismatch samples) |
 
-The preamplifier core has the input device as one row of 30 fingers with a grounded dummy at each end inside a guard ring, the followers side by side, Rf as four res_high_po segments in series, and Cf and Cc as MIM capacitors. The low range adds Cc2 with its switch and plate drain in a column on the left, the second sink beside the followers' sinks, Rf2 as four more segments and Cf2 as three MIM units above Rf (`doc/notes/preamp-low-range-layout.md`). The picture below is drawn from the GDS that `make layout` builds from this revision's script.
+The preamplifier core has the input device as one row of 30 fingers with a grounded dummy at each end inside a guard ring, the followers side by side, Rf as four res_high_po segments in series, and Cf and Cc as MIM capacitors. The low range adds Cc2 with its switch and plate drain in a column on the left, the second sink beside the followers' sinks, five injector fingers with their switch at the end of the injector's row and their resistor below the injector's own, Rf2 as four more segments and Cf2 as three MIM units above Rf (`doc/notes/preamp-low-range-layout.md`). The picture below is drawn from the GDS that `make layout` builds from this revision's script.
 
 ![preamplifier core](doc/plots/preamp_layout.png)
 

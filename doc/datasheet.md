@@ -24,7 +24,7 @@ lagless-preamp is one channel of a current-sensitive preamplifier and CR-RC^2 sh
 
 | Pin | Direction | Range | Description |
 |---|---|---|---|
-| in | analog in | about 0.54 to 0.57 V at 27 C, set by the macro | sensor input; current into the pin is positive charge |
+| in | analog in | about 0.54 to 0.57 V at 27 C, set by the macro, not held in power-down | sensor input, current into the pin is positive charge. Keep it below vdd while `pd` is high (see Power-down) |
 | out | analog out | baseline 0.79 to 0.83 V, full scale about 21 mV (1 ns pulse, tt) | shaper output, drives 2 pF |
 | vref | analog in | 0.604 to 0.654 V | trim target from the tester, set half a step above the target |
 | trim4 to trim0 | digital in | 0 or vdd | DAC code, trim4 is the MSB |
@@ -138,7 +138,7 @@ ENC against Cd on the extracted core and DAC, in both ranges. The rows hold at 2
 
 ![ENC against Cd](plots/enc_cd.png)
 
-Each shaper peak's distance from the least-squares line over the eight charges of the linearity bench, at both ends of the vref range:
+Each shaper peak's distance from the least-squares line over the eight triangular charges (2 ns rise, 40 ns fall) of the linearity bench, at both ends of the vref range. 1 ns pulses of the same charges give a higher INL, which no bench here measures.
 
 ![shaper-peak INL](plots/inl.png)
 
@@ -195,14 +195,14 @@ The high range's feedback is Rf (100 kohm) with Cf (0.2 pF), and the low range a
 Gain-ratio and range-change benches in the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 77d7b51 on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
 <!-- end of ranges -->
 
-A change of range is a slow-control setting and has a dead time. Rf switches at once, while the DAC's reference node follows the fourfold step of its current over about a microsecond, so `pre` sits near the other range's operating point for that time, about 3 Rf Ilsb code away. The second table gives the time until `out` stays within 1 % of full scale (0.2 mV) of its baseline after each change (row range_change_settle, at most 10 us) and `pre`'s largest excursion, at code 16 and at the code that a search finds at 27 C at the top of the vref range. Measurements must wait for that time after a change of range.
+A change of range is a slow-control setting and has a dead time. Rf switches at once, while the DAC's reference node follows the fourfold step of its current over about a microsecond, so `pre` sits near the other range's operating point for that time, about 3 Rf Ilsb code away. The injector's five fingers switch at once too, and the loop carries the shift of V(in) between the ranges through Cd as a charge of about Cd times 8 mV, which adds to the excursion. The second table gives the time until `out` stays within 1 % of full scale (0.2 mV) of its baseline after each change (row range_change_settle, at most 10 us) and `pre`'s largest excursion, at code 16 and at the code that a search finds at 27 C at the top of the vref range. Measurements must wait for that time after a change of range.
 
 ## Trim
 
-The DAC sinks code times Ilsb from `in`, so `pre` = V(in) + Rf Ilsb code. Ilsb is n Ut ln K of the bias cell over a res_high_po resistor and a mirror ratio, so the step Rf Ilsb is a ratio of two res_high_po resistors times absolute temperature, and stays near 4.5 mV at every corner while V(in) moves with process. In the low range Rf falls to about a quarter and a copy of the DAC reference with 3.1 times its current is switched in, so the step stays 4.5 mV and the code found at 27 C in the high range serves both ranges (row range_shift).
+The DAC sinks code times Ilsb from `in`, so `pre` = V(in) + Rf Ilsb code. Ilsb is n Ut ln K of the bias cell over a res_high_po resistor and a mirror ratio, so the step Rf Ilsb is a ratio of two res_high_po resistors times absolute temperature. It is near 4.5 mV at 27 C at every process corner and follows absolute temperature, while V(in) moves with process. In the low range Rf falls to about a quarter and a copy of the DAC reference with 3.1 times its current is switched in, so the step stays 4.5 mV and the code found at 27 C in the high range serves both ranges. Five of the injector's 28 fingers are off in the low range, so V(in), and `pre` with it, sits 7 to 9 mV lower there at the same code (row range_shift, at most 12 mV).
 
 The tester trims each part once at 27 C:
-1. Power up and wait at least 10 us, until the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (7.0, 7.4 and 6.8 us from the start of a 2 us supply ramp at tt, ss_cold and ff_hot, and 5.5 us from the release of `pd`, power-up bench in the sign-off run at 77d7b51).
+1. Power up and wait at least 10 us, until the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (7.0, 7.4 and 6.8 us from the start of a 2 us supply ramp at tt, ss_cold and ff_hot, and 5.5 us from the release of a `pd` held high since power-up, power-up bench in the sign-off run at 77d7b51). After a power-down that follows operation `pre` takes longer, a case that the benches do not time.
 2. Set `vref` half a step (2.25 mV) above the target, so that the search ends on the code nearest the target.
 3. Raise `start` of `trim_sar`. For each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. The search takes 25 clocks, 2.5 us at 10 MHz.
 4. Read the code when `done` rises, and hold it on the trim pins.
@@ -223,13 +223,15 @@ The bias starts on any supply ramp from 20 ns to 1 ms. The baseline of `out` the
 
 With `pd` high every current of the macro stops. The bias core's gates go to their off rails and its start-up stack is cut, every mirror gate and filter node of `preamp_bias` and the shaper is pulled to its off rail by a small switch, and `cmp` is held low. The switches carry no current while `pd` is low. The supply current in power-down is taken from a transient 500 us after `pd` rises, once the last floating gates have drifted to their rails (rows powerdown_current_typical and powerdown_current). Most of what is left at 105 C is the off-current of the wide low-threshold injector and of the DAC's and comparator's short devices (`notes/powerdown-leakage.md`).
 
+In power-down nothing holds `in`, so a sensor's dark current charges it above vdd, beyond the rating of the 1.8 V input device. Remove the sensor's bias, or hold `in` below vdd from outside, while `pd` is high.
+
 On release the bias starts as it does on a supply ramp (row release_startup), and `out` returns to its baseline (row release_baseline). A trim search must wait at least 10 us after the release, as after power-up. The range may be changed at any time, with the dead time given under Gain ranges.
 
 ## Layout
 
 The preamplifier core and the DAC are drawn by `layout/preamp.py` and `layout/trimdac.py` with klayout.db, and `make layout` writes their GDS under `build/gds/`. Each is signed off on its own (`signoff/preamp.toml`, `signoff/trimdac.toml`): Magic and KLayout DRC clean, an LVS match in netgen, capacitance extraction, and one row on the cell alone at the three corners. The channel's benches simulate both extracted netlists.
 
-The input device is one row of 30 fingers with a grounded dummy at each end inside a guard ring. Rf is four res_high_po segments in series, and Cf and the compensation capacitor are MIM. The low range adds Cc2 with its switch and plate drain on the left, Rf2 as four more segments and Cf2 as three MIM units above Rf. The pictures are drawn by `layout/render.py` from the GDS that `make layout` builds.
+The input device is one row of 30 fingers with a grounded dummy at each end inside a guard ring. Rf is four res_high_po segments in series, and Cf and the compensation capacitor are MIM. The low range adds Cc2 with its switch and plate drain on the left, the second sink beside the followers' sinks, five injector fingers with their switch at the end of the injector's row and their resistor below the injector's own, Rf2 as four more segments and Cf2 as three MIM units above Rf. The pictures are drawn by `layout/render.py` from the GDS that `make layout` builds.
 
 ![preamplifier core](plots/preamp_layout.png)
 
