@@ -24,7 +24,7 @@ The preamplifier follows the GaAs current-sensitive preamplifier of Camin, Fedya
 
 A positive charge arriving as current into `in` moves `pre` down by Rf times the current, and the feedback pole Rf Cf = 20 ns turns a short pulse into a 20 ns exponential. Most of the 0.8 mA of the input device is injected at its drain by a degenerated PMOS source, so the cascodes and the load carry 0.2 mA and the gain node keeps a high impedance under 1.7 V. The loop crosses over at 18 to 55 MHz with 76.3 to 82.2 degrees of phase margin over Cd 10 to 30 pF and the corners (loop bench on the extracted core and DAC, in the sign-off run named under Key parameters).
 
-The load is a low-voltage PMOS cascode, not the bootstrapped current source of the GaAs design. That source needs a follower whose output sits above the gain node, which depletion devices allow and enhancement devices under 1.7 V do not. The cascode holds the load's own Vds constant in the same way and gives 74.7 dB of DC loop gain at tt (69.7 dB at ff_hot), from the same loop bench runs.
+The load is a low-voltage PMOS cascode, not the bootstrapped current source of the GaAs design. That source needs a follower whose output sits above the gain node, which depletion devices allow and enhancement devices under 1.7 V do not. The cascode holds the load's own Vds constant in the same way and gives 74.7 dB of DC loop gain at tt (69.6 dB at ff_hot), from the same loop bench runs.
 
 The preamplifier is split in two cells. The core (`preamp`) holds every device on the signal path and is drawn. Its bias (`preamp_bias`) holds the mirrors, the cascode-gate resistors and the large MOS filter capacitors that keep the reference noise below the shaper's band, and stays schematic.
 
@@ -32,7 +32,7 @@ Follower B drives the shaper, whose CR and two-pole Sallen-Key form one network 
 
 The beta multiplier's 1/f noise becomes a relative noise of every current it sets, and through `ishp` and the reference stack it moves `base`, which reaches `out` unshaped. Its devices and the mirrors on the baseline's path are therefore large (about 4,800 um2 of gate in the core), so the bias cell gives under 4 % of the output noise power at tt and 6.5 % of the power lies below 100 kHz, against 16.9 % and 21.7 % before (`doc/notes/noise-sources.md`). The datasheet gives the noise budget by block.
 
-The DAC sinks code times 45 nA from `in`, which moves `pre` by 4.5 mV a step, and steers unused units into `pre`. The tester sets `vref` half a step above its target and runs `trim_sar` at 27 C: for each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. A search takes 2.5 us at 10 MHz and must start at least 10 us after the supply comes up, when the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (7.0, 7.4 and 6.8 us from the start of a 2 us ramp at tt, ss_cold and ff_hot, in the power-up bench of that sign-off run, and 5.5, 5.5 and 5.5 us from the release of a `pd` held high since power-up). After a power-down that follows operation `pre` takes longer to settle, and the benches do not time that case. The code is then held on the pins.
+The DAC sinks code times 45 nA from `in`, which moves `pre` by 4.5 mV a step, and steers unused units into `pre`. The tester sets `vref` half a step above its target and runs `trim_sar` at 27 C: for each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. A search takes 2.5 us at 10 MHz and must start at least 10 us after the supply comes up, when the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (7.0, 7.5 and 6.7 us from the start of a 2 us ramp at tt, ss_cold and ff_hot, in the power-up bench of that sign-off run, and 5.5, 5.7 and 5.5 us from the release of a `pd` held high since power-up). After a power-down that follows operation `pre` takes longer to settle, and the benches do not time that case. The code is then held on the pins.
 
 ## Low-gain range
 
@@ -42,11 +42,11 @@ With `range` high a second feedback branch, Rf2 (32.2 kohm) in parallel with Cf2
 - Five of the injector's 28 fingers are switched off at their supply end, which pays for the second sink. The input device then runs on about 0.68 mA, so V(in), and with it `pre` at the same code, sits 7 to 9 mV lower than in the high range (row range_shift). The shaper's CR blocks that shift, and the shaper's noise leads the low range anyway (`doc/notes/preamp-low-range-current.md`).
 - A copy of the DAC reference with 3.1 times its current is switched in, so a DAC step stays 4.5 mV and the code found at 27 C in the high range serves both ranges. The copy is one short device, because long copies left in triode in the high range dumped their channel charge into the bias core's gate at each change of range, and `base` took 11 us to recover (`doc/notes/range-change-bias-kick.md`).
 
-None of this draws current in the high range. The shaper is the same in both ranges, so its noise dominates the low range, where the preamplifier's output per electron is a quarter.
+None of this draws current in the high range, and the low range draws 1.467 mA at tt against 1.479 mA in the high range. The shaper is the same in both ranges, so its noise dominates the low range, where the preamplifier's output per electron is a quarter.
 
-Rf over Rf in parallel with Rf2 is 4.1, a little above four, because the high range loses a few percent more of its charge to Cd through the loop's finite gain. The ratio of the two ranges' gains at `out` is then 3.94 to 4.06 over Cd 10 to 30 pF and the three corners (row gain_ratio), and the model reproduces it within 0.19 % at Cd 20 pF.
+Rf over Rf in parallel with Rf2 is 4.1, a little above four, because the high range loses a few percent more of its charge to Cd through the loop's finite gain. The ratio of the two ranges' gains at `out` is then 3.92 to 4.05 over Cd 10 to 30 pF and the three corners (row gain_ratio), and the model reproduces it within 0.20 % at Cd 20 pF.
 
-A change of range is a slow-control setting with a dead time. Rf switches at once, while the DAC's reference node follows its fourfold step over about a microsecond, so `pre` moves by up to about +390 mV (to the high range at the top trim code, ff_hot) and comes back within about a microsecond. `out` is back within 1 % of full scale of its baseline within 2.6 us after each change (row range_change_settle, at most 10 us), and `pre` within 1 mV after 2.4 to 2.8 us (row range_settle). The datasheet lists the dead time and the excursion at each corner.
+A change of range is a slow-control setting with a dead time. Rf and the injector's five fingers switch at once, while the DAC's reference node follows its fourfold step over about a microsecond. `pre` then moves by up to about +620 mV (to the high range at code 16, ff_hot), because the loop must also carry the shift of V(in) through Cd, and comes back within about a microsecond. `out` is back within 1 % of full scale of its baseline within 2.6 us after each change (row range_change_settle, at most 10 us), and `pre` within 1 mV after 2.6 to 2.8 us (row range_settle). The datasheet lists the dead time and the excursion at each corner.
 
 ## Power-down
 
@@ -72,18 +72,18 @@ Full scale moves `pre` by 0.2 V at tt and Cd 20 pF: 57 fC for a 1 ns pulse and 8
 
 ## Key parameters
 
-All figures come from the `signoff run` of each configuration in `signoff/` that `.ci/run` made on a clean clone at commit 77d7b51 on 2026-12-21, with the preamplifier core and the DAC extracted from their layouts and the bias cells, shaper and comparator schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.95 V, 105 C, res and cap low). The trim rows hold 16 mismatch samples at each corner, each searched at 27 C at both ends of the vref range. Every row was met. `doc/datasheet.md` has every row with its minimum, typical and maximum, and `doc/crossings.md` the crossings of these ranges.
+All figures come from the `signoff run` of each configuration in `signoff/` that `.ci/run` made on a clean clone at commit 909af8f on 2026-12-22, with the preamplifier core and the DAC extracted from their layouts and the bias cells, shaper and comparator schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.95 V, 105 C, res and cap low). The trim rows hold 16 mismatch samples at each corner, each searched at 27 C at both ends of the vref range. Every row was met. `doc/datasheet.md` has every row with its minimum, typical and maximum, and `doc/crossings.md` the crossings of these ranges.
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
 | ENC at Cd 20 pF, code 16, from 1 Hz | at most 4000 e (2500 e stretch) | 1934 e | 2152 e (ff_hot) | extracted core and DAC |
 | Preamplifier phase margin, Cd 10 to 30 pF | at least 50 deg | 76.6 deg | 76.3 deg (ss_cold, 30 pF) | extracted core and DAC |
 | Preamplifier rise time and overshoot, half scale | at most 25 ns, 10 % | 6.0 ns, 0.04 % | 7.1 ns, 0.04 % (ss_cold) | extracted core and DAC |
-| Shaper-peak INL, eight charges, triangular pulses (2 ns rise, 40 ns fall) | at most 1 %FS | 0.053 % | 0.129 % (ff_hot) | extracted core and DAC |
-| Trim error at 27 C, comparator offset included | at most 12 mV | 2.8 mV | 4.6 mV (ff_hot, sample 5) | extracted core and DAC |
+| Shaper-peak INL, eight charges, triangular pulses (2 ns rise, 40 ns fall) | at most 1 %FS | 0.053 % | 0.126 % (ff_hot) | extracted core and DAC |
+| Trim error at 27 C, comparator offset included | at most 12 mV | 3.3 mV | 3.3 mV (tt, sample 1) | extracted core and DAC |
 | Trim drift to -40 and 105 C, code held | at most 150 mV | 27 mV | 34 mV (ss_cold) | extracted core and DAC |
-| Idle supply current | at most 1.5 mA | 1.480 mA | tt only | extracted core and DAC |
-| Supply rejection at `out`, 1 MHz (stretch) | at least 30 dB | 33.7 dB | 32.0 dB (ss_cold) | extracted core and DAC |
+| Idle supply current | at most 1.5 mA | 1.479 mA | tt only | extracted core and DAC |
+| Supply rejection at `out`, 1 MHz (stretch) | at least 30 dB | 33.6 dB | 31.7 dB (ss_cold) | extracted core and DAC |
 | Peaking time, whole channel trimmed | 45 to 55 ns at tt, 30 to 70 ns | 52.1 ns | 64.1 ns (ss_cold), 43.1 ns (ff_hot) | extracted core and DAC |
 | Shaper amplifier phase margin | at least 50 deg | 117.2 deg | 112.4 deg (ss_cold) | extracted core and DAC, schematic shaper |
 | Model against transistors, shaper peak | at most 3 % | 0.29 % | 0.29 % (tt) | model fitted from the extracted channel |
@@ -97,25 +97,26 @@ The noise budget, the low range and power-down have rows of the project's own, f
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
 | ENC against the noise budget of the sources | at most 2000 e at tt, 2250 e | 1934 e | 2152 e (ff_hot) | extracted core and DAC |
-| Output noise power below 100 kHz | at most 8 % | 6.5 % | 7.4 % (ss_cold) | extracted core and DAC |
-| Low range: phase margin, Cd 10 to 30 pF | at least 50 deg | 76.9 deg | 76.3 deg (ss_cold, 30 pF) | extracted core and DAC |
-| Low range: rise time and overshoot, half scale (114 fC) | at most 25 ns, 10 % | 5.8 ns, 0.05 % | 6.9 ns, 0.05 % (ss_cold) | extracted core and DAC |
-| Low range: rise time at full scale (228 fC), Cd 10 pF | at most 25 ns | 3.7 ns | 4.2 ns (ss_cold) | extracted core and DAC |
-| Low range: shaper peaking time | 30 to 70 ns | 52.1 ns | 64.1 ns (ss_cold), 43.1 ns (ff_hot) | extracted core and DAC |
-| Low range: shaper-peak INL, eight charges, triangular pulses (2 ns rise, 40 ns fall) | at most 1 %FS | 0.027 % | 0.144 % (ff_hot) | extracted core and DAC |
-| Low range: ENC at Cd 20 pF, from 1 Hz | at most 8000 e | 5609 e | 5788 e (ff_hot) | extracted core and DAC |
-| Low range: smallest saturation margin of the signal path | at least 20 mV | 59.2 mV | 43.3 mV (ss_cold) | extracted core and DAC |
-| Ratio of the ranges' gains, Cd 10 to 30 pF | 3.8 to 4.2 | 4.00 to 4.06 | 3.94 (ff_hot, 30 pF) | extracted core and DAC |
-| Shift of `pre` between the ranges at the same code | at most 12 mV | 0.70 mV | 1.28 mV (ff_hot) | extracted core and DAC |
+| Output noise power below 100 kHz | at most 8 % | 6.4 % | 7.4 % (ss_cold) | extracted core and DAC |
+| Low range: phase margin, Cd 10 to 30 pF | at least 50 deg | 75.0 deg | 74.5 deg (ff_hot, 30 pF) | extracted core and DAC |
+| Low range: rise time and overshoot, half scale (114 fC) | at most 25 ns, 10 % | 6.3 ns, 0.05 % | 7.4 ns, 0.05 % (ss_cold) | extracted core and DAC |
+| Low range: rise time at full scale (228 fC), Cd 10 pF | at most 25 ns | 3.9 ns | 4.6 ns (ss_cold) | extracted core and DAC |
+| Low range: shaper peaking time | 30 to 70 ns | 52.6 ns | 64.6 ns (ss_cold), 43.6 ns (ff_hot) | extracted core and DAC |
+| Low range: shaper-peak INL, eight charges, triangular pulses (2 ns rise, 40 ns fall) | at most 1 %FS | 0.030 % | 0.145 % (ff_hot) | extracted core and DAC |
+| Low range: ENC at Cd 20 pF, from 1 Hz | at most 8000 e | 5590 e | 5775 e (ff_hot) | extracted core and DAC |
+| Low range: smallest saturation margin of the signal path | at least 20 mV | 59.3 mV | 43.4 mV (ss_cold) | extracted core and DAC |
+| Ratio of the ranges' gains, Cd 10 to 30 pF | 3.8 to 4.2 | 3.98 to 4.04 | 3.92 (ff_hot, 30 pF) | extracted core and DAC |
+| Shift of `pre` between the ranges at the same code | at most 12 mV | 7.6 mV | 9.2 mV (ff_hot) | extracted core and DAC |
 | `pre` within 1 mV after a change of range | at most 5 us | 2.6 us | 2.8 us (ss_cold) | extracted core and DAC |
 | `out` within 1 % of full scale after a change of range | at most 10 us | 2.4 us | 2.6 us (ff_hot) | extracted core and DAC |
-| Low range: model against transistors, shaper peak | at most 3 % | 0.37 % | 0.47 % (ff_hot) | model fitted from the extracted channel |
-| Gain ratio, model against transistors | at most 1 % | 0.08 % | 0.19 % (ff_hot) | model fitted from the extracted channel |
+| Low range: model against transistors, shaper peak | at most 3 % | 0.34 % | 0.48 % (ff_hot) | model fitted from the extracted channel |
+| Gain ratio, model against transistors | at most 1 % | 0.04 % | 0.20 % (ff_hot) | model fitted from the extracted channel |
+| Low range: idle supply current | at most 1.5 mA | 1.467 mA | tt only | extracted core and DAC |
 | Supply current in power-down | at most 1 uA at tt, 10 uA | 0.006 uA | 1.60 uA (ff_hot) | extracted core and DAC |
 | Bias current after the release of `pd`, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | extracted DAC, rest schematic |
-| `out` within 1 % of full scale of its baseline after the release of `pd` | at most 50 us | 34.2 us | 37.0 us (ss_cold) | extracted core and DAC |
+| `out` within 1 % of full scale of its baseline after the release of `pd` | at most 50 us | 34.3 us | 37.0 us (ss_cold) | extracted core and DAC |
 
-The project's own rows hold what the reviews found. The preamplifier's signal path keeps at least 43.7 mV above saturation and the shaper's devices 107.2 mV (ss_cold and ff_hot). The comparator's offset sigma is 1.20 mV over 16 samples (1.06 mV over 100 in `make comparator-offset`), and its decision moves `pre` by at most 0.81 mV. The shaper's lead at `out` stays under 0.73 % of the peak, its share of the output noise under 49 %, and `out` is within 0.028 % of full scale of its baseline 2 us after a tenfold overload. The baseline buffer keeps 79.0 to 80.5 degrees of phase margin. From the start of a 2 us supply ramp, `out` settles within 1 % of full scale of its baseline after 33.7 to 38.7 us, later than before because the reference filter's capacitor grew for its kT/C.
+The project's own rows hold what the reviews found. The preamplifier's signal path keeps at least 43.7 mV above saturation and the shaper's devices 107.2 mV (ss_cold and ff_hot). The comparator's offset sigma is 1.20 mV over 16 samples (1.06 mV over 100 in `make comparator-offset`), and its decision moves `pre` by at most 0.81 mV. The shaper's lead at `out` stays under 0.73 % of the peak, its share of the output noise under 49 %, and `out` is within 0.028 % of full scale of its baseline 2 us after a tenfold overload. The baseline buffer keeps 79.0 to 80.5 degrees of phase margin. From the start of a 2 us supply ramp, `out` settles within 1 % of full scale of its baseline after 34.5 to 38.8 us, later than before because the reference filter's capacitor grew for its kT/C.
 
 ![response at out, extracted against schematic](doc/plots/response.png)
 
@@ -123,7 +124,7 @@ The response at `out` is bipolar and negative first, in both ranges (solid extra
 
 ## Behavioural model
 
-`model/lagless_channel.va` (`make model`, OpenVAF) holds the channel in continuous time: V(in) with its temperature coefficients, the DAC as code times Ilsb, the preamplifier as Rf over its feedback pole with the closed loop's zero and pair and a second-order term, the shaper as gain times a CR, a Sallen-Key pair and the output RC with a second- and third-order term about its baseline, the comparator as a tanh of `pre - vref`, and the idle current, with `range` and `pd` as the macro's pins. The model bench fits every parameter at each corner from AC, operating-point and transient runs of the extracted channel, including the curvature at `out` from the shaper peaks of four triangular charges, and then runs the model beside the transistors with the same half-scale 1 ns pulse (`doc/notes/model-fit.md`). `make sweeps` fits the model at the three corners and runs the long sweeps on it (`doc/model_sweeps.md`, both ranges). Those sweeps were made on the cells before the bias core and the shaper grew for their noise and were not run again: with the code held, `pre` moved at most 21.6 mV from -40 to 105 C, and over the eight charges of the linearity testbench the model read 0.055, 0.086 and 0.176 %FS at tt, ss_cold and ff_hot against 0.047 to 0.062, 0.081 to 0.100 and 0.174 %FS on the transistors (sign-off run at a7854d6). The curvature at `out` carries the channel's large-signal bend, so the model's INL follows the transistors'. The low range has its own loop, Rf, Cf, DAC step and gain at `out` in the card, fitted from the same block runs with `range` high, and its shaper peak and the ratio of the two ranges' gains are compared with the transistors' too (0.37 % and 0.08 % at tt in the run above). The specification's INL row is still taken on transistors.
+`model/lagless_channel.va` (`make model`, OpenVAF) holds the channel in continuous time: V(in) with its temperature coefficients, the DAC as code times Ilsb, the preamplifier as Rf over its feedback pole with the closed loop's zero and pair and a second-order term, the shaper as gain times a CR, a Sallen-Key pair and the output RC with a second- and third-order term about its baseline, the comparator as a tanh of `pre - vref`, and the idle current, with `range` and `pd` as the macro's pins. The model bench fits every parameter at each corner from AC, operating-point and transient runs of the extracted channel, including the curvature at `out` from the shaper peaks of four triangular charges, and then runs the model beside the transistors with the same half-scale 1 ns pulse (`doc/notes/model-fit.md`). `make sweeps` fits the model at the three corners and runs the long sweeps on it (`doc/model_sweeps.md`, both ranges). Those sweeps were made on the cells before the bias core and the shaper grew for their noise and were not run again: with the code held, `pre` moved at most 21.6 mV from -40 to 105 C, and over the eight charges of the linearity testbench the model read 0.055, 0.086 and 0.176 %FS at tt, ss_cold and ff_hot against 0.047 to 0.062, 0.081 to 0.100 and 0.174 %FS on the transistors (sign-off run at a7854d6). The curvature at `out` carries the channel's large-signal bend, so the model's INL follows the transistors'. The low range has its own loop, Rf, Cf, DAC step and gain at `out` in the card, fitted from the same block runs with `range` high, and its shaper peak and the ratio of the two ranges' gains are compared with the transistors' too (0.34 % and 0.04 % at tt in the run above). The specification's INL row is still taken on transistors.
 
 ## Layout
 
@@ -131,7 +132,7 @@ Two cells are drawn, each by one klayout.db script under `layout/`, which `make 
 
 | Cell | Area | Extracted wiring | Row on the cell alone |
 |---|---|---|---|
-| preamp (core) | 8644 um2 | 838 fF | loop phase margin at Cd 30 pF, 77.8 to 78.4 deg; in the low range at Cd 10 pF, 83.8 to 85.1 deg |
+| preamp (core) | 8644 um2 | 854 fF | loop phase margin at Cd 30 pF, 77.8 to 78.4 deg; in the low range at Cd 10 pF, 83.0 to 84.0 deg |
 | trimdac | 13291 um2 | 1015 fF | step 44.6 to 45.3 nA, DNL at most 0.010 LSB (0.135 LSB over 16 mismatch samples) |
 
 The preamplifier core has the input device as one row of 30 fingers with a grounded dummy at each end inside a guard ring, the followers side by side, Rf as four res_high_po segments in series, and Cf and Cc as MIM capacitors. The low range adds Cc2 with its switch and plate drain in a column on the left, the second sink beside the followers' sinks, five injector fingers with their switch at the end of the injector's row and their resistor below the injector's own, Rf2 as four more segments and Cf2 as three MIM units above Rf (`doc/notes/preamp-low-range-layout.md`). The picture below is drawn from the GDS that `make layout` builds from this revision's script.

@@ -58,19 +58,19 @@ Each row holds at every listed corner. A row with a range in the Typ column has 
 |---|---|---|---|---|---|---|---|
 | ENC at Cd 20 pF, 50 ns peaking, DAC mid-code, from .noise | 1762 | 1934 | 2152 | e | at most 4000 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
 | Stretch: ENC at the typical corner | 1934 | 1934 | 1934 | e | at most 2500 (stretch) | tt | extracted core and DAC, rest schematic |
-| Preamplifier loop phase margin, Cd 10 to 30 pF | 76.29 | 76.61 to 81.46 | 82.18 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier loop phase margin, Cd 10 to 30 pF | 76.27 | 76.58 to 81.43 | 82.15 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
 | Bias current after a supply ramp from zero, over its operating-point value | 1 | 1 | 1 |  | 0.95 to 1.05 | tt, ss_cold, ff_hot | extracted trimdac, rest schematic |
 | Shaper amplifier loop phase margin | 112.4 | 117.2 | 125 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | 5.298 | 6.025 | 7.102 | ns | at most 25 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | 0.03563 | 0.0373 | 0.03856 | % | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Shaper-peak INL over eight charges, full scale moving the preamplifier output 0.2 V | 0.03675 | 0.03675 to 0.05321 | 0.1285 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier output after trim at 27 C, from target, comparator offset included | 0.0285 | 0.0572 to 2.806 | 4.611 | mV | at most 12 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier output at -40 and 105 C with the 27 C code held, from its 27 C value | 7.173 | 12.4 to 27.02 | 34.03 | mV | at most 150 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Idle supply current | 1.48 | 1.48 | 1.48 | mA | at most 1.5 | tt | extracted core and DAC, rest schematic |
-| Stretch: supply rejection at 1 MHz at out, the channel output | 32.04 | 33.75 | 33.75 | dB | at least 30 (stretch) | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | 5.304 | 6.029 | 7.106 | ns | at most 25 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | 0.03576 | 0.0372 | 0.03856 | % | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Shaper-peak INL over eight charges, full scale moving the preamplifier output 0.2 V, triangular pulses, 2 ns rise, 40 ns fall | 0.03684 | 0.03684 to 0.05304 | 0.1259 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier output after trim at 27 C, from target, comparator offset included | 0.0362 | 0.1204 to 3.296 | 3.296 | mV | at most 12 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier output at -40 and 105 C with the 27 C code held, from its 27 C value | 7.196 | 12.22 to 26.94 | 33.96 | mV | at most 150 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Idle supply current | 1.479 | 1.479 | 1.479 | mA | at most 1.5 | tt | extracted core and DAC, rest schematic |
+| Stretch: supply rejection at 1 MHz at out, the channel output | 31.71 | 33.55 | 33.67 | dB | at least 30 (stretch) | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
 | Whole channel from power-up, trimmed: shaper peaking time at typical | 52.1 | 52.1 | 52.1 | ns | 45 to 55 | tt | extracted core and DAC, rest schematic |
 | Whole channel from power-up, trimmed: shaper peaking time | 43.1 | 52.1 | 64.1 | ns | 30 to 70 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Verilog-A model against the transistors, shaper peak | 0.2383 | 0.2905 | 0.2905 | % | at most 3 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
+| Verilog-A model against the transistors, shaper peak | 0.2394 | 0.2914 | 0.2914 | % | at most 3 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
 | Trim search self-checking bench and reset test, failed checks | 0 | 0 | 0 |  | at most 0 | tt | Icarus and the model |
 | Trim search outputs unknown after reset in Icarus | 0 | 0 | 0 |  | at most 0 | tt | Icarus and the model |
 | Trim search worst setup slack, slow corner | 77.91 | 77.91 | 77.91 | ns | at least 0 | tt | routed layout |
@@ -78,30 +78,30 @@ Each row holds at every listed corner. A row with a range in the Typ column has 
 | Trim search detailed-route violations | 0 | 0 | 0 |  | at most 0 | tt | routed layout |
 | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | 43.72 | 59.55 | 78.32 | mV | at least 20 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
 | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | 107.2 | 248.8 | 248.8 | mV | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | 33.73 | 36.64 | 38.71 | us | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Time from the start of a 2 us supply ramp until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | 34.49 | 35.99 | 38.75 | us | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
 | Comparator input offset sigma, from ramps both ways over clocked decisions (sigma of 16 samples) |  | 1.2031 |  | mV | at most 1.5 | tt | schematic |
-| Largest excursion of pre over one comparator decision, channel at code 16 | 0.3393 | 0.5928 | 0.812 | mV | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | 0.4674 | 0.5939 | 0.7261 | % | at most 5 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Shaper's own share of the output noise power at Cd 20 pF and mid-code | 36.16 | 42.4 | 48.84 | % | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Largest excursion of pre over one comparator decision, channel at code 16 | 0.3391 | 0.5931 | 0.8119 | mV | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Lead of out over the shaper's filter node before the peak, over the peak, 1 ns pulse at half scale | 0.4667 | 0.5933 | 0.7256 | % | at most 5 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Shaper's own share of the output noise power at Cd 20 pF and mid-code | 36.13 | 42.38 | 48.83 | % | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
 | Distance of out from its baseline 2 us after a tenfold 1 ns overload, over full scale | 0.01892 | 0.02775 | 0.02775 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
 | Shaper's CR time constant, fitted from the AC run of pre to out: 67 ns at tt, res and MIM spread with a margin for the baseline buffer | 51.07 | 66.01 | 81.07 | ns | 50 to 110 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
 | Phase margin of the buffer that drives the shaper's baseline, loop opened at its shunt device's gm | 79.01 | 79.76 | 80.46 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
 | ENC at the typical corner against the noise budget of the sources, Cd 20 pF, code 16, from .noise from 1 Hz | 1934 | 1934 | 1934 | e | at most 2000 | tt | extracted core and DAC, rest schematic |
 | ENC at Cd 20 pF, code 16, from .noise from 1 Hz, against the noise budget of the sources | 1762 | 1934 | 2152 | e | at most 2250 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | 5.165 | 6.45 | 7.418 | % | at most 8 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | 43.31 | 59.24 | 77.99 | mV | at least 20 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | 0.571 | 0.6981 | 1.276 | mV | at most 12 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | 2.368 | 2.595 | 2.847 | us | at most 5 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Time for out to come within 1 % of full scale (0.2 mV) of its final baseline after range changes either way, at code 16 and at the code an offset-free search finds at 27 C at the top of the vref range | 2.404 | 2.414 | 2.555 | us | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| High-range shaper peak per charge over the low range's, half-scale 1 ns pulses, Cd 10 to 30 pF | 3.939 | 4.002 to 4.058 | 4.063 |  | 3.8 to 4.2 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Low range: Verilog-A model against the transistors, shaper peak | 0.3733 | 0.3733 | 0.4715 | % | at most 3 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
-| Ratio of the ranges' gains (high-range peak per charge over the low range's, half-scale 1 ns pulses, Cd 20 pF), Verilog-A model against the transistors | 0.08305 | 0.08305 | 0.187 | % | at most 1 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
+| Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | 5.161 | 6.447 | 7.416 | % | at most 8 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | 43.44 | 59.33 | 78.09 | mV | at least 20 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | 7.471 | 7.604 | 9.166 | mV | at most 12 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | 2.585 | 2.599 | 2.822 | us | at most 5 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Time for out to come within 1 % of full scale (0.2 mV) of its final baseline after range changes either way, at code 16 and at the code an offset-free search finds at 27 C at the top of the vref range | 2.408 | 2.414 | 2.572 | us | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| High-range shaper peak per charge over the low range's, half-scale 1 ns pulses, Cd 10 to 30 pF | 3.917 | 3.977 to 4.041 | 4.045 |  | 3.8 to 4.2 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Low range: Verilog-A model against the transistors, shaper peak | 0.3351 | 0.3351 | 0.4823 | % | at most 3 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
+| Ratio of the ranges' gains (high-range peak per charge over the low range's, half-scale 1 ns pulses, Cd 20 pF), Verilog-A model against the transistors | 0.04382 | 0.04382 | 0.2002 | % | at most 1 | tt, ss_cold, ff_hot | model fitted from the extracted channel |
 | Supply current in power-down at the typical corner, 500 us after pd rises, from a transient | 0.005988 | 0.005988 | 0.005988 | uA | at most 1 | tt | extracted core and DAC, rest schematic |
 | Supply current in power-down, 500 us after pd rises, from a transient | 0.002739 | 0.005988 | 1.601 | uA | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
 | cmp in power-down, after a decision had set it high | 3.275e-06 | 0.0001555 | 0.105 | mV | at most 100 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
 | Bias current 20 us after pd is released, over its operating-point value | 1 | 1 | 1 |  | 0.95 to 1.05 | tt, ss_cold, ff_hot | extracted trimdac, rest schematic |
-| Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | 32.66 | 34.2 | 37.02 | us | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Core loop phase margin at Cd 30 pF, the lowest over the sensor range | 77.84 | 77.96 | 78.44 | deg | at least 50 | tt, ss_cold, ff_hot | preamp alone, extracted |
+| Time from the release of pd until out stays within 1 % of full scale (0.2 mV) of its final value, code 16 held | 32.63 | 34.32 | 37 | us | at most 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Core loop phase margin at Cd 30 pF, the lowest over the sensor range | 77.81 | 77.93 | 78.39 | deg | at least 50 | tt, ss_cold, ff_hot | preamp alone, extracted |
 | Worst differential nonlinearity over the 32 codes, iout at 0.4 V and dump at 0.6 V, 720 nA reference | 0.007064 | 0.008399 | 0.01046 | LSB | at most 0.5 | tt, ss_cold, ff_hot | trimdac alone, extracted |
 | Worst differential nonlinearity with unit mismatch, 16 samples | 0.03268 | 0.03268 to 0.1357 | 0.1357 | LSB | at most 0.5 | tt | trimdac alone, extracted |
 | DAC step from code 0 to 31, iout at 0.4 V and dump at 0.6 V, 720 nA reference | 44.6 | 44.94 | 45.26 | nA | 40 to 50 | tt, ss_cold, ff_hot | trimdac alone, extracted |
@@ -110,16 +110,17 @@ In the low range (`range` high):
 
 | Parameter | Min | Typ (tt) | Max | Unit | Limit | Corners | Source |
 |---|---|---|---|---|---|---|---|
-| Preamplifier loop phase margin, Cd 10 to 30 pF | 76.32 | 76.9 to 84.07 | 84.57 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | 5.126 | 5.846 | 6.904 | ns | at most 25 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | 0.04393 | 0.04532 | 0.04694 | % | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | 3.29 | 3.661 | 4.247 | ns | at most 25 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | 43.1 | 52.1 | 64.1 | ns | 30 to 70 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Shaper-peak INL over eight charges, full scale moving the preamplifier output 0.2 V (332 fC triangle) | 0.02264 | 0.02264 to 0.02721 | 0.1438 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | 5411 | 5609 | 5788 | e | at most 8000 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
-| Core loop phase margin in the low range at Cd 10 pF, where Cf2 moves the crossover most | 83.82 | 84.62 | 85.11 | deg | at least 50 | tt, ss_cold, ff_hot | preamp alone, extracted |
+| Preamplifier loop phase margin, Cd 10 to 30 pF | 74.46 | 74.97 to 83.11 | 83.46 | deg | at least 50 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | 5.475 | 6.277 | 7.446 | ns | at most 25 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | 0.04555 | 0.04696 | 0.04851 | % | at most 10 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | 3.502 | 3.921 | 4.581 | ns | at most 25 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | 43.6 | 52.6 | 64.6 | ns | 30 to 70 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Shaper-peak INL over eight charges, full scale moving the preamplifier output 0.2 V (332 fC), triangular pulses, 2 ns rise, 40 ns fall | 0.02443 | 0.02443 to 0.02986 | 0.1446 | %FS | at most 1 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | 5390 | 5590 | 5775 | e | at most 8000 | tt, ss_cold, ff_hot | extracted core and DAC, rest schematic |
+| Low range: idle supply current | 1.467 | 1.467 | 1.467 | mA | at most 1.5 | tt | extracted core and DAC, rest schematic |
+| Core loop phase margin in the low range at Cd 10 pF, where Cf2 moves the crossover most | 83.03 | 83.71 | 84.04 | deg | at least 50 | tt, ss_cold, ff_hot | preamp alone, extracted |
 
-Every value above comes from the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 77d7b51 on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
+Every value above comes from the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 909af8f on 2026-12-22 (the preamplifier core and the DAC extracted, the rest schematic).
 <!-- end of rows -->
 
 ## Typical curves
@@ -159,40 +160,40 @@ The ENC is taken from `.noise` of the whole channel at `out` from 1 Hz, at Cd 20
 |---|---|---|---|
 | preamplifier core | 35.5 % | 29.8 % | 41.4 % |
 | preamplifier bias (preamp_bias) | 2.4 % | 3.1 % | 1.9 % |
-| bias core and outputs | 3.7 % | 3.9 % | 3.2 % |
+| bias core and outputs | 3.7 % | 3.9 % | 3.1 % |
 | trim DAC | 11.8 % | 11.1 % | 12.0 % |
-| shaper (amplifier, network, baseline) | 42.4 % | 48.8 % | 36.2 % |
+| shaper (amplifier, network, baseline) | 42.4 % | 48.8 % | 36.1 % |
 | comparator | under 0.1 % | under 0.1 % | under 0.1 % |
 | sensor series resistance (20 ohm) | 4.2 % | 3.2 % | 5.3 % |
-| power below 100 kHz | 6.5 % | 7.4 % | 5.2 % |
+| power below 100 kHz | 6.4 % | 7.4 % | 5.2 % |
 | ENC | 1934 e | 1762 e | 2152 e |
 
-Noise bench in the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 77d7b51 on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
+Noise bench in the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 909af8f on 2026-12-22 (the preamplifier core and the DAC extracted, the rest schematic).
 <!-- end of noise budget -->
 
 The preamplifier core (its input device, injector and load) and the shaper's amplifier and network lead the budget. The DAC's share is its units' own current noise into `in`.
 
 ## Gain ranges
 
-The high range's feedback is Rf (100 kohm) with Cf (0.2 pF), and the low range adds Rf2 (32.2 kohm) with Cf2 (0.645 pF), both with Rf Cf near 20 ns. Rf over Rf in parallel with Rf2 is 4.1 rather than 4, because the high range loses a few percent more of its charge to Cd through the loop's finite gain, and that loss grows with Cd and is largest at ff_hot. The ratio of the gains at `out` (the high range's shaper peak per charge over the low range's, half-scale 1 ns pulses) is:
+The high range's feedback is Rf (100 kohm) with Cf (0.2 pF), and the low range adds Rf2 (32.2 kohm) with Cf2 (0.645 pF), both with Rf Cf near 20 ns. Rf over Rf in parallel with Rf2 is 4.1 rather than 4, because the high range loses a few percent more of its charge to Cd through the loop's finite gain, and that loss grows with Cd and is largest at ff_hot. A second sink beside follower A's is switched in with the low range, and five of the injector's 28 fingers are switched off to pay for it, so the low range draws no more supply current than the high range (rows supply_current and low_supply_current). The ratio of the gains at `out` (the high range's shaper peak per charge over the low range's, half-scale 1 ns pulses) is:
 
 <!-- ranges: written by doc/datasheet_rows.py -->
 | Cd | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 10pF | 4.058 | 4.063 | 4.025 |
-| 20pF | 4.033 | 4.038 | 3.984 |
-| 30pF | 4.002 | 4.009 | 3.939 |
+| 10pF | 4.041 | 4.045 | 4.007 |
+| 20pF | 4.007 | 4.012 | 3.960 |
+| 30pF | 3.977 | 3.984 | 3.917 |
 
 | Corner | Code | To the low range: out settled (us), pre's excursion (mV) | To the high range: out settled (us), pre's excursion (mV) |
 |---|---|---|---|
-| tt | 16 | 1.17, -62 | 2.26, +209 |
-| tt | 21 | 1.24, -82 | 2.41, +265 |
-| ss_cold | 16 | 1.29, -47 | 2.32, +151 |
-| ss_cold | 18 | 1.31, -53 | 2.40, +164 |
-| ff_hot | 16 | 1.08, -79 | 2.38, +274 |
-| ff_hot | 23 | 1.16, -115 | 2.55, +388 |
+| tt | 16 | 1.18, -200 | 2.27, +405 |
+| tt | 21 | 1.24, -218 | 2.41, +391 |
+| ss_cold | 16 | 1.28, -150 | 2.33, +239 |
+| ss_cold | 18 | 1.31, -155 | 2.41, +234 |
+| ff_hot | 16 | 1.06, -260 | 2.39, +618 |
+| ff_hot | 24 | 1.17, -303 | 2.57, +593 |
 
-Gain-ratio and range-change benches in the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 77d7b51 on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
+Gain-ratio and range-change benches in the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 909af8f on 2026-12-22 (the preamplifier core and the DAC extracted, the rest schematic).
 <!-- end of ranges -->
 
 A change of range is a slow-control setting and has a dead time. Rf switches at once, while the DAC's reference node follows the fourfold step of its current over about a microsecond, so `pre` sits near the other range's operating point for that time, about 3 Rf Ilsb code away. The injector's five fingers switch at once too, and the loop carries the shift of V(in) between the ranges through Cd as a charge of about Cd times 8 mV, which adds to the excursion. The second table gives the time until `out` stays within 1 % of full scale (0.2 mV) of its baseline after each change (row range_change_settle, at most 10 us) and `pre`'s largest excursion, at code 16 and at the code that a search finds at 27 C at the top of the vref range. Measurements must wait for that time after a change of range.
@@ -202,7 +203,7 @@ A change of range is a slow-control setting and has a dead time. Rf switches at 
 The DAC sinks code times Ilsb from `in`, so `pre` = V(in) + Rf Ilsb code. Ilsb is n Ut ln K of the bias cell over a res_high_po resistor and a mirror ratio, so the step Rf Ilsb is a ratio of two res_high_po resistors times absolute temperature. It is near 4.5 mV at 27 C at every process corner and follows absolute temperature, while V(in) moves with process. In the low range Rf falls to about a quarter and a copy of the DAC reference with 3.1 times its current is switched in, so the step stays 4.5 mV and the code found at 27 C in the high range serves both ranges. Five of the injector's 28 fingers are off in the low range, so V(in), and `pre` with it, sits 7 to 9 mV lower there at the same code (row range_shift, at most 12 mV).
 
 The tester trims each part once at 27 C:
-1. Power up and wait at least 10 us, until the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (7.0, 7.4 and 6.8 us from the start of a 2 us supply ramp at tt, ss_cold and ff_hot, and 5.5 us from the release of a `pd` held high since power-up, power-up bench in the sign-off run at 77d7b51). After a power-down that follows operation `pre` takes longer, a case that the benches do not time.
+1. Power up and wait at least 10 us, until the bias filters and the DAC reference have settled and `pre` is within 1 mV of its final value (7.0, 7.5 and 6.7 us from the start of a 2 us supply ramp at tt, ss_cold and ff_hot, and 5.5 to 5.7 us from the release of a `pd` held high since power-up, power-up bench in the sign-off run at 909af8f). After a power-down that follows operation `pre` takes longer, a case that the benches do not time.
 2. Set `vref` half a step (2.25 mV) above the target, so that the search ends on the code nearest the target.
 3. Raise `start` of `trim_sar`. For each bit from the MSB it sets the bit, waits two clocks, raises `clk_cmp` for one clock and keeps the bit while `cmp` is low. The search takes 25 clocks, 2.5 us at 10 MHz.
 4. Read the code when `done` rises, and hold it on the trim pins.
@@ -257,45 +258,45 @@ The model's INL follows the transistors'. Over the eight charges of the linearit
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Rf at 27 C (kohm) | 102 | 115.6 | 88.5 |
-| Rf temperature coefficient (ppm/K) | 514.7 | 514.9 | 514.5 |
+| Rf temperature coefficient (ppm/K) | 514.8 | 514.9 | 514.6 |
 | Cf (pF) | 0.2207 | 0.2473 | 0.1976 |
-| closed-loop pair (MHz) | 16.37 | 13.56 | 19.09 |
-| closed-loop damping | 0.9767 | 0.9849 | 0.9484 |
-| closed-loop zero (ns) | 17.96 | 21.9 | 14.65 |
-| second-order term of pre (1/V) | -8.895e-06 | -7.622e-05 | 0.0001234 |
-| V(in) at 27 C (V) | 0.5572 | 0.5724 | 0.5442 |
-| V(in) temperature coefficient (mV/K) | -0.4254 | -0.4398 | -0.4069 |
+| closed-loop pair (MHz) | 16.36 | 13.55 | 19.08 |
+| closed-loop damping | 0.976 | 0.9844 | 0.9475 |
+| closed-loop zero (ns) | 17.96 | 21.89 | 14.65 |
+| second-order term of pre (1/V) | -8.927e-06 | -7.625e-05 | 0.0001234 |
+| V(in) at 27 C (V) | 0.5571 | 0.5723 | 0.5441 |
+| V(in) temperature coefficient (mV/K) | -0.4256 | -0.4399 | -0.4073 |
 | DAC step at 27 C (nA) | 44.91 | 39.24 | 53.2 |
-| DAC step temperature coefficient (ppm/K) | 2798 | 2870 | 2710 |
+| DAC step temperature coefficient (ppm/K) | 2797 | 2870 | 2710 |
 | CR time constant (ns) | 66.02 | 81.07 | 51.07 |
 | Sallen-Key pair (MHz) | 7.223 | 5.848 | 8.838 |
 | Sallen-Key Q | 0.7096 | 0.7111 | 0.7371 |
 | output RC (ns) | 11.75 | 14.61 | 9.729 |
 | shaper gain | 0.3711 | 0.3687 | 0.3951 |
-| shaper gain in the low range | 0.3673 | 0.3645 | 0.3913 |
+| shaper gain in the low range | 0.3674 | 0.3644 | 0.3911 |
 | baseline of out (V) | 0.786 | 0.7641 | 0.8342 |
-| second-order term of out (1/V) | -0.003041 | 0.03419 | -0.2525 |
-| third-order term of out (1/V^2) | 2.502 | 5.454 | 1.714 |
-| idle supply current (mA) | 1.48 | 1.019 | 2.138 |
-| shaper peak, transistors, half scale (mV) | 10.91 | 9.597 | 12.93 |
-| shaper peak, model, half scale (mV) | 10.88 | 9.574 | 12.89 |
-| model against transistors (%) | 0.2905 | 0.2383 | 0.2854 |
-| low range: Rf at 27 C (kohm) | 25.29 | 28.72 | 21.93 |
-| low range: Cf (pF) | 0.8856 | 0.9948 | 0.7821 |
-| low range: closed-loop pair (MHz) | 15.4 | 12.79 | 18.15 |
-| low range: closed-loop damping | 1.055 | 1.062 | 1.017 |
-| low range: closed-loop zero (ns) | 21.52 | 26.03 | 17.52 |
-| low range: second-order term of pre (1/V) | 0.002916 | 0.00665 | 0.002094 |
-| low range: DAC step at 27 C (nA) | 182.7 | 159.8 | 216.1 |
-| low range: idle supply current (mA) | 1.585 | 1.096 | 2.281 |
-| low range: shaper peak, transistors, half scale (mV) | 10.82 | 9.507 | 12.98 |
-| low range: shaper peak, model, half scale (mV) | 10.78 | 9.468 | 12.92 |
-| low range: model against transistors (%) | 0.3733 | 0.4063 | 0.4715 |
-| gain ratio of the ranges, transistors | 4.032 | 4.038 | 3.985 |
-| gain ratio of the ranges, model | 4.036 | 4.045 | 3.992 |
-| gain ratio, model against transistors (%) | 0.08305 | 0.1687 | 0.187 |
+| second-order term of out (1/V) | -0.002194 | 0.03645 | -0.2536 |
+| third-order term of out (1/V^2) | 2.517 | 5.502 | 1.682 |
+| idle supply current (mA) | 1.479 | 1.019 | 2.134 |
+| shaper peak, transistors, half scale (mV) | 10.91 | 9.598 | 12.93 |
+| shaper peak, model, half scale (mV) | 10.88 | 9.575 | 12.9 |
+| model against transistors (%) | 0.2914 | 0.2394 | 0.283 |
+| low range: Rf at 27 C (kohm) | 25.29 | 28.72 | 21.94 |
+| low range: Cf (pF) | 0.8857 | 0.9954 | 0.7821 |
+| low range: closed-loop pair (MHz) | 14.64 | 12.14 | 17.29 |
+| low range: closed-loop damping | 1.002 | 1.008 | 0.9666 |
+| low range: closed-loop zero (ns) | 21.47 | 25.99 | 17.47 |
+| low range: second-order term of pre (1/V) | 0.002795 | 0.006263 | 0.002025 |
+| low range: DAC step at 27 C (nA) | 182.6 | 159.7 | 216.1 |
+| low range: idle supply current (mA) | 1.467 | 1.016 | 2.107 |
+| low range: shaper peak, transistors, half scale (mV) | 10.89 | 9.568 | 13.06 |
+| low range: shaper peak, model, half scale (mV) | 10.86 | 9.527 | 13 |
+| low range: model against transistors (%) | 0.3351 | 0.4305 | 0.4823 |
+| gain ratio of the ranges, transistors | 4.007 | 4.012 | 3.96 |
+| gain ratio of the ranges, model | 4.009 | 4.02 | 3.968 |
+| gain ratio, model against transistors (%) | 0.04382 | 0.1919 | 0.2002 |
 
-Fitted by the model bench in the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 77d7b51 on 2026-12-21 (the preamplifier core and the DAC extracted, the rest schematic).
+Fitted by the model bench in the `signoff run` of each configuration in signoff/ that `.ci/run` made on a clean clone at commit 909af8f on 2026-12-22 (the preamplifier core and the DAC extracted, the rest schematic).
 <!-- end of model card -->
 
 ## Trim search logic
