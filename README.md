@@ -200,7 +200,7 @@ Longer runs are make targets outside CI:
 - The baseline buffer's follower and its replica (`xmbf`, `xmbr`) have their bodies tied to their sources, so the drawn shaper must put them in isolated p-wells over deep n-well. With the body effect the reference stack left its current source under 0.1 V at ss_cold.
 - The baseline buffer takes its current from the beta multiplier, so it runs at about 30 uA at ss_cold rather than the 40 uA the plan asked for. It held regulation through the tenfold overload there (`doc/notes/shaper-baseline-buffer.md`).
 - Cc2 is about 2.3 times the gain node's extracted capacitance rather than three times, because 28 um a side matched the two ranges' crossover on the extracted core (`doc/notes/preamp-cc2-size.md`).
-- The shaper's peaking time spans about 41 to 70 ns over the crossings of the passives. At ff, 1.95 V, 105 C with res and cap high it is 69.5 ns against 70 ns, and the CR's time constant at ff_hot bounds any shorter network (`doc/notes/shaper-peaking-crossing.md`).
+- The shaper's peaking time in the low range spans about 41 to 69 ns over the crossings of the passives (`make crossings` of 2026-12-22). At ff, 1.95 V, 105 C with res and cap high it is 69.1 ns against 70 ns, and the CR's time constant at ff_hot bounds any shorter network (`doc/notes/shaper-peaking-crossing.md`).
 - The comparator is clocked only for the trim at 27 C. At ss, -40 C it stops deciding above about 0.66 V.
 - The model's power-down current is left at 0 and its change of range is instant. The model's comparator offset is set to 0, and its closed-loop pair and its curvature at `out` are fitted at Cd 20 pF and code 16 only. At tt about half of the curvature already shows at `pre` in the transistors' transient, but the model lumps it all at `out`, so the model's `pre` is linear apart from its small DC term.
 - The trim search's hold slack at the fast corner is 0.092 ns, met with little to spare.

@@ -91,90 +91,90 @@ Each block's shortest bench was run once by `make crossings` (`signoff sim cross
 | noise | channel | ENC at Cd 20 pF, code 16, from .noise from 1 Hz, against the noise budget of the sources | at most 2250 | 1970.5 e | tt_rc_high | met on the schematic | 2026-12-21 |
 | noise | channel | Share of the output noise power below 100 kHz, where the CR does not shape it, Cd 20 pF, code 16 | at most 8 | 7.6792 % | tt_rc_high | met on the schematic | 2026-12-21 |
 | noise | channel | ENC at Cd 20 pF, DAC mid-code, from .noise from 1 Hz | at most 8000 | 6000.9 e | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 73.726 deg | ss_lowv_cold cd=30p | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 73.575 deg | ss_lowv_cold cd=30p lowgain=1 | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.845 deg | ff_lowv_hot cd=30p | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 77.261 deg | ff_lowv_hot cd=30p lowgain=1 | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.785 deg | ff_highv_cold cd=30p | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 76.186 deg | ff_highv_cold cd=30p lowgain=1 | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 71.082 deg | ss_rc_low cd=30p | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 71.413 deg | ss_rc_low cd=30p lowgain=1 | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 81.607 deg | ff_rc_high cd=30p | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 80.066 deg | ff_rc_high cd=30p lowgain=1 | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 73.963 deg | tt_rc_low cd=30p | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 74.08 deg | tt_rc_low cd=30p lowgain=1 | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.8 deg | tt_rc_high cd=30p | met on the schematic | 2026-12-21 |
-| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.239 deg | tt_rc_high cd=30p lowgain=1 | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 38.468 mV | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 114.06 mV | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 37.9 mV | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 1.6878 mV | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 81.804 mV | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 65.486 mV | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 81.343 mV | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 3.2469 mV | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 54.446 mV | ff_highv_cold | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 236.55 mV | ff_highv_cold | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 54.284 mV | ff_highv_cold | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 2.5415 mV | ff_highv_cold | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 32.22 mV | ss_rc_low | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 76.858 mV | ss_rc_low | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 31.314 mV | ss_rc_low | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 1.7822 mV | ss_rc_low | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 37.218 mV | ff_rc_high | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 107.59 mV | ff_rc_high | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 67.437 mV | ff_rc_high | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 3.0817 mV | ff_rc_high | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 51.648 mV | tt_rc_low | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 232.35 mV | tt_rc_low | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 51.291 mV | tt_rc_low | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 1.9865 mV | tt_rc_low | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 65.449 mV | tt_rc_high | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 262.76 mV | tt_rc_high | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 65.149 mV | tt_rc_high | met on the schematic | 2026-12-21 |
-| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 2.2486 mV | tt_rc_high | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.4579 ns | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.034439 % | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.106 ns | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.0429 % | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.8313 ns | ss_lowv_cold cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 51.604 ns | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.1942 ns | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.042704 % | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.1002 ns | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.05016 % | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.8327 ns | ff_lowv_hot cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 56.104 ns | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.8655 ns | ff_highv_cold | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.037607 % | ff_highv_cold | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.8049 ns | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.046522 % | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.6109 ns | ff_highv_cold cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 51.604 ns | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.7391 ns | ss_rc_low | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.032855 % | ss_rc_low | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.2778 ns | ss_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.040457 % | ss_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.3933 ns | ss_rc_low cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 40.604 ns | ss_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.5526 ns | ff_rc_high | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.042704 % | ff_rc_high | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.646 ns | ff_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.051555 % | ff_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 4.0934 ns | ff_rc_high cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 68.604 ns | ff_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.3527 ns | tt_rc_low | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.033743 % | tt_rc_low | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.0747 ns | tt_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.042098 % | tt_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.2545 ns | tt_rc_low cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 41.104 ns | tt_rc_low lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.6201 ns | tt_rc_high | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.038853 % | tt_rc_high | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.5945 ns | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.046647 % | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 4.0438 ns | tt_rc_high cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-21 |
-| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 65.104 ns | tt_rc_high lowgain=1 | met on the schematic | 2026-12-21 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 73.74 deg | ss_lowv_cold cd=30p | met on the schematic | 2026-12-22 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 72.285 deg | ss_lowv_cold cd=30p lowgain=1 | met on the schematic | 2026-12-22 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.787 deg | ff_lowv_hot cd=30p | met on the schematic | 2026-12-22 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 75.861 deg | ff_lowv_hot cd=30p lowgain=1 | met on the schematic | 2026-12-22 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.98 deg | ff_highv_cold cd=30p | met on the schematic | 2026-12-22 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 74.998 deg | ff_highv_cold cd=30p lowgain=1 | met on the schematic | 2026-12-22 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 70.874 deg | ss_rc_low cd=30p | met on the schematic | 2026-12-22 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 69.849 deg | ss_rc_low cd=30p lowgain=1 | met on the schematic | 2026-12-22 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 81.587 deg | ff_rc_high cd=30p | met on the schematic | 2026-12-22 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.751 deg | ff_rc_high cd=30p lowgain=1 | met on the schematic | 2026-12-22 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 73.78 deg | tt_rc_low cd=30p | met on the schematic | 2026-12-22 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 72.554 deg | tt_rc_low cd=30p lowgain=1 | met on the schematic | 2026-12-22 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 78.873 deg | tt_rc_high cd=30p | met on the schematic | 2026-12-22 |
+| loop | preamplifier | Preamplifier loop phase margin, Cd 10 to 30 pF | at least 50 | 77.049 deg | tt_rc_high cd=30p lowgain=1 | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 38.744 mV | ss_lowv_cold | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 107.46 mV | ss_lowv_cold | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 38.394 mV | ss_lowv_cold | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 7.738 mV | ss_lowv_cold | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 81.592 mV | ff_lowv_hot | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 75.871 mV | ff_lowv_hot | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 81.259 mV | ff_lowv_hot | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 7.7979 mV | ff_lowv_hot | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 55.428 mV | ff_highv_cold | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 240.83 mV | ff_highv_cold | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 55.319 mV | ff_highv_cold | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 7.2536 mV | ff_highv_cold | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 32.047 mV | ss_rc_low | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 72.505 mV | ss_rc_low | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 31.55 mV | ss_rc_low | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 8.0906 mV | ss_rc_low | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 42.084 mV | ff_rc_high | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 117.43 mV | ff_rc_high | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 70.551 mV | ff_rc_high | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 7.65 mV | ff_rc_high | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 51.145 mV | tt_rc_low | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 227.84 mV | tt_rc_low | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 50.908 mV | tt_rc_low | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 8.0226 mV | tt_rc_low | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the preamplifier's signal-path devices: idle and full scale at code 16, and full scale at the codes of both ends of the vref range | at least 20 | 65.907 mV | tt_rc_high | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Smallest Vds - Vdsat of the shaper amplifier's and baseline's devices at idle, which leaves 20 mV once the full-scale swing of about 21 mV at out has moved their nodes | at least 50 | 264.37 mV | tt_rc_high | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Low range: smallest Vds - Vdsat of the preamplifier's signal-path devices, idle and full scale at code 16 and at the codes of both ends of the vref range | at least 20 | 65.696 mV | tt_rc_high | met on the schematic | 2026-12-22 |
+| headroom | preamplifier | Move of pre between the ranges at the same code: code 16 and the codes of both ends of the vref range, at 27 C and the corner's temperature | at most 12 | 7.167 mV | tt_rc_high | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.4654 ns | ss_lowv_cold | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.03445 % | ss_lowv_cold | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.5547 ns | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.044133 % | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 4.1062 ns | ss_lowv_cold cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 52.104 ns | ss_lowv_cold lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.2 ns | ff_lowv_hot | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.042713 % | ff_lowv_hot | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.5505 ns | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.052199 % | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 4.1156 ns | ff_lowv_hot cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 56.604 ns | ff_lowv_hot lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.8684 ns | ff_highv_cold | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.037611 % | ff_highv_cold | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 6.2463 ns | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.04832 % | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.8831 ns | ff_highv_cold cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 52.104 ns | ff_highv_cold lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.7489 ns | ss_rc_low | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.032772 % | ss_rc_low | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.6441 ns | ss_rc_low lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.14393 % | ss_rc_low lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.6011 ns | ss_rc_low cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 40.604 ns | ss_rc_low lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.5523 ns | ff_rc_high | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.042702 % | ff_rc_high | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 7.1754 ns | ff_rc_high lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.053795 % | ff_rc_high lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 4.4232 ns | ff_rc_high cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 69.104 ns | ff_rc_high lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 5.3614 ns | tt_rc_low | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.033755 % | tt_rc_low | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 5.4135 ns | tt_rc_low lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.04302 % | tt_rc_low lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 3.4595 ns | tt_rc_low cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 41.104 ns | tt_rc_low lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale, Cd 20 pF | at most 25 | 6.621 ns | tt_rc_high | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale, Cd 20 pF | at most 10 | 0.038853 % | tt_rc_high | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 25 | 7.1113 ns | tt_rc_high lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier overshoot, 1 ns pulse at half scale (114 fC), Cd 20 pF | at most 10 | 0.048608 % | tt_rc_high lowgain=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Preamplifier 10-90% rise, 1 ns pulse at full scale (228 fC), Cd 10 pF, where pre must sink the most current | at most 25 | 4.3616 ns | tt_rc_high cd=10p lowgain=1 share=1 | met on the schematic | 2026-12-22 |
+| pulse | preamplifier | Shaper peaking time, 1 ns pulse at half scale, Cd 20 pF | at least 30, at most 70 | 65.604 ns | tt_rc_high lowgain=1 | met on the schematic | 2026-12-22 |
 | shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 113.41 deg | ss_lowv_cold | met on the schematic | 2026-12-21 |
 | shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 111.28 deg | ff_lowv_hot | met on the schematic | 2026-12-21 |
 | shaper_loop | shaper | Shaper amplifier loop phase margin | at least 50 | 112.54 deg | ff_highv_cold | met on the schematic | 2026-12-21 |
@@ -231,13 +231,13 @@ Each block's shortest bench was run once by `make crossings` (`signoff sim cross
 | trim | DAC, comparator and trim logic | error_low_mv = 2.0133, error_high_mv = 2.442, drift_mv = 13.685..24.568 |  |  | ff_rc_high temp=27 | printed; its rows hold at the sign-off corners only | 2026-12-21 |
 | trim | DAC, comparator and trim logic | error_low_mv = 0.9696, error_high_mv = 0.3093, drift_mv = 16.002..27.17 |  |  | tt_rc_low temp=27 | printed; its rows hold at the sign-off corners only | 2026-12-21 |
 | trim | DAC, comparator and trim logic | error_low_mv = 0.4102, error_high_mv = 0.2285, drift_mv = 18.01..28.989 |  |  | tt_rc_high temp=27 | printed; its rows hold at the sign-off corners only | 2026-12-21 |
-| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 1.938 us | ss_lowv_cold | met on the schematic | 2026-12-21 |
-| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 2.4399 us | ff_lowv_hot | met on the schematic | 2026-12-21 |
-| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 2.0859 us | ff_highv_cold | met on the schematic | 2026-12-21 |
-| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 1.8158 us | ss_rc_low | met on the schematic | 2026-12-21 |
-| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 2.6991 us | ff_rc_high | met on the schematic | 2026-12-21 |
-| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 1.8558 us | tt_rc_low | met on the schematic | 2026-12-21 |
-| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 2.4209 us | tt_rc_high | met on the schematic | 2026-12-21 |
+| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 2.5856 us | ss_lowv_cold | met on the schematic | 2026-12-22 |
+| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 2.9113 us | ff_lowv_hot | met on the schematic | 2026-12-22 |
+| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 2.6128 us | ff_highv_cold | met on the schematic | 2026-12-22 |
+| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 2.3237 us | ss_rc_low | met on the schematic | 2026-12-22 |
+| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 3.0229 us | ff_rc_high | met on the schematic | 2026-12-22 |
+| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 2.366 us | tt_rc_low | met on the schematic | 2026-12-22 |
+| range_settle | preamplifier, both ranges | Time for pre to come within 1 mV of its final value after range changes either way, also after a power-down cycle and a tenfold overload | at most 5 | 2.9623 us | tt_rc_high | met on the schematic | 2026-12-22 |
 | powerdown | power-down | Supply current in power-down at the typical corner, 500 us after pd rises, from a transient | at most 1 | 0.0026342 uA | ss_lowv_cold | printed; its row holds at tt only | 2026-12-21 |
 | powerdown | power-down | Supply current in power-down, 500 us after pd rises, from a transient | at most 10 | 0.0026342 uA | ss_lowv_cold | met on the schematic | 2026-12-21 |
 | powerdown | power-down | cmp in power-down, after a decision had set it high | at most 100 | 3.2751e-06 mV | ss_lowv_cold | met on the schematic | 2026-12-21 |
