@@ -4,13 +4,13 @@
 xm1 d1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=600 l=0.5 nf=30 ad=87 as=87 pd=1217.4 ps=1217.4     ; 0.8 mA, gm 15 mS, WL 300 um2 for 1/f
 * Most of the input current is injected at d1, so the cascodes and the load carry 0.2 mA and hg
 * sees a high impedance. The degenerated injector adds about a tenth of the noise power of xm1.
-xminj d1 vbif sinj vdd sky130_fd_pr__pfet_01v8_lvt w=230 l=1 nf=23 ad=33.35 as=33.35 pd=466.67 ps=466.67 ; 0.5 mA
-xrsinj vdd sinj vss sky130_fd_pr__res_high_po w=4.11 l=7.5                                            ; 610 ohm, 0.3 V
+xminj d1 vbif sinj vdd sky130_fd_pr__pfet_01v8_lvt w=230 l=1 nf=23 ad=33.35 as=33.35 pd=466.67 ps=466.67 ; 0.55 mA
+xrsinj vdd sinj vss sky130_fd_pr__res_high_po w=4.11 l=7.5                                            ; 690 ohm, 0.38 V
 * Five of the 28 fingers are switched off in the low range, which pays for the second sink there.
 * Their switch sits at the supply end, where its noise and resistance are degenerated.
-xminjl d1 vbif sinjl vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=7.25 as=7.25 pd=101.45 ps=101.45 ; 0.1 mA, high range only
-xrsinjl topl sinjl vss sky130_fd_pr__res_high_po w=0.96 l=7.5                                         ; 2.6 kohm and the switch's 0.2 kohm
-xminjs topl range vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=21.16 ps=21.16
+xminjl d1 vbif sinjl vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=7.25 as=7.25 pd=101.45 ps=101.45 ; 0.12 mA, high range only
+xrsinjl topl sinjl vss sky130_fd_pr__res_high_po w=0.96 l=7.5                                         ; 2.9 kohm
+xminjs topl range vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=21.16 ps=21.16 ; 0.3 kohm on
 xmc1 d2 rc1 d1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=5 ad=7.25 as=7.25 pd=102.9 ps=102.9
 xmc2 hg rc2 d2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=5 ad=7.25 as=7.25 pd=102.9 ps=102.9
 
