@@ -4,7 +4,7 @@
 
 The specification bounds the supply current at 1.5 mA at typical, in either range. The low range switches in follower A's second sink (about 100 uA) and the 3.1 times copy of the DAC reference, and nothing gave way, so the channel drew 1.585 mA at tt with `range` high against 1.480 mA with it low. The supply bench held `range` low, so the row only ever saw the high range. The bench now takes `lowgain` like the others, and the row `low_supply_current` holds the low range to the same 1.5 mA at tt.
 
-All figures below are `signoff sim signoff/lagless.toml BENCH --corner CORNER` runs on the extracted preamplifier core and DAC, the other cells schematic, unless named otherwise.
+Figures before the change are from the clean-clone sign-off run at 77d7b51. The others are `signoff sim signoff/lagless.toml BENCH --corner CORNER` runs at c723cc6 or on the first attempt below, on the extracted preamplifier core and DAC with the other cells schematic, unless named otherwise. The clean-clone sign-off run at 909af8f gave the same figures for the fix.
 
 ## First attempt: no second sink
 
@@ -41,7 +41,7 @@ The low range loses about 116 uA of xm1's current (0.72 mA against 0.84 mA at tt
 | model_agreement_low (%), tt | 0.37 | 0.34 |
 | model_gain_ratio (%), tt | 0.083 | 0.044 |
 
-The shift is nearly the same at every code (7.9 mV at code 13 and 7.5 mV at code 24 at ff_hot and 27 C), so no scaling of the DAC's low-range step removes it. Because the shaper's CR blocks it, it reaches `out` as nothing, and it costs only headroom, which `low_saturation_margin` still holds at 43.4 mV (ss_cold).
+The shift is nearly the same at every code (7.9 mV at code 13 and 7.5 mV at code 24 at ff_hot and 27 C), so no scaling of the DAC's low-range step removes it. The shaper's CR blocks it, so it costs only headroom at `pre`, where `low_saturation_margin` still holds 43.4 mV at ss_cold.
 
 A change of range now also moves V(in) by that shift, which the loop treats as a charge of about Cd times 8 mV. `pre` moves further than before on a change of range (+405 and -200 mV at code 16 and tt, +618 mV at ff_hot), while `out` is back within 1 % of full scale after 2.41, 2.41 and 2.57 us, as before.
 
