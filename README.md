@@ -36,7 +36,7 @@ The DAC sinks code times 45 nA from `in`, which moves `pre` by 4.5 mV a step, an
 
 ## Low-gain range
 
-With `range` high a second feedback branch, Rf2 (32.2 kohm) in parallel with Cf2 (0.645 pF), is switched in beside Rf and Cf by a 20/0.15 um NMOS on the `pre` side, where the impedance is low. The feedback becomes 24.4 kohm and 0.85 pF with the same 20 ns, so full scale at `pre` stays 0.2 V and holds four times the charge (228 fC for a 1 ns pulse at Cd 20 pF). Four further changes keep the loop, the trim and the supply current as they are in the high range:
+With `range` high a second feedback branch, Rf2 (32.2 kohm) in parallel with Cf2 (0.645 pF), is switched in beside Rf and Cf by a 20/0.15 um NMOS on the `pre` side, where the impedance is low. The feedback becomes 24.4 kohm and 0.85 pF with the same 20 ns, so full scale at `pre` stays 0.2 V and holds four times the charge (228 fC for a 1 ns pulse at Cd 20 pF). Four further changes keep the loop, the trim and the supply current near the high range's:
 - A second compensation capacitor Cc2 (1.6 pF) is switched from `hg` to vss, so the loop crosses over where it does in the high range. A 0.55/8 um NMOS on the sinks' gate drains its plate in the high range, so no charge is left on it by a power-down or an overload (`doc/notes/preamp-cc2-plate-drain.md`).
 - A second sink of about 100 uA beside follower A's is switched in at its source, because `pre` must sink four times the current through Cf and Cf2. It also keeps follower A's current swing small against its bias, which holds the low range's INL near the high range's.
 - Five of the injector's 28 fingers are switched off at their supply end, which pays for the second sink. The input device then runs on about 0.72 mA instead of 0.84 mA, so V(in), and with it `pre` at the same code, sits 7 to 9 mV lower than in the high range (row range_shift). The shaper's CR blocks that shift, and the shaper's noise leads the low range anyway (`doc/notes/preamp-low-range-current.md`).
