@@ -14,8 +14,6 @@ from lagless.settle import CHANGE_RECORDS  # noqa: E402
 BEGIN = "<!-- rows: written by doc/datasheet_rows.py -->"
 END = "<!-- end of rows -->"
 MODEL_BEGIN = "<!-- model card: written by doc/datasheet_rows.py -->"
-# Pulses of the benches whose rows do not name them
-PULSES = {"linearity": "triangular pulses, 2 ns rise, 40 ns fall"}
 MODEL_END = "<!-- end of model card -->"
 MODEL_FIGURES = {
     "rf_kohm": "Rf at 27 C (kohm)",
@@ -57,6 +55,8 @@ MODEL_FIGURES = {
     "model_gain_ratio": "gain ratio of the ranges, model",
     "gain_ratio_error_pct": "gain ratio, model against transistors (%)",
 }
+# Pulses of the benches whose rows do not name them
+PULSES = {"linearity": "triangular pulses, 2 ns rise, 40 ns fall"}
 NOISE_BEGIN = "<!-- noise budget: written by doc/datasheet_rows.py -->"
 NOISE_END = "<!-- end of noise budget -->"
 RANGES_BEGIN = "<!-- ranges: written by doc/datasheet_rows.py -->"
